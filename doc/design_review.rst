@@ -1,0 +1,227 @@
+Design review
+=============
+
+This is our table of the design review of the plan, with one row for each
+finding and the test or run that covers it. Every fix is part of the luncoil
+architecture, and the cases of a second review follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - With the spiral metal taken out of the extraction and Cox left inside
+       the model, the netlist of ``coil`` holds 0 fF where Magic finds 44 fF.
+       signoff refuses an extraction that holds under half of what Magic
+       finds.
+     - blocks a release
+     - The extracted netlist uses the model with ``shunt=0`` and writes Cp,
+       Cox, Rsub and Csub as explicit R and C, so the capacitance of the
+       spiral is counted once.
+     - ``pex`` of ``coil``, and the Cox of luncoil compared with Magic's
+       capacitance of the same spiral.
+     - open: the coil model and its own extraction
+   * - R2
+     - Magic, when the project runs it, extracts the npn13G2 with one
+       emitter left open and le and we swapped. signoff mends this only in
+       its own extraction.
+     - blocks a release
+     - The core is split into ``coil`` and ``vco_active``. signoff extracts
+       ``vco_active``, the coil is extracted by the project, and the two
+       netlists are joined at the leads. klayout-pex is the fallback.
+     - A test that compares the devices of the joined netlist with the
+       device list of the kit deck for the whole layout.
+     - open: the joined extraction of the core
+   * - R3
+     - At slow_cold (1.08 V, -40 C) VBE is 0.88 V to 0.90 V and the tail
+       needs about 0.18 V. A base bias from CMOS leaves the tail with about
+       42% of its current and the swing drops to about 0.39 V.
+     - misses a row
+     - The bases are biased from VDD through rppd, the coupling ratio is at
+       most 0.5 and the tail is sized for 0.18 V.
+     - The start-up bench at slow_cold.
+     - open: the start-up bench of release 2
+   * - R4
+     - The varactor (sg13_lv_pmos with source, drain and bulk tied) reads
+       122 fF at V_GB = -1 V, 29 fF near 0 V and 97 fF at +1 V. A reference
+       at mid supply folds the band and a low one makes KVCO negative, while
+       the tune bench took the lowest band at 0.2 V. Two rows are missed.
+     - misses a row
+     - The gates are coupled to the tank through cap_cmim and set to VTUNE
+       through rppd, and the wells sit near 0.15 V from the bias. KVCO is
+       then negative. The tune bench takes the least and the greatest
+       oscillating frequency over all bands and tuning points.
+     - The monotonic check of the tune bench, and a test of its figure on
+       one falling and one rising band.
+     - open: the varactor bank and the tune bench
+   * - R5
+     - ``luncoil draw`` placed devices and wrote the LEF before
+       ``layout/devices.py`` had made the cells. The wires had no pins to
+       land on and the LEF could not include their metal.
+     - costs time
+     - ``layout/devices.py`` runs first and writes leaf GDS with a table of
+       outlines and pins. luncoil draws on that table, and a merge step
+       writes the GDS and the LEF.
+     - The ``lef`` check of signoff on ``vco_core``.
+     - open: the device PCell step (``layout/devices.py``) and the ``lef``
+       check on ``vco_core``
+   * - R6
+     - A tank that only rings down still crosses zero at its resonance (a
+       dead core read 4.348 GHz against 4.369 GHz live), so a dead
+       oscillator passes the tuning and pushing rows. The lowest band has
+       the least margin.
+     - blocks a release
+     - A frequency counts only while the settled envelope stays above
+       0.54 V. The start-up bench runs in the lowest band for swing and
+       start-up time and in the highest band for VCE.
+     - A tune bench case on a core with its pair switched off, which must
+       fail.
+     - open: the tune and start-up benches of release 2
+   * - R7
+     - At 1.32 V the envelope still fell by 2% over the last 10 ns of a
+       40 ns run. The start-up VCE peak reached 1.70 V in a voltage-limited
+       core against 1.35 V settled, and nothing sized it.
+     - misses a row
+     - The swing is read only once the envelope moves by less than 0.1% per
+       ns, and otherwise the measure fails. The transient of the sizing loop
+       also returns vce_peak and t90.
+     - A bench test on a waveform that is still settling.
+     - open: the start-up bench of release 2
+   * - R8
+     - Halving the tail W in the sized description can fall outside the
+       bounds of luncoil. ``luncoil draw`` then stops, and signoff counts a
+       build that stops as no catch.
+     - costs time
+     - Faults are patches to the code of luncoil.
+     - The fault entries ``centre_tap_open`` (must fail lvs) and
+       ``spiral_space_cut`` (must fail drc with rule TM2.b), run by
+       ``signoff run signoff/vco.toml`` in its ``faults`` check.
+     - covered
+   * - R9
+     - The kit deck leaves TM2.bR unchecked inside IND ("SG13G2 Layout
+       Rules", section 6.12). A script that checks it there flags every
+       clean coil wider than 5 um, and a spacing cut that leaves 2.0 um or
+       more is caught by nothing.
+     - costs time
+     - The script follows the documented rule with its IND exemption and is
+       tested against the kit deck on either side of the limit. The spacing
+       fault cuts below TM2.b (2.0 um).
+     - The fault ``spiral_space_cut`` for the cut below TM2.b, and the tests
+       of ``rules/wide_space.py`` against the kit deck for the script.
+     - open: release 2, the own rule script (``rules/wide_space.py``)
+   * - R10
+     - The plan left out the transients inside tune and push (about 7,000
+       simulated ns), and a netlist of single-finger instances ran at 0.92 s
+       per ns against 0.08 s with one instance per device. That came to
+       107 core-minutes before any build, while CI must end within
+       60 minutes.
+     - blocks a release
+     - Tune and push start from .ic near the settled swing, and fingers that
+       share nets are merged into one instance with ng. The budget is
+       counted in simulated ns (about 4,100), and the first bench on an
+       extracted core measures the real cost.
+     - The simulated length and run time of the benches, printed by CI.
+     - open: the extracted-core benches and the timing print of CI
+   * - R11
+     - With the locked sheet resistances and the kit TC1, TopMetal2 runs
+       from 19.9 mOhm/sq at slow_hot to 5.6 mOhm/sq at fast_cold, and at a
+       fixed tail current the swing moves by a factor of 2.41. A stand-in
+       met the swing at slow_hot only by reaching 1.497 V VCE at fast_cold
+       and 3.98 mA at fast_hot.
+     - misses a row
+     - An amplitude loop (a peak detector from kit devices that steers the
+       tail) holds the swing near 0.7 V at all corners.
+     - The start-up bench at all corners, and a datasheet table of swing and
+       current against corner.
+     - open: the start-up bench of release 2
+   * - R12
+     - A stand-in with no varactor and a fixed reference pushed by
+       +125 MHz/V at fast_cold, because its saturated swing followed VDD.
+     - misses a row
+     - The amplitude loop of R11 keeps the pair out of saturation, and the
+       bias references move by at most 0.05 V for each volt of VDD.
+     - The push bench at all corners, and the fault ``varactor_on_vdd``
+       (must fail spec:pushing).
+     - open: the push bench and the fault ``varactor_on_vdd``
+   * - R13
+     - The noise bench read the swing of the start-up bench, which runs in
+       another folder, and F had no source. A trnoise check of a limiting
+       oscillator reads about 3 dB below equation 5, which is the factor of
+       2 that the check must be able to catch.
+     - costs time
+     - The noise bench runs its own transient, F comes from the ``.noise``
+       run of the static case, and the trnoise check expects the 3 dB.
+     - The trnoise comparison run, recorded in the datasheet.
+     - open: the noise bench and its trnoise run
+
+Second review
+-------------
+
+A second review of the plan found five more cases. Each of them holds for the
+plan as written, and none is built yet. Nothing was simulated for these
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 50
+
+   * - No.
+     - Case
+     - Held for the plan
+     - State
+   * - 1
+     - The coil loss leaves out current crowding, so the sizing favours wide
+       tracks whose real loss is far higher.
+     - yes
+     - open: not built yet (the coil model of release 1). Its Neumann
+       reference must give the filament resistance and the self and mutual
+       inductance of each half of the coil.
+   * - 2
+     - A 10% error in Ls passes the ``coil_inductance`` row but can move the
+       real tuning range out of the specification.
+     - yes
+     - open: not built yet (the coil model and the core benches). The
+       filament Ls of the shipped coil must go into the model that the core
+       benches use.
+   * - 3
+     - Start-up is tested only with a 100 ps supply edge, so a bias that
+       stays off on a slow ramp passes.
+     - yes
+     - open: not built yet (the start-up bench of release 2). It must also
+       run at every corner from the zero-current state of the bias, set by
+       .ic, with VDD already up.
+   * - 4
+     - The model of the centre-tapped coil has no coupling between its
+       halves, so its common-mode resonance is wrong.
+     - yes
+     - open: not built yet (the coil model of release 1). Its Neumann
+       reference must give the self inductance of each half and the mutual
+       inductance between them, and the model must carry that coupling.
+   * - 5
+     - The phase-noise figure leaves out noise that reaches the varactors
+       through KVCO, and the trnoise check has the same gap.
+     - yes
+     - open: not built yet (the noise bench of release 2). Noise at the
+       varactor gates and at the reference must be added through KVCO to
+       the figure and to the trnoise check.
+
+The figures behind each case are as follows.
+
+1. Crowding sets in near f = 3.1 Rsh (w + s) / (2 pi mu0 w^2). With
+   11 mOhm/sq and s = 2 um this is 0.24 GHz for w = 20 um and 1.2 GHz for
+   w = 5 um, well below the 3.15 GHz to 4.05 GHz of the core.
+2. The Neumann sum runs on the five test coils, which need not include the
+   shipped one. A coil of 0.90 nH modelled as 1.00 nH moves f_low from
+   3.15 GHz to 3.32 GHz.
+3. Through 100 fF the supply injects 1.2 mA on the 100 ps edge but only
+   12 nA on a 10 us ramp.
+4. With a coupling near 0.6 between the halves, the common-mode resonance
+   sits near 2 f0, while the model without coupling puts it at f0.
+5. With KVCO near 140 MHz/V, 11 nV/rtHz on the reference gives -115 dBc/Hz
+   at 600 kHz, and 30 nV/rtHz gives about -106 dBc/Hz.

@@ -1,0 +1,4 @@
+pub mod geometry;
+pub mod views;
+
+pub use geometry::{draw, DeckSizes, Drawing};
