@@ -30,6 +30,8 @@ enum Command {
     },
     /// Print the sizes that the kit's LVS deck measures on the coil
     Sizes { description: PathBuf },
+    /// Compare the coil's sizes with a netlist that the kit's LVS deck extracted from its GDS
+    DeckCheck { description: PathBuf, netlist: PathBuf },
 }
 
 fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
@@ -67,11 +69,26 @@ fn sizes(description: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn deck_check(description: &Path, netlist: &Path) -> Result<(), String> {
+    let coil = spec::read(description).map_err(|problem| problem.to_string())?;
+    let tech = tech::lookup(&coil.kit).expect("kit checked when read");
+    let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
+    let text = std::fs::read_to_string(netlist).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
+    let lines = coil::deck::differences(&drawing.deck, &text).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
+    if !lines.is_empty() {
+        return Err(format!("{}: {}", coil.name, lines.join("; ")));
+    }
+    let deck = drawing.deck;
+    println!("{}: w {} s {} d {} nr_r {} as the deck extracted", coil.name, deck.w_um, deck.s_um, deck.d_um, deck.nr_r);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Draw { description, gds, lef, cells } => draw(description, [gds, lef, cells]),
         Command::Sizes { description } => sizes(description),
+        Command::DeckCheck { description, netlist } => deck_check(description, netlist),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,0 +1,57 @@
+use std::path::PathBuf;
+use std::process::Command;
+
+fn folder(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("luncoil-cli-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn draw(description: &str, into: &PathBuf) -> std::process::Output {
+    let file = into.join("coil.toml");
+    std::fs::write(&file, description).unwrap();
+    let views = ["gds", "lef", "cells"].map(|name| into.join(name));
+    Command::new(env!("CARGO_BIN_EXE_luncoil"))
+        .arg("draw")
+        .arg(&file)
+        .args(["--gds", views[0].to_str().unwrap(), "--lef", views[1].to_str().unwrap(), "--cells", views[2].to_str().unwrap()])
+        .output()
+        .unwrap()
+}
+
+fn good() -> String {
+    std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/designs/coil.toml")).unwrap()
+}
+
+#[test]
+fn draw_writes_three_views() {
+    let into = folder("good");
+    let output = draw(&good(), &into);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for view in ["gds/coil.gds", "lef/coil.lef", "cells/coil.spice"] {
+        assert!(into.join(view).is_file(), "{view} missing");
+    }
+    std::fs::remove_dir_all(&into).unwrap();
+}
+
+#[test]
+fn a_refused_description_writes_nothing_and_names_its_key() {
+    let cases = [
+        (good().replace("ihp-sg13g2", "nokit"), "tech.kit"),
+        (good().replace("turns = 2", "turns = 6"), "coil.turns"),
+        (good().replace("radius = 75.0", "radius = 40.0"), "coil.radius"),
+        (good().replace("lead = 20.0\n", ""), "coil.lead"),
+        (good().replace("lead = 20.0", "lead = 20.0\nguard = true"), "coil.guard"),
+    ];
+    for (index, (text, key)) in cases.iter().enumerate() {
+        let into = folder(&format!("bad{index}"));
+        let output = draw(text, &into);
+        assert!(!output.status.success(), "{key}: accepted");
+        let said = String::from_utf8_lossy(&output.stderr);
+        assert!(said.contains(key), "{key}: said {said}");
+        let written: Vec<_> = std::fs::read_dir(&into).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+        assert_eq!(written, vec![std::ffi::OsString::from("coil.toml")], "{key}: wrote {written:?}");
+        std::fs::remove_dir_all(&into).unwrap();
+    }
+}
