@@ -29,9 +29,10 @@ test:
 signoff: layout
 	signoff run signoff/vco.toml
 
-# luncoil's sizes against the netlists that the kit's deck extracted in the last signoff run
+# luncoil's sizes against the netlists that the kit's deck extracted in the last signoff runs
 deck-check: luncoil
-	@for coil in $(COILS); do \
+	$(LUNCOIL) deck-check designs/coil.toml build/signoff/vco/cells/coil/deck/layout.cir
+	@for coil in $(filter tests/%,$(COILS)); do \
 		name=$$(basename $$coil .toml); \
-		$(LUNCOIL) deck-check $$coil build/signoff/vco/cells/$$name/deck/layout.cir || exit 1; \
+		$(LUNCOIL) deck-check $$coil build/signoff/coils/cells/$$name/deck/layout.cir || exit 1; \
 	done
