@@ -1,9 +1,9 @@
 //! The symmetric octagonal spiral with a centre tap, in integer nanometres.
 //!
-//! Ring 0 is the outermost. The ends LA and LB sit on the innermost ring at the
-//! bottom and leave on TopMetal1 under the other rings. The electrical midpoint
-//! is on ring 0, where LC leaves on TopMetal2: at the bottom for an even number
-//! of turns and at the top for an odd one.
+//! Ring 0 is the outermost and holds the electrical midpoint, so LC leaves it on
+//! TopMetal2 without crossing a winding. The ends sit on the innermost ring and
+//! leave on TopMetal1 under the others, which is the arrangement the kit's LVS
+//! deck expects of an inductor3.
 
 use crate::spec::{CoilDescription, DescriptionError};
 use crate::tech::{Layer, Tech};
