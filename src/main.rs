@@ -7,7 +7,10 @@ use luncoil::coil::{self, views};
 use luncoil::{spec, tech};
 
 #[derive(Parser)]
-#[command(name = "luncoil", about = "Sizes an LC-VCO on IHP SG13G2 with the spiral that it draws")]
+#[command(
+    name = "luncoil",
+    about = "Sizes an LC-VCO on IHP SG13G2 with the spiral that it draws"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -51,7 +54,8 @@ fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
             std::fs::create_dir_all(folder).map_err(|problem| format!("{}: {problem}", folder.display()))?;
         }
     }
-    gds.save(&gds_path).map_err(|problem| format!("{}: {problem:?}", gds_path.display()))?;
+    gds.save(&gds_path)
+        .map_err(|problem| format!("{}: {problem:?}", gds_path.display()))?;
     std::fs::write(&lef_path, lef).map_err(|problem| format!("{}: {problem}", lef_path.display()))?;
     std::fs::write(&spice_path, spice).map_err(|problem| format!("{}: {problem}", spice_path.display()))?;
     for path in [&gds_path, &lef_path, &spice_path] {
@@ -65,7 +69,10 @@ fn sizes(description: &Path) -> Result<(), String> {
     let tech = tech::lookup(&coil.kit).expect("kit checked when read");
     let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
     let deck = drawing.deck;
-    println!("w = {}\ns = {}\nd = {}\nnr_r = {}", deck.w_um, deck.s_um, deck.d_um, deck.nr_r);
+    println!(
+        "w = {}\ns = {}\nd = {}\nnr_r = {}",
+        deck.w_um, deck.s_um, deck.d_um, deck.nr_r
+    );
     Ok(())
 }
 
@@ -74,19 +81,28 @@ fn deck_check(description: &Path, netlist: &Path) -> Result<(), String> {
     let tech = tech::lookup(&coil.kit).expect("kit checked when read");
     let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
     let text = std::fs::read_to_string(netlist).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
-    let lines = coil::deck::differences(&drawing.deck, &text).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
+    let lines =
+        coil::deck::differences(&drawing.deck, &text).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
     if !lines.is_empty() {
         return Err(format!("{}: {}", coil.name, lines.join("; ")));
     }
     let deck = drawing.deck;
-    println!("{}: w {} s {} d {} nr_r {} as the deck extracted", coil.name, deck.w_um, deck.s_um, deck.d_um, deck.nr_r);
+    println!(
+        "{}: w {} s {} d {} nr_r {} as the deck extracted",
+        coil.name, deck.w_um, deck.s_um, deck.d_um, deck.nr_r
+    );
     Ok(())
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
-        Command::Draw { description, gds, lef, cells } => draw(description, [gds, lef, cells]),
+        Command::Draw {
+            description,
+            gds,
+            lef,
+            cells,
+        } => draw(description, [gds, lef, cells]),
         Command::Sizes { description } => sizes(description),
         Command::DeckCheck { description, netlist } => deck_check(description, netlist),
     };

@@ -61,11 +61,31 @@ pub fn bounds(tech: &Tech) -> [Bound; 5] {
         .max(tech.tm1_min_width)
         .max(tech.tv2_size + 2.0 * tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure));
     [
-        Bound { key: "coil.radius", min: 20.0, max: 500.0 },
-        Bound { key: "coil.turns", min: 2.0, max: 5.0 },
-        Bound { key: "coil.width", min: narrowest, max: tech.metal_slit_width },
-        Bound { key: "coil.spacing", min: tech.tm2_min_space, max: 20.0 },
-        Bound { key: "coil.lead", min: 5.0, max: 200.0 },
+        Bound {
+            key: "coil.radius",
+            min: 20.0,
+            max: 500.0,
+        },
+        Bound {
+            key: "coil.turns",
+            min: 2.0,
+            max: 5.0,
+        },
+        Bound {
+            key: "coil.width",
+            min: narrowest,
+            max: tech.metal_slit_width,
+        },
+        Bound {
+            key: "coil.spacing",
+            min: tech.tm2_min_space,
+            max: 20.0,
+        },
+        Bound {
+            key: "coil.lead",
+            min: 5.0,
+            max: 200.0,
+        },
     ]
 }
 
@@ -119,8 +139,14 @@ pub fn parse(text: &str) -> Result<CoilDescription, DescriptionError> {
     };
 
     let name = string(&root, "coil", "name")?;
-    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.starts_with(|c: char| c.is_ascii_digit()) {
-        return Err(error("coil.name", format!("'{name}' is not a cell name (letters, digits and _, not starting with a digit)")));
+    if name.is_empty()
+        || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        || name.starts_with(|c: char| c.is_ascii_digit())
+    {
+        return Err(error(
+            "coil.name",
+            format!("'{name}' is not a cell name (letters, digits and _, not starting with a digit)"),
+        ));
     }
 
     let turns_value = root["coil"]["turns"].clone();
@@ -167,7 +193,10 @@ fn check_bounds(description: &CoilDescription, tech: &Tech) -> Result<(), Descri
     ];
     for (bound, value) in bounds(tech).iter().zip(values) {
         if value < bound.min || value > bound.max {
-            return Err(error(bound.key, format!("{value} is outside {} to {}", bound.min, bound.max)));
+            return Err(error(
+                bound.key,
+                format!("{value} is outside {} to {}", bound.min, bound.max),
+            ));
         }
     }
 
@@ -217,7 +246,10 @@ lead = 20.0
 
     #[test]
     fn unknown_key_is_named() {
-        assert_eq!(key_of(&GOOD.replace("lead = 20.0", "lead = 20.0\nshield = 1")), "coil.shield");
+        assert_eq!(
+            key_of(&GOOD.replace("lead = 20.0", "lead = 20.0\nshield = 1")),
+            "coil.shield"
+        );
         assert_eq!(key_of(&format!("{GOOD}\n[extra]\nx = 1\n")), "extra");
     }
 
@@ -237,11 +269,21 @@ lead = 20.0
         let tech = tech::lookup("ihp-sg13g2").unwrap();
         for bound in bounds(tech) {
             let key = bound.key.trim_start_matches("coil.");
-            let line = GOOD.lines().find(|line| line.starts_with(&format!("{key} ="))).unwrap().to_string();
+            let line = GOOD
+                .lines()
+                .find(|line| line.starts_with(&format!("{key} =")))
+                .unwrap()
+                .to_string();
             let (below, above) = if key == "turns" {
-                (format!("{key} = {}", bound.min as i64 - 1), format!("{key} = {}", bound.max as i64 + 1))
+                (
+                    format!("{key} = {}", bound.min as i64 - 1),
+                    format!("{key} = {}", bound.max as i64 + 1),
+                )
             } else {
-                (format!("{key} = {:.2}", bound.min - 0.01), format!("{key} = {:.2}", bound.max + 0.01))
+                (
+                    format!("{key} = {:.2}", bound.min - 0.01),
+                    format!("{key} = {:.2}", bound.max + 0.01),
+                )
             };
             assert_eq!(key_of(&GOOD.replace(&line, &below)), bound.key, "{below}");
             assert_eq!(key_of(&GOOD.replace(&line, &above)), bound.key, "{above}");
@@ -251,7 +293,14 @@ lead = 20.0
     #[test]
     fn values_at_the_bounds_pass() {
         assert!(parse(&GOOD.replace("spacing = 2.0", "spacing = 2.00")).is_ok());
-        assert!(parse(&GOOD.replace("turns = 2", "turns = 5").replace("radius = 75.0", "radius = 200.0")).is_ok());
+        assert!(
+            parse(
+                &GOOD
+                    .replace("turns = 2", "turns = 5")
+                    .replace("radius = 75.0", "radius = 200.0")
+            )
+            .is_ok()
+        );
     }
 
     #[test]
@@ -260,6 +309,9 @@ lead = 20.0
         assert_eq!(key_of(&GOOD.replace("width = 10.0", "width = \"ten\"")), "coil.width");
         assert_eq!(key_of(&GOOD.replace("turns = 2", "turns = 2.5")), "coil.turns");
         assert_eq!(key_of("[tech\nkit = 1"), "file");
-        assert_eq!(key_of(&GOOD.replace("name = \"coil\"", "name = \"1coil\"")), "coil.name");
+        assert_eq!(
+            key_of(&GOOD.replace("name = \"coil\"", "name = \"1coil\"")),
+            "coil.name"
+        );
     }
 }

@@ -15,7 +15,14 @@ fn draw(description: &str, into: &PathBuf) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_luncoil"))
         .arg("draw")
         .arg(&file)
-        .args(["--gds", views[0].to_str().unwrap(), "--lef", views[1].to_str().unwrap(), "--cells", views[2].to_str().unwrap()])
+        .args([
+            "--gds",
+            views[0].to_str().unwrap(),
+            "--lef",
+            views[1].to_str().unwrap(),
+            "--cells",
+            views[2].to_str().unwrap(),
+        ])
         .output()
         .unwrap()
 }
@@ -50,8 +57,15 @@ fn a_refused_description_writes_nothing_and_names_its_key() {
         assert!(!output.status.success(), "{key}: accepted");
         let said = String::from_utf8_lossy(&output.stderr);
         assert!(said.contains(key), "{key}: said {said}");
-        let written: Vec<_> = std::fs::read_dir(&into).unwrap().map(|entry| entry.unwrap().file_name()).collect();
-        assert_eq!(written, vec![std::ffi::OsString::from("coil.toml")], "{key}: wrote {written:?}");
+        let written: Vec<_> = std::fs::read_dir(&into)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name())
+            .collect();
+        assert_eq!(
+            written,
+            vec![std::ffi::OsString::from("coil.toml")],
+            "{key}: wrote {written:?}"
+        );
         std::fs::remove_dir_all(&into).unwrap();
     }
 }

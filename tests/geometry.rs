@@ -35,7 +35,12 @@ fn coils() -> Vec<(PathBuf, spec::CoilDescription, Drawing)> {
 }
 
 fn on(drawing: &Drawing, layers: &[Layer]) -> Vec<Polygon> {
-    drawing.polygons.iter().filter(|polygon| layers.contains(&polygon.layer)).cloned().collect()
+    drawing
+        .polygons
+        .iter()
+        .filter(|polygon| layers.contains(&polygon.layer))
+        .cloned()
+        .collect()
 }
 
 /// Where a horizontal line at y (between grid points) crosses the polygons, as merged intervals in nm.
@@ -84,13 +89,26 @@ fn every_vertex_is_on_grid_and_every_edge_at_45_degrees() {
         for polygon in &drawing.polygons {
             for (index, &(x0, y0)) in polygon.points.iter().enumerate() {
                 let (x1, y1) = polygon.points[(index + 1) % polygon.points.len()];
-                assert!(x0 % grid == 0 && y0 % grid == 0, "{}: ({x0}, {y0}) off grid", file.display());
+                assert!(
+                    x0 % grid == 0 && y0 % grid == 0,
+                    "{}: ({x0}, {y0}) off grid",
+                    file.display()
+                );
                 let (dx, dy) = ((x1 - x0).abs(), (y1 - y0).abs());
-                assert!(dx == 0 || dy == 0 || dx == dy, "{}: edge ({x0}, {y0}) to ({x1}, {y1})", file.display());
+                assert!(
+                    dx == 0 || dy == 0 || dx == dy,
+                    "{}: edge ({x0}, {y0}) to ({x1}, {y1})",
+                    file.display()
+                );
             }
         }
         for label in &drawing.labels {
-            assert!(label.at.0 % grid == 0 && label.at.1 % grid == 0, "{}: label {} off grid", file.display(), label.text);
+            assert!(
+                label.at.0 % grid == 0 && label.at.1 % grid == 0,
+                "{}: label {} off grid",
+                file.display(),
+                label.text
+            );
         }
     }
 }
@@ -105,10 +123,18 @@ fn metal_is_symmetric_about_the_axis() {
         for step in (0..drawing.size.1).step_by(250) {
             let y = step as f64 + 2.5;
             let row = scan_row(&metal, y);
-            let mirrored: Vec<(f64, f64)> = row.iter().rev().map(|&(a, b)| (2.0 * middle - b, 2.0 * middle - a)).collect();
+            let mirrored: Vec<(f64, f64)> = row
+                .iter()
+                .rev()
+                .map(|&(a, b)| (2.0 * middle - b, 2.0 * middle - a))
+                .collect();
             assert_eq!(row.len(), mirrored.len(), "{}: row {y}", file.display());
             for (one, other) in row.iter().zip(&mirrored) {
-                assert!((one.0 - other.0).abs() < 1e-6 && (one.1 - other.1).abs() < 1e-6, "{}: row {y}: {one:?} against {other:?}", file.display());
+                assert!(
+                    (one.0 - other.0).abs() < 1e-6 && (one.1 - other.1).abs() < 1e-6,
+                    "{}: row {y}: {one:?} against {other:?}",
+                    file.display()
+                );
             }
             rows += !row.is_empty() as usize;
         }
@@ -148,8 +174,16 @@ fn windings_on_the_side_flats_have_the_described_width_and_spacing() {
         for outward in [false, true] {
             let (widths, gaps) = widths_and_gaps(&row, axis(&drawing), outward);
             assert_eq!(widths.len(), coil.turns as usize, "{}", file.display());
-            assert!(widths.iter().all(|width| (width - coil.width).abs() < 1e-6), "{}: widths {widths:?}", file.display());
-            assert!(gaps.iter().all(|gap| (gap - coil.spacing).abs() < 1e-6), "{}: gaps {gaps:?}", file.display());
+            assert!(
+                widths.iter().all(|width| (width - coil.width).abs() < 1e-6),
+                "{}: widths {widths:?}",
+                file.display()
+            );
+            assert!(
+                gaps.iter().all(|gap| (gap - coil.spacing).abs() < 1e-6),
+                "{}: gaps {gaps:?}",
+                file.display()
+            );
         }
         turns_seen.insert(coil.turns);
     }
@@ -175,11 +209,19 @@ fn windings_on_the_diagonals_are_never_closer_than_described() {
         assert_eq!(widths.len(), coil.turns as usize, "{}: {widths:?}", file.display());
         for width in &widths {
             let perpendicular = width / std::f64::consts::SQRT_2;
-            assert!(perpendicular >= coil.width - 1e-6 && perpendicular < coil.width + grid, "{}: width {perpendicular}", file.display());
+            assert!(
+                perpendicular >= coil.width - 1e-6 && perpendicular < coil.width + grid,
+                "{}: width {perpendicular}",
+                file.display()
+            );
         }
         for gap in &gaps {
             let perpendicular = gap / std::f64::consts::SQRT_2;
-            assert!(perpendicular >= coil.spacing - 1e-6 && perpendicular < coil.spacing + grid, "{}: gap {perpendicular}", file.display());
+            assert!(
+                perpendicular >= coil.spacing - 1e-6 && perpendicular < coil.spacing + grid,
+                "{}: gap {perpendicular}",
+                file.display()
+            );
         }
     }
 }
@@ -242,9 +284,26 @@ fn gds_reads_back_with_its_layers_and_labels() {
                 _ => panic!("{}: unexpected element", file.display()),
             }
         }
-        let wanted = [tech.topmetal1, tech.topmetal2, tech.topvia2, tech.ind, tech.ind_pin, tech.pwell_block, tech.topmetal1_pin, tech.topmetal2_pin, tech.metal1, tech.activ, tech.cont, tech.psd];
+        let wanted = [
+            tech.topmetal1,
+            tech.topmetal2,
+            tech.topvia2,
+            tech.ind,
+            tech.ind_pin,
+            tech.pwell_block,
+            tech.topmetal1_pin,
+            tech.topmetal2_pin,
+            tech.metal1,
+            tech.activ,
+            tech.cont,
+            tech.psd,
+        ];
         for layer in wanted.iter().chain(tech.nofill) {
-            assert!(layers.contains(&(layer.layer, layer.datatype)), "{}: no shape on {layer:?}", file.display());
+            assert!(
+                layers.contains(&(layer.layer, layer.datatype)),
+                "{}: no shape on {layer:?}",
+                file.display()
+            );
         }
         let label = |text: &str, layer: Layer| (text.to_string(), layer.layer, layer.datatype);
         for expected in [
@@ -268,8 +327,21 @@ fn committed_views_are_the_drawn_ones() {
     let tech = sg13g2();
     for (file, coil, drawing) in coils() {
         let source = file.strip_prefix(root()).unwrap().display().to_string();
-        let [_, lef, cells] = views::paths([Path::new("build/gds"), &root().join("lef"), &root().join("cells")], &coil.name);
-        assert_eq!(std::fs::read_to_string(&lef).unwrap(), views::lef_text(&drawing, tech, &source).unwrap(), "{}", lef.display());
-        assert_eq!(std::fs::read_to_string(&cells).unwrap(), views::spice(&drawing, &source), "{}", cells.display());
+        let [_, lef, cells] = views::paths(
+            [Path::new("build/gds"), &root().join("lef"), &root().join("cells")],
+            &coil.name,
+        );
+        assert_eq!(
+            std::fs::read_to_string(&lef).unwrap(),
+            views::lef_text(&drawing, tech, &source).unwrap(),
+            "{}",
+            lef.display()
+        );
+        assert_eq!(
+            std::fs::read_to_string(&cells).unwrap(),
+            views::spice(&drawing, &source),
+            "{}",
+            cells.display()
+        );
     }
 }

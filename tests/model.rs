@@ -29,9 +29,16 @@ fn half_of_the_default_coil_is_half_the_current_sheet_inductance() {
     let root = env!("CARGO_MANIFEST_DIR");
     let folder = std::env::temp_dir().join(format!("luncoil-model-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
-    let deck = DECK.replace("MODEL", &format!("{root}/models/inductor3.spice")).replace("CELL", &format!("{root}/cells/coil.spice"));
+    let deck = DECK
+        .replace("MODEL", &format!("{root}/models/inductor3.spice"))
+        .replace("CELL", &format!("{root}/cells/coil.spice"));
     std::fs::write(folder.join("half.sp"), deck).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg("half.sp").current_dir(&folder).output().expect("ngspice must be installed");
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("half.sp")
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice must be installed");
     let text = String::from_utf8_lossy(&output.stdout);
     let half: f64 = text
         .lines()
@@ -47,5 +54,9 @@ fn half_of_the_default_coil_is_half_the_current_sheet_inductance() {
 
     // default coil: radius 75 um, 2 turns of 10 um at 2 um
     let whole = current_sheet(150e-6, 150e-6 - 2.0 * 2.0 * 10e-6 - 2.0 * 2e-6, 2.0);
-    assert!((half - whole / 2.0).abs() < 0.01 * whole / 2.0, "model {half:e} H, by hand {:e} H", whole / 2.0);
+    assert!(
+        (half - whole / 2.0).abs() < 0.01 * whole / 2.0,
+        "model {half:e} H, by hand {:e} H",
+        whole / 2.0
+    );
 }

@@ -52,7 +52,16 @@ pub fn inductors(netlist: &str) -> Result<Vec<DeckSizes>, String> {
 /// A SPICE number with an optional scale suffix, in base units.
 fn number(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
-    let scales = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9)];
+    let scales = [
+        ("meg", 1e6),
+        ("f", 1e-15),
+        ("p", 1e-12),
+        ("n", 1e-9),
+        ("u", 1e-6),
+        ("m", 1e-3),
+        ("k", 1e3),
+        ("g", 1e9),
+    ];
     for (suffix, scale) in scales {
         if let Some(stem) = lower.strip_suffix(suffix) {
             return stem.parse::<f64>().ok().map(|value| value * scale);
@@ -94,7 +103,12 @@ L$1 LA|label0x LC|label2x LB|label1x label3x inductor3 w=9.995u s=2u d=172.03u
 ";
 
     fn ours() -> DeckSizes {
-        DeckSizes { w_um: 9.995, s_um: 2.0, d_um: 172.03, nr_r: 3 }
+        DeckSizes {
+            w_um: 9.995,
+            s_um: 2.0,
+            d_um: 172.03,
+            nr_r: 3,
+        }
     }
 
     #[test]

@@ -23,7 +23,7 @@ pub struct Label {
     pub at: Point,
 }
 
-/// A port: its metal and the lead end outside IND, where the cell is joined.
+/// A port: its metal and the rectangle where the cell is joined, outside IND.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Port {
     pub name: &'static str,
@@ -58,6 +58,9 @@ const IND_MARGIN_NM: i64 = 2000;
 
 // IND pin rectangles, inside the IND edge
 const IND_PIN_NM: i64 = 1000;
+
+// substrate contacts beside LB
+const TIE_GAP_NM: i64 = 3000;
 
 #[derive(Clone, Copy, Debug)]
 struct Ring {
@@ -134,7 +137,12 @@ impl<'a> Builder<'a> {
         for k in 0..turns {
             let outer = radius - k as i64 * (width + spacing);
             let inner_diagonal = outer_diagonal - diagonal_width;
-            rings.push(Ring { outer, inner: outer - width, outer_diagonal, inner_diagonal });
+            rings.push(Ring {
+                outer,
+                inner: outer - width,
+                outer_diagonal,
+                inner_diagonal,
+            });
             outer_diagonal = inner_diagonal - diagonal_spacing;
         }
 
@@ -301,13 +309,19 @@ impl<'a> Builder<'a> {
         let (lower, upper) = ((x, bottom), (x + length, bottom + height));
         for n in 0..contacts {
             let left = x + enclosure + n * (size + space);
-            self.add(tech.cont, rectangle(left, bottom + enclosure, left + size, bottom + enclosure + size));
+            self.add(
+                tech.cont,
+                rectangle(left, bottom + enclosure, left + size, bottom + enclosure + size),
+            );
         }
         self.add(tech.activ, rectangle(lower.0, lower.1, upper.0, upper.1));
         self.add(tech.metal1, rectangle(lower.0, lower.1, upper.0, upper.1));
         let margin = nm(tech.psd_activ_enclosure).max((nm(tech.psd_min_width) - height + 1) / 2);
         let margin = up_to(self.grid, margin as f64);
-        self.add(tech.psd, rectangle(lower.0 - margin, lower.1 - margin, upper.0 + margin, upper.1 + margin));
+        self.add(
+            tech.psd,
+            rectangle(lower.0 - margin, lower.1 - margin, upper.0 + margin, upper.1 + margin),
+        );
         (lower, upper)
     }
 
@@ -374,7 +388,13 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     // crossings: a TopMetal2 bridge one way, a TopMetal1 bridge with vias the other
     for k in 0..turns - 1 {
         let end = builder.crossing_end(k);
-        let flip = |points: Vec<Point>| if crossing_on_top(turns, k) { points } else { mirror_y(&points) };
+        let flip = |points: Vec<Point>| {
+            if crossing_on_top(turns, k) {
+                points
+            } else {
+                mirror_y(&points)
+            }
+        };
         let upper = builder.bridge(k, end);
         let under = mirror_x(&builder.bridge(k, end + landing));
         builder.add(tm2, flip(upper));
@@ -409,21 +429,29 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     let notch = (width / 2, radius - builder.grid);
     let mut top = vec![(ind_half, ind_apothem)];
     if tap_on_top {
-        top.extend([(notch.0, ind_apothem), (notch.0, notch.1), (-notch.0, notch.1), (-notch.0, ind_apothem)]);
+        top.extend([
+            (notch.0, ind_apothem),
+            (notch.0, notch.1),
+            (-notch.0, notch.1),
+            (-notch.0, ind_apothem),
+        ]);
     }
     let ind: Vec<Point> = top
         .into_iter()
         .chain([
-        (-ind_half, ind_apothem),
-        (-ind_apothem, ind_half),
-        (-ind_apothem, -ind_half),
-        (-ind_half, -ind_apothem),
-        (ind_half, -ind_apothem),
-        (ind_apothem, -ind_half),
-        (ind_apothem, ind_half),
+            (-ind_half, ind_apothem),
+            (-ind_apothem, ind_half),
+            (-ind_apothem, -ind_half),
+            (-ind_half, -ind_apothem),
+            (ind_half, -ind_apothem),
+            (ind_apothem, -ind_half),
+            (ind_apothem, ind_half),
         ])
         .collect();
-    for &layer in std::iter::once(&tech.ind).chain(std::iter::once(&tech.pwell_block)).chain(tech.nofill) {
+    for &layer in std::iter::once(&tech.ind)
+        .chain(std::iter::once(&tech.pwell_block))
+        .chain(tech.nofill)
+    {
         builder.add(layer, ind.clone());
     }
 
@@ -437,24 +465,61 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     ];
     for (name, metal, label_layer, centre, sign) in port_places {
         let (x0, x1) = (centre - width / 2, centre + width / 2);
-        let edge = if name == "LC" && tap_on_top { notch.1 } else { sign * ind_apothem };
+        let edge = if name == "LC" && tap_on_top {
+            notch.1
+        } else {
+            sign * ind_apothem
+        };
         let pin_y = (edge, edge - sign * IND_PIN_NM);
-        builder.add(tech.ind_pin, rectangle(x0, pin_y.0.min(pin_y.1), x1, pin_y.0.max(pin_y.1)));
-        labels.push(Label { layer: tech.ind_text, text: name.into(), at: (centre, edge - sign * IND_PIN_NM / 2) });
+        builder.add(
+            tech.ind_pin,
+            rectangle(x0, pin_y.0.min(pin_y.1), x1, pin_y.0.max(pin_y.1)),
+        );
+        labels.push(Label {
+            layer: tech.ind_text,
+            text: name.into(),
+            at: (centre, edge - sign * IND_PIN_NM / 2),
+        });
 
-        let outside = (sign * ind_apothem.max(radius), sign * lead_end);
+        let outside = (sign * ind_apothem, sign * lead_end);
         let (y0, y1) = (outside.0.min(outside.1), outside.0.max(outside.1));
-        let pin_layer = if metal == tm1 { tech.topmetal1_pin } else { tech.topmetal2_pin };
+        let pin_layer = if metal == tm1 {
+            tech.topmetal1_pin
+        } else {
+            tech.topmetal2_pin
+        };
         builder.add(pin_layer, rectangle(x0, y0, x1, y1));
-        labels.push(Label { layer: label_layer, text: name.into(), at: (centre, (y0 + y1) / 2) });
-        ports.push(Port { name, metal, lower: (x0, y0), upper: (x1, y1) });
+        labels.push(Label {
+            layer: label_layer,
+            text: name.into(),
+            at: (centre, (y0 + y1) / 2),
+        });
+        ports.push(Port {
+            name,
+            metal,
+            lower: (x0, y0),
+            upper: (x1, y1),
+        });
     }
-    labels.push(Label { layer: tech.text, text: "inductor3".into(), at: (0, 0) });
+    labels.push(Label {
+        layer: tech.text,
+        text: "inductor3".into(),
+        at: (0, 0),
+    });
 
     // The substrate is reached by a row of contacts outside IND, beside LB.
-    let tie = builder.substrate_tie(lead + width / 2 + 3 * width.min(1000), -(ind_apothem + lead_end) / 2);
-    labels.push(Label { layer: tech.metal1_label, text: "B".into(), at: ((tie.0.0 + tie.1.0) / 2, (tie.0.1 + tie.1.1) / 2) });
-    ports.push(Port { name: "B", metal: tech.metal1, lower: tie.0, upper: tie.1 });
+    let tie = builder.substrate_tie(lead + width / 2 + TIE_GAP_NM, -(ind_apothem + lead_end) / 2);
+    labels.push(Label {
+        layer: tech.metal1_label,
+        text: "B".into(),
+        at: ((tie.0.0 + tie.1.0) / 2, (tie.0.1 + tie.1.1) / 2),
+    });
+    ports.push(Port {
+        name: "B",
+        metal: tech.metal1,
+        lower: tie.0,
+        upper: tie.1,
+    });
 
     // The deck's d is the top edge of the metal inside IND less the windings, which is the inner diameter.
     let n = turns as i64;
@@ -476,12 +541,25 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     let polygons = builder
         .polygons
         .into_iter()
-        .map(|polygon| Polygon { layer: polygon.layer, points: polygon.points.into_iter().map(shift).collect() })
+        .map(|polygon| Polygon {
+            layer: polygon.layer,
+            points: polygon.points.into_iter().map(shift).collect(),
+        })
         .collect();
-    let labels = labels.into_iter().map(|label| Label { at: shift(label.at), ..label }).collect();
+    let labels = labels
+        .into_iter()
+        .map(|label| Label {
+            at: shift(label.at),
+            ..label
+        })
+        .collect();
     let ports = ports
         .into_iter()
-        .map(|port| Port { lower: shift(port.lower), upper: shift(port.upper), ..port })
+        .map(|port| Port {
+            lower: shift(port.lower),
+            upper: shift(port.upper),
+            ..port
+        })
         .collect();
 
     Ok(Drawing {

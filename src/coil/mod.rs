@@ -1,5 +1,5 @@
 pub mod geometry;
 pub mod views;
 
-pub use geometry::{draw, DeckSizes, Drawing};
+pub use geometry::{DeckSizes, Drawing, draw};
 pub mod deck;

@@ -17,7 +17,11 @@ pub const GENERATOR: &str = "luncoil draw";
 pub fn gds(drawing: &Drawing) -> GdsLibrary {
     let mut cell = GdsStruct::new(drawing.name.clone());
     for polygon in &drawing.polygons {
-        let mut xy: Vec<GdsPoint> = polygon.points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect();
+        let mut xy: Vec<GdsPoint> = polygon
+            .points
+            .iter()
+            .map(|&(x, y)| GdsPoint::new(x as i32, y as i32))
+            .collect();
         xy.push(xy[0].clone());
         cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
             layer: polygon.layer.layer,
@@ -46,7 +50,10 @@ fn um(value: i64) -> LefDecimal {
 }
 
 fn rect(lower: (i64, i64), upper: (i64, i64)) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(lower.0), um(lower.1)), LefPoint::new(um(upper.0), um(upper.1))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(um(lower.0), um(lower.1)),
+        LefPoint::new(um(upper.0), um(upper.1)),
+    ))
 }
 
 /// The abstract: the three ports on their metals and the coil area blocked on every metal.
@@ -84,17 +91,25 @@ pub fn lef(drawing: &Drawing, tech: &Tech) -> LefLibrary {
     let (xs, ys): (Vec<i64>, Vec<i64>) = drawing.ind.iter().copied().unzip();
     let lower = (*xs.iter().min().unwrap(), *ys.iter().min().unwrap());
     let upper = (*xs.iter().max().unwrap(), *ys.iter().max().unwrap());
-    let obs = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-        .iter()
-        .map(|name| LefLayerGeometries {
-            layer_name: name.to_string(),
-            geometries: vec![rect(lower, upper)],
-            vias: vec![],
-            except_pg_net: None,
-            spacing: None,
-            width: None,
-        })
-        .collect();
+    let obs = [
+        "Metal1",
+        "Metal2",
+        "Metal3",
+        "Metal4",
+        "Metal5",
+        "TopMetal1",
+        "TopMetal2",
+    ]
+    .iter()
+    .map(|name| LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: vec![rect(lower, upper)],
+        vias: vec![],
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    })
+    .collect();
 
     let cell = LefMacro {
         name: drawing.name.clone(),
@@ -107,13 +122,22 @@ pub fn lef(drawing: &Drawing, tech: &Tech) -> LefLibrary {
         size: Some((um(drawing.size.0), um(drawing.size.1))),
         ..Default::default()
     };
-    LefLibrary { macros: vec![cell], version: Some(LefDecimal::new(58, 1)), ..Default::default() }
+    LefLibrary {
+        macros: vec![cell],
+        version: Some(LefDecimal::new(58, 1)),
+        ..Default::default()
+    }
 }
 
 /// The LEF text, led by a comment naming its generator and description.
 pub fn lef_text(drawing: &Drawing, tech: &Tech, source: &str) -> Result<String, String> {
-    let body = lef(drawing, tech).to_string().map_err(|problem| format!("cannot write the LEF: {problem:?}"))?;
-    Ok(format!("# {}, written by {GENERATOR} from {source}\n{body}", drawing.name))
+    let body = lef(drawing, tech)
+        .to_string()
+        .map_err(|problem| format!("cannot write the LEF: {problem:?}"))?;
+    Ok(format!(
+        "# {}, written by {GENERATOR} from {source}\n{body}",
+        drawing.name
+    ))
 }
 
 fn value(um: f64) -> String {
@@ -141,5 +165,9 @@ pub fn spice(drawing: &Drawing, source: &str) -> String {
 /// Where `luncoil draw` puts the GDS, the LEF and the schematic of a cell.
 pub fn paths(folders: [&Path; 3], name: &str) -> [std::path::PathBuf; 3] {
     let [gds, lef, cells] = folders;
-    [gds.join(format!("{name}.gds")), lef.join(format!("{name}.lef")), cells.join(format!("{name}.spice"))]
+    [
+        gds.join(format!("{name}.gds")),
+        lef.join(format!("{name}.lef")),
+        cells.join(format!("{name}.spice")),
+    ]
 }

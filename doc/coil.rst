@@ -1,0 +1,173 @@
+The coil cell
+=============
+
+The coil is a symmetric octagonal spiral with a centre tap, drawn by ``luncoil
+draw`` from a description such as ``designs/coil.toml``. The windings are on
+TopMetal2 and each crossing between two neighbouring windings has one bridge on
+TopMetal2 and one on TopMetal1, joined to the windings by TopVia2 arrays. The
+same geometry gives the GDS, the LEF and the SPICE schematic, so the three views
+can't drift apart.
+
+Geometry
+--------
+
+Ring 0 is the outermost winding. Its outer edge on the four flats lies at the
+description's radius from the centre, and each further ring steps in by width
+plus spacing. The crossings alternate between the top and bottom flats. The
+electrical midpoint sits on ring 0, so the centre tap LC leaves it on TopMetal2
+without crossing another winding. The ends LA and LB sit on the innermost ring at
+the bottom and run out on TopMetal1 under the other windings. This is the
+arrangement that the kit's LVS deck expects of an ``inductor3`` ("SG13G2 Layout
+Rules", section 6.12).
+
+With an even number of turns the midpoint is at the bottom, next to the ends, and
+all three leads leave on the same side. With an odd number it is at the top, and
+LC leaves upwards. A symmetric spiral can't do otherwise unless a lead crosses the
+middle of the coil.
+
+Every vertex lies on the 5 nm grid and every edge is at a multiple of 45 degrees.
+The flats are exact. On the 45 degree edges the perpendicular width and spacing
+are rounded up to the grid, so they are at most 3.6 nm wider than described and
+never narrower. The crossing bridges keep at least the described spacing to the
+winding ends around them, and the TopMetal1 leads keep TM1.b to the TopMetal1
+bridges of the bottom crossings. A radius too small for the crossings or the ends
+is refused with a message that names ``coil.radius``.
+
+The kit's inductor marking covers the coil: IND, PWell block and the no-fill
+layers as one octagon 2 um past the outer winding, the ``inductor3`` text in the
+centre, and an IND pin rectangle with its IND text on each lead at the IND edge.
+Outside IND each lead runs on to the cell edge, where its label and pin shape
+are. A row of substrate contacts on Metal1 beside LB is the port B, so that the
+substrate terminal of the inductor can be labelled on metal.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Meaning
+   * - LA
+     - TopMetal1
+     - one end, left of the axis
+   * - LC
+     - TopMetal2
+     - centre tap, on the axis (bottom for an even number of turns, top for an odd one)
+   * - LB
+     - TopMetal1
+     - the other end, right of the axis
+   * - B
+     - Metal1
+     - substrate, through a row of contacts outside IND
+
+The deck orders the terminals of an ``inductor3`` by the x position of its
+ports, so LA, LC and LB must lie left to right, which the drawing keeps.
+
+What the deck measures
+----------------------
+
+The schematic carries the sizes that the kit's LVS deck derives from the drawn
+shapes, and signoff holds them to 1%. The deck reads ``w`` and ``s`` as the least
+width and spacing of TopMetal2 inside IND, ``nr_r`` as the number of separate
+TopMetal2 pieces inside IND, and ``d`` from the top edge of the metal's extent,
+less the windings. The drawing has exactly as many TopMetal2 pieces as turns, so
+``d`` comes out as the inner diameter across the flats.
+
+The deck drops every edge of the extent that touches a port, and with it every
+edge that touches such an edge. With LC at the top and the ends at the bottom
+nothing would be left and ``d`` would read 0. So with an odd number of turns the
+IND marking is notched at LC to one grid step inside the outer winding. The deck
+then reads the width there as 5 nm narrow, and the schematic carries that value
+(9.995u for a 10 um coil). The metal itself is not changed.
+
+``luncoil deck-check`` compares luncoil's sizes with the netlist that the deck
+extracted during sign-off, and CI runs it on every coil.
+
+Test coils
+----------
+
+The default coil and five test coils under ``tests/cases/coils/`` span 2 to 5
+turns, widths of 4 um to 20 um and radii of 50 um to 150 um. All six passed DRC,
+LVS and LEF, and the sizes below are the deck's, in the run ``bash .ci/run`` on
+commit e7c7abd (a fresh clone with an empty HOME).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Turns
+     - Width (um)
+     - Radius (um)
+     - Deck w, s, d (um), nr_r
+   * - ``coil``
+     - 2
+     - 10
+     - 75
+     - 10, 2, 106, 2
+   * - ``coil_t2w6r50``
+     - 2
+     - 6
+     - 50
+     - 6, 2, 72, 2
+   * - ``coil_t2w20r150``
+     - 2
+     - 20
+     - 150
+     - 20, 2, 216, 2
+   * - ``coil_t3w10r120``
+     - 3
+     - 10
+     - 120
+     - 9.995, 2, 172.03, 3
+   * - ``coil_t4w6r100``
+     - 4
+     - 6
+     - 100
+     - 6, 2, 140, 4
+   * - ``coil_t5w4r80``
+     - 5
+     - 4
+     - 80
+     - 3.995, 2, 104.05, 5
+
+In that run DRC of ``coil`` took 7 s and LVS 4 s, the five test coils took 7 s
+of DRC and 5 s of LVS together, and the whole of ``.ci/run`` took 49 s on
+8 cores.
+
+The test coils are judged by ``signoff/coils.toml`` for DRC, LVS and LEF only.
+Their extraction needs the coil's own netlist with the substrate network, which
+is not built yet, so they join the cells of ``signoff/vco.toml`` with it.
+
+Model
+-----
+
+``models/inductor3.spice`` is a first model, so that netlists holding the coil
+can be read and simulated. Each half is the current-sheet inductance of an
+octagon in series with the TopMetal2 squares, with a parallel-plate oxide
+capacitance to B. The halves are not coupled, and there is no skin effect,
+current crowding or substrate loss yet. For the default coil it gives 0.447 nH
+from LA to LC, half of the 0.893 nH that the expression gives for the whole coil
+by hand (``cargo test --release --test model`` on commit 5bc7bd2). The
+coil model of the plan replaces it.
+
+Faults
+------
+
+Two faults are planted as patches to the generator and run by the ``faults``
+check of ``signoff run signoff/vco.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``centre_tap_open``
+     - the centre tap lead starts 2 um short of the outer winding
+     - lvs of ``coil``
+   * - ``spiral_space_cut``
+     - the windings step in by 0.5 um less than width plus spacing, so a
+       2.0 um spacing is drawn at 1.5 um
+     - drc of ``coil``, rule TM2.b
