@@ -207,21 +207,15 @@ fn windings_on_the_diagonals_are_never_closer_than_described() {
         let lower: Vec<(f64, f64)> = column.into_iter().filter(|&(_, b)| b < centre_y).collect();
         let (widths, gaps) = widths_and_gaps(&lower, centre_y, false);
         assert_eq!(widths.len(), coil.turns as usize, "{}: {widths:?}", file.display());
-        for width in &widths {
-            let perpendicular = width / std::f64::consts::SQRT_2;
-            assert!(
-                perpendicular >= coil.width - 1e-6 && perpendicular < coil.width + grid,
-                "{}: width {perpendicular}",
-                file.display()
-            );
-        }
-        for gap in &gaps {
-            let perpendicular = gap / std::f64::consts::SQRT_2;
-            assert!(
-                perpendicular >= coil.spacing - 1e-6 && perpendicular < coil.spacing + grid,
-                "{}: gap {perpendicular}",
-                file.display()
-            );
+        for (measured, described, what) in [(&widths, coil.width, "width"), (&gaps, coil.spacing, "gap")] {
+            for length in measured {
+                let perpendicular = length / std::f64::consts::SQRT_2;
+                assert!(
+                    perpendicular >= described - 1e-6 && perpendicular < described + grid,
+                    "{}: {what} {perpendicular}",
+                    file.display()
+                );
+            }
         }
     }
 }
@@ -233,17 +227,16 @@ fn crossings_keep_topmetal2_apart() {
     for (file, coil, drawing) in coils() {
         let tm2 = on(&drawing, &[tech.topmetal2]);
         let mut least = f64::MAX;
-        for step in (0..drawing.size.1).step_by(100) {
-            let row = scan_row(&tm2, step as f64 + 2.5);
-            for pair in row.windows(2) {
+        let mut note = |intervals: Vec<(f64, f64)>| {
+            for pair in intervals.windows(2) {
                 least = least.min((pair[1].0 - pair[0].1) / 1000.0);
             }
+        };
+        for step in (0..drawing.size.1).step_by(100) {
+            note(scan_row(&tm2, step as f64 + 2.5));
         }
         for step in (0..drawing.size.0).step_by(100) {
-            let column = scan_column(&tm2, step as f64 + 2.5);
-            for pair in column.windows(2) {
-                least = least.min((pair[1].0 - pair[0].1) / 1000.0);
-            }
+            note(scan_column(&tm2, step as f64 + 2.5));
         }
         assert!(least >= coil.spacing - 1e-6, "{}: a gap of {least} um", file.display());
     }
