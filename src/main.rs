@@ -37,10 +37,15 @@ enum Command {
     DeckCheck { description: PathBuf, netlist: PathBuf },
 }
 
-fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
+fn drawn(description: &Path) -> Result<(&'static tech::Tech, coil::Drawing), String> {
     let coil = spec::read(description).map_err(|problem| problem.to_string())?;
     let tech = tech::lookup(&coil.kit).expect("kit checked when read");
     let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
+    Ok((tech, drawing))
+}
+
+fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
+    let (tech, drawing) = drawn(description)?;
 
     // every view is made before any file is written
     let source = description.display().to_string();
@@ -65,9 +70,7 @@ fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
 }
 
 fn sizes(description: &Path) -> Result<(), String> {
-    let coil = spec::read(description).map_err(|problem| problem.to_string())?;
-    let tech = tech::lookup(&coil.kit).expect("kit checked when read");
-    let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
+    let (_, drawing) = drawn(description)?;
     let deck = drawing.deck;
     println!(
         "w = {}\ns = {}\nd = {}\nnr_r = {}",
@@ -77,19 +80,17 @@ fn sizes(description: &Path) -> Result<(), String> {
 }
 
 fn deck_check(description: &Path, netlist: &Path) -> Result<(), String> {
-    let coil = spec::read(description).map_err(|problem| problem.to_string())?;
-    let tech = tech::lookup(&coil.kit).expect("kit checked when read");
-    let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
+    let (_, drawing) = drawn(description)?;
     let text = std::fs::read_to_string(netlist).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
     let lines =
         coil::deck::differences(&drawing.deck, &text).map_err(|problem| format!("{}: {problem}", netlist.display()))?;
     if !lines.is_empty() {
-        return Err(format!("{}: {}", coil.name, lines.join("; ")));
+        return Err(format!("{}: {}", drawing.name, lines.join("; ")));
     }
     let deck = drawing.deck;
     println!(
         "{}: w {} s {} d {} nr_r {} as the deck extracted",
-        coil.name, deck.w_um, deck.s_um, deck.d_um, deck.nr_r
+        drawing.name, deck.w_um, deck.s_um, deck.d_um, deck.nr_r
     );
     Ok(())
 }

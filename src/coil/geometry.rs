@@ -50,7 +50,6 @@ pub struct Drawing {
     pub ind: Vec<Point>,
     pub size: Point,
     pub deck: DeckSizes,
-    pub turns: u32,
 }
 
 // IND reaches this far past the outer winding
@@ -570,6 +569,5 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
         ind: ind.into_iter().map(shift).collect(),
         size: (max_x - min_x, max_y - min_y),
         deck,
-        turns: coil.turns,
     })
 }

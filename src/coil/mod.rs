@@ -1,5 +1,5 @@
+pub mod deck;
 pub mod geometry;
 pub mod views;
 
 pub use geometry::{DeckSizes, Drawing, draw};
-pub mod deck;

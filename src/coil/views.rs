@@ -56,7 +56,7 @@ fn rect(lower: (i64, i64), upper: (i64, i64)) -> LefGeometry {
     ))
 }
 
-/// The abstract: the three ports on their metals and the coil area blocked on every metal.
+/// The abstract: every port on its metal, and the IND area blocked on every metal.
 pub fn lef(drawing: &Drawing, tech: &Tech) -> LefLibrary {
     let metal_name = |layer| {
         if layer == tech.topmetal1 {
