@@ -5,6 +5,7 @@ use std::path::Path;
 
 use toml::Value;
 
+use crate::coil::geometry::IND_MARGIN_NM;
 use crate::tech::{self, Tech};
 
 /// A coil as described, in um, before anything is drawn.
@@ -41,50 +42,58 @@ fn error(key: &str, message: impl Into<String>) -> DescriptionError {
     }
 }
 
-/// The range that a coil key may take, in its own unit.
+/// The range that a coil key may take, in its own unit, and where it comes from.
 #[derive(Clone, Copy, Debug)]
 pub struct Bound {
     pub key: &'static str,
     pub min: f64,
     pub max: f64,
+    pub source: &'static str,
 }
 
 /// The bounds of every number of the `[coil]` table on this kit.
 ///
 /// Width and spacing start at the TopMetal rules, and the width stops where
-/// the kit's slit rule would need slits in the leads outside IND. The radius
-/// bound here is only the outer envelope; whether the turns fit inside it is
-/// decided by the geometry.
+/// the kit's slit rule would need slits in the leads outside IND. The no-fill
+/// marking reaches past the outer winding, and GFil.i caps its size, so the
+/// radius stops there. Whether the turns fit inside the radius is decided by
+/// the geometry.
 pub fn bounds(tech: &Tech) -> [Bound; 5] {
     let narrowest = tech
         .tm2_min_width
         .max(tech.tm1_min_width)
         .max(tech.tv2_size + 2.0 * tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure));
+    let widest_radius = tech.gatpoly_nofill_max / 2.0 - IND_MARGIN_NM as f64 / 1000.0;
     [
         Bound {
             key: "coil.radius",
             min: 20.0,
-            max: 500.0,
+            max: widest_radius,
+            source: "um; GFil.i caps the no-fill marking around the coil",
         },
         Bound {
             key: "coil.turns",
             min: 2.0,
             max: 5.0,
+            source: "turns",
         },
         Bound {
             key: "coil.width",
             min: narrowest,
             max: tech.metal_slit_width,
+            source: "um; from TM2.a and the TopVia2 enclosure to Slt.c",
         },
         Bound {
             key: "coil.spacing",
             min: tech.tm2_min_space,
             max: 20.0,
+            source: "um; from TM2.b",
         },
         Bound {
             key: "coil.lead",
             min: 5.0,
             max: 200.0,
+            source: "um",
         },
     ]
 }
@@ -195,7 +204,7 @@ fn check_bounds(description: &CoilDescription, tech: &Tech) -> Result<(), Descri
         if value < bound.min || value > bound.max {
             return Err(error(
                 bound.key,
-                format!("{value} is outside {} to {}", bound.min, bound.max),
+                format!("{value} is outside {} to {} {}", bound.min, bound.max, bound.source),
             ));
         }
     }
@@ -297,7 +306,7 @@ lead = 20.0
             parse(
                 &GOOD
                     .replace("turns = 2", "turns = 5")
-                    .replace("radius = 75.0", "radius = 200.0")
+                    .replace("radius = 75.0", "radius = 198.0")
             )
             .is_ok()
         );

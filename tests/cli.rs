@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::Command;
 
-fn folder(name: &str) -> PathBuf {
+fn folder_for(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("luncoil-cli-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
@@ -33,7 +33,7 @@ fn good() -> String {
 
 #[test]
 fn draw_writes_three_views() {
-    let into = folder("good");
+    let into = folder_for("good");
     let output = draw(&good(), &into);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     for view in ["gds/coil.gds", "lef/coil.lef", "cells/coil.spice"] {
@@ -52,7 +52,7 @@ fn a_refused_description_writes_nothing_and_names_its_key() {
         (good().replace("lead = 20.0", "lead = 20.0\nguard = true"), "coil.guard"),
     ];
     for (index, (text, key)) in cases.iter().enumerate() {
-        let into = folder(&format!("bad{index}"));
+        let into = folder_for(&format!("bad{index}"));
         let output = draw(text, &into);
         assert!(!output.status.success(), "{key}: accepted");
         let said = String::from_utf8_lossy(&output.stderr);
@@ -66,6 +66,33 @@ fn a_refused_description_writes_nothing_and_names_its_key() {
             vec![std::ffi::OsString::from("coil.toml")],
             "{key}: wrote {written:?}"
         );
+        std::fs::remove_dir_all(&into).unwrap();
+    }
+}
+
+#[test]
+fn descriptions_past_the_bounds_are_refused() {
+    let expected = [
+        ("coil_t4w15s3r198p01.toml", "coil.radius"),
+        ("rand_t4w21p0s3p0r241.toml", "coil.radius"),
+    ];
+    let folder = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/coils/refused");
+    let mut files: Vec<String> = std::fs::read_dir(folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    files.sort();
+    let named: Vec<&str> = expected.iter().map(|(file, _)| *file).collect();
+    assert_eq!(files, named, "every refused case needs its key here");
+
+    for (file, key) in expected {
+        let text = std::fs::read_to_string(format!("{folder}/{file}")).unwrap();
+        let into = folder_for(file);
+        let output = draw(&text, &into);
+        assert!(!output.status.success(), "{file}: accepted");
+        let said = String::from_utf8_lossy(&output.stderr);
+        assert!(said.contains(key), "{file}: said {said}");
+        assert_eq!(std::fs::read_dir(&into).unwrap().count(), 1, "{file}: wrote views");
         std::fs::remove_dir_all(&into).unwrap();
     }
 }

@@ -1,47 +1,13 @@
-use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
+mod common;
 
+use std::collections::BTreeSet;
+use std::path::Path;
+
+use common::{coils, descriptions, on, root, sg13g2};
 use luncoil::coil::geometry::{Drawing, Point, Polygon};
 use luncoil::coil::{draw, views};
 use luncoil::spec;
-use luncoil::tech::{self, Layer, Tech};
-
-fn sg13g2() -> &'static Tech {
-    tech::lookup("ihp-sg13g2").unwrap()
-}
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// The default coil and every test coil.
-fn coils() -> Vec<(PathBuf, spec::CoilDescription, Drawing)> {
-    let mut files = vec![root().join("designs/coil.toml")];
-    let mut cases: Vec<PathBuf> = std::fs::read_dir(root().join("tests/cases/coils"))
-        .unwrap()
-        .map(|entry| entry.unwrap().path())
-        .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
-        .collect();
-    cases.sort();
-    files.extend(cases);
-    files
-        .into_iter()
-        .map(|file| {
-            let coil = spec::read(&file).unwrap();
-            let drawing = draw(&coil, sg13g2()).unwrap();
-            (file, coil, drawing)
-        })
-        .collect()
-}
-
-fn on(drawing: &Drawing, layers: &[Layer]) -> Vec<Polygon> {
-    drawing
-        .polygons
-        .iter()
-        .filter(|polygon| layers.contains(&polygon.layer))
-        .cloned()
-        .collect()
-}
+use luncoil::tech::Layer;
 
 /// Where a horizontal line at y (between grid points) crosses the polygons, as merged intervals in nm.
 fn scan_row(polygons: &[Polygon], y: f64) -> Vec<(f64, f64)> {
@@ -337,4 +303,21 @@ fn committed_views_are_the_drawn_ones() {
             cells.display()
         );
     }
+}
+
+#[test]
+fn every_test_coil_is_signed_off() {
+    let text = std::fs::read_to_string(root().join("signoff/coils.toml")).unwrap();
+    let configuration: toml::Table = text.parse().unwrap();
+    let listed: BTreeSet<String> = configuration["cell"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|cell| cell["name"].as_str().unwrap().to_string())
+        .collect();
+    let cases: BTreeSet<String> = descriptions("tests/cases/coils")
+        .iter()
+        .map(|file| spec::read(file).unwrap().name)
+        .collect();
+    assert_eq!(listed, cases);
 }

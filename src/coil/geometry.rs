@@ -52,8 +52,8 @@ pub struct Drawing {
     pub deck: DeckSizes,
 }
 
-// IND reaches this far past the outer winding
-const IND_MARGIN_NM: i64 = 2000;
+// IND and the no-fill layers reach this far past the outer winding
+pub const IND_MARGIN_NM: i64 = 2000;
 
 // IND pin rectangles, inside the IND edge
 const IND_PIN_NM: i64 = 1000;
@@ -424,8 +424,10 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     // With an odd number of turns the tap leaves at the top. The deck takes d from
     // the top edge of the metal's extent and drops every edge that touches a port,
     // so IND is notched there one grid step into the outer winding. The deck then
-    // reads that winding one grid step narrow, and the schematic says so.
-    let notch = (width / 2, radius - builder.grid);
+    // reads that winding one grid step narrow, and the schematic says so. The deck
+    // also reads the notch's walls as a space in TopMetal2, so the notch is never
+    // narrower than the winding spacing.
+    let notch = (width.max(builder.spacing) / 2, radius - builder.grid);
     let mut top = vec![(ind_half, ind_apothem)];
     if tap_on_top {
         top.extend([

@@ -49,6 +49,7 @@ pub struct Tech {
     pub activ_cont_enclosure: f64,
     pub psd_activ_enclosure: f64,
     pub psd_min_width: f64,
+    pub gatpoly_nofill_max: f64,
 
     // stack
     pub tm1_thickness_um: f64,
@@ -174,6 +175,10 @@ pub static SG13G2: Tech = Tech {
     psd_activ_enclosure: 0.03,
     // "SG13G2 Layout Rules", 5.10 pSD.a
     psd_min_width: 0.31,
+
+    // filler exclusion
+    // "SG13G2 Layout Rules", 5.9 GFil.i, the largest GatPoly:nofill is 400 um by 400 um
+    gatpoly_nofill_max: 400.0,
 
     // thickness
     // "SG13G2 Process Specification", 2.16 Layer Thickness Values, TTM1

@@ -15,7 +15,7 @@ Both build luncoil with cargo first. `make layout` draws every coil from source 
 |---|---|---|
 | `tech.kit` | the process kit | `ihp-sg13g2` |
 | `coil.name` | the cell name | letters, digits and `_` |
-| `coil.radius` | outer radius, centre to the outer edge of the flats, um | 20 to 500, and room for the turns |
+| `coil.radius` | outer radius, centre to the outer edge of the flats, um | 20 to 198 (GFil.i), and room for the turns |
 | `coil.turns` | number of turns | 2 to 5 |
 | `coil.width` | track width, um | 2 to 30 (TM2.a to Slt.c) |
 | `coil.spacing` | winding spacing, um | 2 to 20 (from TM2.b) |
