@@ -321,3 +321,23 @@ fn every_test_coil_is_signed_off() {
         .collect();
     assert_eq!(listed, cases);
 }
+
+#[test]
+fn no_fill_marking_stays_within_gfil_i() {
+    // GatPoly nofill is the layer that GFil.i caps; the largest test coils reach the cap exactly
+    let tech = sg13g2();
+    let gatpoly_nofill = Layer { layer: 5, datatype: 23 };
+    assert!(tech.nofill.contains(&gatpoly_nofill));
+    let cap = (tech.gatpoly_nofill_max * 1000.0).round() as i64;
+    let mut widest = 0;
+    for (file, _, drawing) in coils() {
+        let shapes = on(&drawing, &[gatpoly_nofill]);
+        assert_eq!(shapes.len(), 1, "{}", file.display());
+        let xs = shapes[0].points.iter().map(|point| point.0);
+        let ys = shapes[0].points.iter().map(|point| point.1);
+        let across = (xs.clone().max().unwrap() - xs.min().unwrap()).max(ys.clone().max().unwrap() - ys.min().unwrap());
+        assert!(across <= cap, "{}: {across} nm across", file.display());
+        widest = widest.max(across);
+    }
+    assert_eq!(widest, cap);
+}
