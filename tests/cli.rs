@@ -42,6 +42,25 @@ fn draw_writes_three_views() {
     std::fs::remove_dir_all(&into).unwrap();
 }
 
+/// Draws a description that must be refused, naming its key and writing nothing.
+fn assert_refused(text: &str, key: &str, case: &str) {
+    let into = folder_for(case);
+    let output = draw(text, &into);
+    assert!(!output.status.success(), "{case}: accepted");
+    let said = String::from_utf8_lossy(&output.stderr);
+    assert!(said.contains(key), "{case}: said {said}");
+    let written: Vec<_> = std::fs::read_dir(&into)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name())
+        .collect();
+    assert_eq!(
+        written,
+        vec![std::ffi::OsString::from("coil.toml")],
+        "{case}: wrote {written:?}"
+    );
+    std::fs::remove_dir_all(&into).unwrap();
+}
+
 #[test]
 fn a_refused_description_writes_nothing_and_names_its_key() {
     let cases = [
@@ -52,21 +71,7 @@ fn a_refused_description_writes_nothing_and_names_its_key() {
         (good().replace("lead = 20.0", "lead = 20.0\nguard = true"), "coil.guard"),
     ];
     for (index, (text, key)) in cases.iter().enumerate() {
-        let into = folder_for(&format!("bad{index}"));
-        let output = draw(text, &into);
-        assert!(!output.status.success(), "{key}: accepted");
-        let said = String::from_utf8_lossy(&output.stderr);
-        assert!(said.contains(key), "{key}: said {said}");
-        let written: Vec<_> = std::fs::read_dir(&into)
-            .unwrap()
-            .map(|entry| entry.unwrap().file_name())
-            .collect();
-        assert_eq!(
-            written,
-            vec![std::ffi::OsString::from("coil.toml")],
-            "{key}: wrote {written:?}"
-        );
-        std::fs::remove_dir_all(&into).unwrap();
+        assert_refused(text, key, &format!("bad{index}"));
     }
 }
 
@@ -87,12 +92,6 @@ fn descriptions_past_the_bounds_are_refused() {
 
     for (file, key) in expected {
         let text = std::fs::read_to_string(format!("{folder}/{file}")).unwrap();
-        let into = folder_for(file);
-        let output = draw(&text, &into);
-        assert!(!output.status.success(), "{file}: accepted");
-        let said = String::from_utf8_lossy(&output.stderr);
-        assert!(said.contains(key), "{file}: said {said}");
-        assert_eq!(std::fs::read_dir(&into).unwrap().count(), 1, "{file}: wrote views");
-        std::fs::remove_dir_all(&into).unwrap();
+        assert_refused(&text, key, file);
     }
 }
