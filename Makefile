@@ -3,8 +3,9 @@
 CARGO ?= cargo
 LUNCOIL := target/release/luncoil
 COILS := designs/coil.toml $(sort $(wildcard tests/cases/coils/*.toml))
+PYTHON ?= python3
 
-.PHONY: coil layout views test signoff deck-check luncoil
+.PHONY: coil layout reference views test signoff deck-check luncoil bench-coil FORCE
 
 # the default coil, with its committed views
 coil: luncoil
@@ -13,20 +14,45 @@ coil: luncoil
 luncoil:
 	$(CARGO) build --release --locked
 
-# every coil from source: GDS, and the LEF and schematic beside the committed ones
+# every coil from source: GDS, own extraction, and the LEF, schematic and model beside the committed ones
 layout: luncoil
 	@for coil in $(COILS); do \
-		$(LUNCOIL) draw $$coil --gds build/gds --lef build/lef --cells build/cells || exit 1; \
+		$(LUNCOIL) draw $$coil --gds build/gds --lef build/lef --cells build/cells --extracted build/extracted || exit 1; \
 	done
+	$(LUNCOIL) model --out build/models/inductor3.spice
 
-# rewrite the committed LEF and schematics
-views: luncoil
-	@for coil in $(COILS); do $(LUNCOIL) draw $$coil || exit 1; done
+# the filament reference: the shipped coil's card, and the sums on every coil that the model is fitted to
+reference: layout
+	$(MAKE) --no-print-directory build/models/coil_card.spice build/reference/filament_sums.csv
+
+%/coil_card.spice: FORCE
+	@mkdir -p $(dir $@)
+	$(PYTHON) verify/neumann.py build/gds/coil.gds --card $@.new >/dev/null
+	$(LUNCOIL) sizes --card designs/coil.toml >> $@.new
+	mv $@.new $@
+
+%/filament_sums.csv: FORCE
+	@mkdir -p $(dir $@)
+	verify/filament_sums.sh $(LUNCOIL) build/gds $(COILS) > $@.new
+	mv $@.new $@
+
+# rewrite the committed LEF, schematics and models
+views: layout
+	@for coil in $(COILS); do $(LUNCOIL) draw $$coil --gds build/gds --extracted build/extracted || exit 1; done
+	$(LUNCOIL) model --out models/inductor3.spice
+	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv
+
+FORCE:
 
 test:
 	$(CARGO) test --release --locked
+	$(PYTHON) -m unittest discover -s verify -t . -v
 
-signoff: layout
+# the model against the filament sum on the bench's coils, timed in one run
+bench-coil: layout
+	$(PYTHON) verify/bench_speed.py
+
+signoff: reference
 	signoff run signoff/vco.toml
 
 # luncoil's sizes against the netlists that the kit's deck extracted in the last signoff runs

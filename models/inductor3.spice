@@ -1,23 +1,81 @@
-* inductor3, the first model of luncoil's coil, written by hand
-* Each half is the current-sheet inductance in series with the TopMetal2 squares,
-* and the oxide capacitance to B is split between the two ends. The halves are
-* not coupled, and there is no skin effect or substrate loss yet.
-.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2
-* The deck's d is the inner diameter across the flats.
-.param r = {d/2 + (nr_r-1)*s + nr_r*w}
-.param dout = {2*r}
-.param din = {dout - 2*nr_r*w - 2*(nr_r-1)*s}
-.param davg = {(dout + din)/2}
-.param fill = {(dout - din)/(dout + din)}
-.param ltotal = {4*3.14159265e-7*nr_r*nr_r*davg*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
-.param length = {nr_r*6.6274*(r - w/2 - (nr_r-1)*(w+s)/2)}
-.param rtotal = {0.011*length/w}
-.param cox = {3.9*8.854e-12/11.23u*length*w}
-L1 LA 1 {ltotal/2}
-R1 1 LC {rtotal/2}
-L2 LB 2 {ltotal/2}
-R2 2 LC {rtotal/2}
-C1 LA B {cox/4}
-C2 LB B {cox/4}
-C3 LC B {cox/2}
+* inductor3, luncoil's own model of its centre-tapped coil, written by luncoil model
+* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square) and
+* the shipped coil's card (card_*). Resistors follow .temp from 27 C.
+.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
+
+* sizes in um
+.param wu = {w*1e6}
+.param su = {s*1e6}
+.param du = {d*1e6}
+.param n = {nr_r}
+.param pitch = {wu + su}
+.param r = {du/2 + (n - 1)*su + n*wu}
+.param a0 = {r - wu/2}
+.param ainner = {a0 - (n - 1)*pitch}
+.param centres = {n*a0 - pitch*n*(n - 1)/2}
+.param fill = {(2*r - du)/(2*r + du)}
+
+* inductance: corrected current sheet, or the shipped coil's filament card
+.param sheet = {1.2566370614359173e-6*n*n*(2*r + du)/2*1e-6*1.07/2*(ln(2.29/fill) + 0*fill + 0.19*fill*fill)}
+.param corr = {0.93815 + 0.01886*su/wu + -0.64345*wu/r + -0.03123*ln(su/wu)}
+.param kfit = {0.49948 + 0.08528*(floor(n/2)*2 == n) + 0.07683*n + -0.98476*pitch/r + -0.07633*sqrt(su/wu)}
+.param card = {abs(w - card_w) < 1e-9 && abs(s - card_s) < 1e-9 && abs(d - card_d) < 1e-9 && abs(nr_r - card_nr) < 0.5}
+.param l1 = {card ? card_l1 : corr*sheet/(2*(1 + kfit))}
+.param l2 = {card ? card_l2 : l1}
+.param kk = {card ? card_k : kfit}
+
+* path from LA to LB in um
+.param end = {wu/sqrt(2) + su*(sqrt(2) - 0.5)}
+.param diag = {(sqrt(2) - 1)*pitch}
+.param lc = {n < 3 ? pitch : max(pitch, end + 1.5*wu + 1.64)}
+.param tm2len = {6.627416997969521*centres - 2*lc + (n - 1)*(diag - 2*end - wu)}
+.param tm1len = {(n - 1)*(2*end + wu + diag) + 2*(r + 2 - ainner)}
+.param taplen = {wu/2 + 2}
+.param across = {max(1, floor((wu - 1 + 1.06)/(0.9 + 1.06)))}
+.param rvias = {2*n*1.1/(across*across)}
+
+* skin effect of a strip carrying current on both faces, at f0
+.param x2 = {0.000003/2/sqrt(coil_rsh_tm2*0.000003/(3.141592653589793*f0*1.2566370614359173e-6))}
+.param x1 = {0.000002/2/sqrt(coil_rsh_tm1*0.000002/(3.141592653589793*f0*1.2566370614359173e-6))}
+.param skin2 = {x2 < 0.1 ? 1 + 4*pwr(x2, 4)/45 : x2*(sinh(2*x2) + sin(2*x2))/(cosh(2*x2) - cos(2*x2))}
+.param skin1 = {x1 < 0.1 ? 1 + 4*pwr(x1, 4)/45 : x1*(sinh(2*x1) + sin(2*x1))/(cosh(2*x1) - cos(2*x1))}
+
+* shunt part: metal area, fringe, crossings and the substrate under the metal
+.param area2 = {(tm2len + taplen)*wu}
+.param area1 = {tm1len*wu - 2*(n - 1)*wu*wu - 2*((n - 1)*wu*wu + wu*wu/2)}
+.param edges = {6.627416997969521*(r + du/2)}
+.param facing = {6.627416997969521*((n - 1)*(2*a0 - wu - su) - pitch*(n - 1)*(n - 2))}
+.param cox = {3.630217003248e-11*1e-6*(1.15*(area2/11.23 + area1/6.43) + 1.044394673782585*(edges + facing*su/(su + 11.23)) + 1.0802738385548298*2*area1/wu)}
+.param cross0 = {n > 1 ? pwr(1 - ((n - 1)*a0 - pitch*(n*(n - 1) - 0*1)/2)/centres, 2) : 0}
+.param cross1 = {n > 2 ? pwr(1 - ((n - 2)*a0 - pitch*(n*(n - 1) - 1*2)/2)/centres, 2) : 0}
+.param cross2 = {n > 3 ? pwr(1 - ((n - 3)*a0 - pitch*(n*(n - 1) - 2*3)/2)/centres, 2) : 0}
+.param cross3 = {n > 4 ? pwr(1 - ((n - 4)*a0 - pitch*(n*(n - 1) - 3*4)/2)/centres, 2) : 0}
+.param cp = {1.2965060725885716e-11*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1))}
+.param radius = {sqrt((area2 + area1)/3.141592653589793)*1e-6}
+.param rsub = {0.5/(4*radius)}
+.param csub = {1.0536483497232001e-10*4*radius}
+
+* series branch, the halves coupled with their dots at LA and at the centre
+L1 LA 1 {l1}
+R1 1 2 {coil_rsh_tm2*tm2len/wu/2*skin2} tc1=0.0038
+R2 2 3 {coil_rsh_tm1*tm1len/wu/2*skin1} tc1=0.0037
+R3 3 c {rvias/2}
+L2 4 LB {l2}
+R4 c 5 {coil_rsh_tm2*tm2len/wu/2*skin2} tc1=0.0038
+R5 5 6 {coil_rsh_tm1*tm1len/wu/2*skin1} tc1=0.0037
+R6 6 4 {rvias/2}
+K1 L1 L2 {kk}
+R7 c LC {coil_rsh_tm2*taplen/wu*skin2} tc1=0.0038
+
+* shunt branch, dropped with shunt=0
+C1 LA LB {shunt*cp}
+C2 LA 7 {shunt*cox*0.25}
+R8 7 B {rsub/0.25}
+C3 7 B {shunt*csub*0.25}
+C4 LC 8 {shunt*cox*0.5}
+R9 8 B {rsub/0.5}
+C5 8 B {shunt*csub*0.5}
+C6 LB 9 {shunt*cox*0.25}
+R10 9 B {rsub/0.25}
+C7 9 B {shunt*csub*0.25}
 .ends inductor3

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use luncoil::coil::{self, views};
+use luncoil::coil::{self, model, views};
 use luncoil::{spec, tech};
 
 #[derive(Parser)]
@@ -30,9 +30,24 @@ enum Command {
         /// folder for the SPICE schematic
         #[arg(long, default_value = "cells")]
         cells: PathBuf,
+        /// folder for the coil's own extracted netlist
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
     },
     /// Print the sizes that the kit's LVS deck measures on the coil
-    Sizes { description: PathBuf },
+    Sizes {
+        description: PathBuf,
+        /// as the parameters of the shipped coil's model card
+        #[arg(long)]
+        card: bool,
+    },
+    /// Print the model's figures for the coil
+    Values { description: PathBuf },
+    /// Write the inductor3 model
+    Model {
+        #[arg(long, default_value = "models/inductor3.spice")]
+        out: PathBuf,
+    },
     /// Compare the coil's sizes with a netlist that the kit's LVS deck extracted from its GDS
     DeckCheck { description: PathBuf, netlist: PathBuf },
 }
@@ -44,17 +59,18 @@ fn drawn(description: &Path) -> Result<(&'static tech::Tech, coil::Drawing), Str
     Ok((tech, drawing))
 }
 
-fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
+fn draw(description: &Path, folders: [&Path; 4]) -> Result<(), String> {
     let (tech, drawing) = drawn(description)?;
 
     // every view is made before any file is written
     let source = description.display().to_string();
     let lef = views::lef_text(&drawing, tech, &source)?;
     let spice = views::spice(&drawing, &source);
+    let extracted = coil::spice::extracted(&drawing, tech, &source);
     let gds = views::gds(&drawing);
 
-    let [gds_path, lef_path, spice_path] = views::paths(folders, &drawing.name);
-    for path in [&gds_path, &lef_path, &spice_path] {
+    let [gds_path, lef_path, spice_path, extracted_path] = views::paths(folders, &drawing.name);
+    for path in [&gds_path, &lef_path, &spice_path, &extracted_path] {
         if let Some(folder) = path.parent() {
             std::fs::create_dir_all(folder).map_err(|problem| format!("{}: {problem}", folder.display()))?;
         }
@@ -63,19 +79,63 @@ fn draw(description: &Path, folders: [&Path; 3]) -> Result<(), String> {
         .map_err(|problem| format!("{}: {problem:?}", gds_path.display()))?;
     std::fs::write(&lef_path, lef).map_err(|problem| format!("{}: {problem}", lef_path.display()))?;
     std::fs::write(&spice_path, spice).map_err(|problem| format!("{}: {problem}", spice_path.display()))?;
-    for path in [&gds_path, &lef_path, &spice_path] {
+    std::fs::write(&extracted_path, extracted).map_err(|problem| format!("{}: {problem}", extracted_path.display()))?;
+    for path in [&gds_path, &lef_path, &spice_path, &extracted_path] {
         println!("wrote {}", path.display());
     }
     Ok(())
 }
 
-fn sizes(description: &Path) -> Result<(), String> {
+fn sizes(description: &Path, card: bool) -> Result<(), String> {
     let (_, drawing) = drawn(description)?;
     let deck = drawing.deck;
+    if card {
+        println!("* sizes of {} by luncoil sizes --card", description.display());
+        println!(
+            ".param card_w={}u card_s={}u card_d={}u card_nr={}",
+            deck.w_um, deck.s_um, deck.d_um, deck.nr_r
+        );
+        return Ok(());
+    }
     println!(
         "w = {}\ns = {}\nd = {}\nnr_r = {}",
         deck.w_um, deck.s_um, deck.d_um, deck.nr_r
     );
+    Ok(())
+}
+
+fn values(description: &Path) -> Result<(), String> {
+    let (tech, drawing) = drawn(description)?;
+    let sizes = model::Sizes::from(drawing.deck);
+    let inductance = model::inductance(sizes);
+    let resistance = model::resistance(sizes, tech, tech.tm2_sheet_mohm * 1e-3, tech.tm1_sheet_mohm * 1e-3);
+    let shunt = model::shunt(sizes, tech);
+    let lines = [
+        ("l_sheet_nh", model::current_sheet(sizes) * 1e9),
+        ("correction", model::correction(sizes)),
+        ("l_total_nh", inductance.total * 1e9),
+        ("l_half_nh", inductance.half * 1e9),
+        ("k", inductance.coupling),
+        ("rs_dc_ohm", resistance.total()),
+        ("plate_ff", model::plate(sizes, tech) * 1e15),
+        ("cox_ff", shunt.cox * 1e15),
+        ("cp_ff", shunt.cp * 1e15),
+        ("rsub_ohm", shunt.rsub),
+        ("csub_ff", shunt.csub * 1e15),
+    ];
+    for (name, value) in lines {
+        println!("{name} = {value:.4}");
+    }
+    Ok(())
+}
+
+fn write_model(out: &Path) -> Result<(), String> {
+    let tech = tech::lookup("ihp-sg13g2").expect("the kit of the model");
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder).map_err(|problem| format!("{}: {problem}", folder.display()))?;
+    }
+    std::fs::write(out, coil::spice::inductor3(tech)).map_err(|problem| format!("{}: {problem}", out.display()))?;
+    println!("wrote {}", out.display());
     Ok(())
 }
 
@@ -103,8 +163,11 @@ fn main() -> ExitCode {
             gds,
             lef,
             cells,
-        } => draw(description, [gds, lef, cells]),
-        Command::Sizes { description } => sizes(description),
+            extracted,
+        } => draw(description, [gds, lef, cells, extracted]),
+        Command::Sizes { description, card } => sizes(description, *card),
+        Command::Values { description } => values(description),
+        Command::Model { out } => write_model(out),
         Command::DeckCheck { description, netlist } => deck_check(description, netlist),
     };
     match result {

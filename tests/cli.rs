@@ -11,7 +11,7 @@ fn folder_for(name: &str) -> PathBuf {
 fn draw(description: &str, into: &PathBuf) -> std::process::Output {
     let file = into.join("coil.toml");
     std::fs::write(&file, description).unwrap();
-    let views = ["gds", "lef", "cells"].map(|name| into.join(name));
+    let views = ["gds", "lef", "cells", "extracted"].map(|name| into.join(name));
     Command::new(env!("CARGO_BIN_EXE_luncoil"))
         .arg("draw")
         .arg(&file)
@@ -22,6 +22,8 @@ fn draw(description: &str, into: &PathBuf) -> std::process::Output {
             views[1].to_str().unwrap(),
             "--cells",
             views[2].to_str().unwrap(),
+            "--extracted",
+            views[3].to_str().unwrap(),
         ])
         .output()
         .unwrap()
@@ -32,11 +34,16 @@ fn good() -> String {
 }
 
 #[test]
-fn draw_writes_three_views() {
+fn draw_writes_four_views() {
     let into = folder_for("good");
     let output = draw(&good(), &into);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    for view in ["gds/coil.gds", "lef/coil.lef", "cells/coil.spice"] {
+    for view in [
+        "gds/coil.gds",
+        "lef/coil.lef",
+        "cells/coil.spice",
+        "extracted/coil.spice",
+    ] {
         assert!(into.join(view).is_file(), "{view} missing");
     }
     std::fs::remove_dir_all(&into).unwrap();

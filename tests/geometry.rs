@@ -286,8 +286,13 @@ fn committed_views_are_the_drawn_ones() {
     let tech = sg13g2();
     for (file, coil, drawing) in coils() {
         let source = file.strip_prefix(root()).unwrap().display().to_string();
-        let [_, lef, cells] = views::paths(
-            [Path::new("build/gds"), &root().join("lef"), &root().join("cells")],
+        let [_, lef, cells, _] = views::paths(
+            [
+                Path::new("build/gds"),
+                &root().join("lef"),
+                &root().join("cells"),
+                Path::new("build/extracted"),
+            ],
             &coil.name,
         );
         assert_eq!(

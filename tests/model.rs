@@ -1,62 +1,299 @@
-//! The first inductor3 model against the current-sheet expression worked by hand.
+//! The inductor3 model: its SPICE against its Rust, and its figures against hand calculations.
 
-use std::process::Command;
+mod common;
 
-const DECK: &str = "* inductor3 model, half inductance of the default coil
-.include MODEL
-.include CELL
-X1 a 0 b 0 coil
-V1 a 0 dc 0 ac 1
-R1 b 0 1g
-.ac lin 1 1e9 1e9
+use common::{area, coils, ngspice, on, printed, root, sg13g2};
+use luncoil::coil::model::{self, EPSILON0, Sizes};
+use luncoil::coil::spice;
+
+const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5";
+
+fn model_file(name: &str) -> std::path::PathBuf {
+    let path = std::env::temp_dir().join(format!("luncoil-inductor3-{name}-{}.spice", std::process::id()));
+    std::fs::write(&path, spice::inductor3(sg13g2())).unwrap();
+    path
+}
+
+fn instance(sizes: Sizes) -> String {
+    format!(
+        "w={}u s={}u d={}u nr_r={}",
+        sizes.width, sizes.spacing, sizes.inner, sizes.turns
+    )
+}
+
+/// Inductance of each pair of ports, DC resistance and total Cox of one inductor3 by ngspice.
+fn simulated(name: &str, sizes: Sizes, card: &str) -> [f64; 5] {
+    let model = model_file(name);
+    let size = instance(sizes);
+    let deck = format!(
+        "* inductor3 figures
+.param coil_rsh_tm2=0.011 coil_rsh_tm1=0.018
+{card}
+.include {model}
+X1 a1 c1 0 0 inductor3 {size} f0=1 shunt=0
+V1 a1 0 dc 0 ac 1
+R1 c1 0 1e12
+X2 a2 0 b2 0 inductor3 {size} f0=1 shunt=0
+V2 a2 0 dc 0 ac 1
+R2 b2 0 1e12
+X3 t t t 0 inductor3 {size}
+V3 t 0 dc 0 ac 1
+.ac lin 1 1e6 1e6
 .control
 run
-let half = imag(v(a)/(-i(v1)))/(2*pi*1e9)
-print half
+let omega = 2*pi*1e6
+let total = imag(v(a1)/(-i(v1)))/omega
+let first = imag(v(a2)/(-i(v2)))/omega
+let rdc = real(v(a1)/(-i(v1)))
+let cox = imag(-i(v3))/omega
+print total first rdc cox
 .endc
 .end
-";
+",
+        model = model.display()
+    );
+    let text = ngspice(name, &deck);
+    std::fs::remove_file(model).unwrap();
+    let total = printed(&text, "total");
+    let first = printed(&text, "first");
+    let mutual = (total - 2.0 * first) / 2.0;
+    [
+        total,
+        first,
+        mutual / first,
+        printed(&text, "rdc"),
+        printed(&text, "cox"),
+    ]
+}
 
-/// Mohan's current-sheet expression for an octagon, in H.
-fn current_sheet(outer: f64, inner: f64, turns: f64) -> f64 {
-    let average = (outer + inner) / 2.0;
-    let fill = (outer - inner) / (outer + inner);
-    4e-7 * std::f64::consts::PI * turns * turns * average * 1.07 / 2.0 * ((2.29 / fill).ln() + 0.19 * fill * fill)
+fn close(what: &str, got: f64, want: f64, tolerance: f64) {
+    assert!(
+        (got - want).abs() <= tolerance * want.abs(),
+        "{what}: {got:e} against {want:e}"
+    );
 }
 
 #[test]
-fn half_of_the_default_coil_is_half_the_current_sheet_inductance() {
-    let root = env!("CARGO_MANIFEST_DIR");
-    let folder = std::env::temp_dir().join(format!("luncoil-model-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    let deck = DECK
-        .replace("MODEL", &format!("{root}/models/inductor3.spice"))
-        .replace("CELL", &format!("{root}/cells/coil.spice"));
-    std::fs::write(folder.join("half.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg("half.sp")
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice must be installed");
-    let text = String::from_utf8_lossy(&output.stdout);
-    let half: f64 = text
-        .lines()
-        .find_map(|line| line.trim().strip_prefix("half = "))
-        .unwrap_or_else(|| panic!("ngspice printed no half inductance:\n{text}"))
-        .split(',')
-        .next()
-        .unwrap()
-        .trim()
-        .parse()
-        .unwrap();
-    std::fs::remove_dir_all(&folder).unwrap();
+fn spice_model_computes_what_the_rust_model_does() {
+    let tech = sg13g2();
+    for (_, coil, drawing) in coils() {
+        let sizes = Sizes::from(drawing.deck);
+        let [total, first, coupling, rdc, cox] = simulated(&coil.name, sizes, NO_CARD);
+        let inductance = model::inductance(sizes);
+        let name = &coil.name;
+        close(&format!("{name} L"), total, inductance.total, 1e-4);
+        close(&format!("{name} L1"), first, inductance.half, 1e-4);
+        close(&format!("{name} k"), coupling, inductance.coupling, 1e-3);
+        let resistance = model::resistance(sizes, tech, 0.011, 0.018);
+        close(&format!("{name} Rdc"), rdc, resistance.total(), 1e-3);
+        close(&format!("{name} Cox"), cox, model::shunt(sizes, tech).cox, 1e-2);
+    }
+}
 
-    // default coil: radius 75 um, 2 turns of 10 um at 2 um
-    let whole = current_sheet(150e-6, 150e-6 - 2.0 * 2.0 * 10e-6 - 2.0 * 2e-6, 2.0);
-    assert!(
-        (half - whole / 2.0).abs() < 0.01 * whole / 2.0,
-        "model {half:e} H, by hand {:e} H",
-        whole / 2.0
+#[test]
+fn the_card_replaces_the_expression_only_for_its_own_sizes() {
+    let sizes = Sizes {
+        width: 10.0,
+        spacing: 2.0,
+        inner: 106.0,
+        turns: 2,
+    };
+    let card = ".param card_w=10u card_s=2u card_d=106u card_nr=2 card_l1=0.3n card_l2=0.31n card_k=0.55";
+    let [total, first, ..] = simulated("card", sizes, card);
+    close("card L1", first, 0.3e-9, 1e-6);
+    close(
+        "card L",
+        total,
+        0.3e-9 + 0.31e-9 + 2.0 * 0.55 * (0.3e-9f64 * 0.31e-9).sqrt(),
+        1e-6,
     );
+
+    // one grid step away the expression holds
+    let near = Sizes { inner: 106.01, ..sizes };
+    let [total, ..] = simulated("card_near", near, card);
+    close("expression L", total, model::inductance(near).total, 1e-4);
+}
+
+#[test]
+fn extraction_holds_the_shunt_part_once() {
+    let tech = sg13g2();
+    let (_, coil, drawing) = coils().into_iter().next().unwrap();
+    let model = model_file("extraction");
+    let folder = std::env::temp_dir().join(format!("luncoil-extracted-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let extracted = folder.join("extracted.spice");
+    std::fs::write(
+        &extracted,
+        spice::extracted(&drawing, tech, "designs/coil.toml").replace(".subckt coil ", ".subckt coil_extracted "),
+    )
+    .unwrap();
+    let deck = format!(
+        "* schematic against extraction
+.param coil_rsh_tm2=0.011 coil_rsh_tm1=0.018
+{NO_CARD}
+.include {model}
+.include {schematic}
+.include {extracted}
+X1 a1 c1 0 0 coil
+V1 a1 0 dc 0 ac 1
+R1 c1 0 1e12
+X2 a2 c2 0 0 coil_extracted
+V2 a2 0 dc 0 ac 1
+R2 c2 0 1e12
+.ac lin 3 3.6e9 15e9
+.control
+run
+let drawn = v(a1)/(-i(v1))
+let own = v(a2)/(-i(v2))
+let apart = vecmax(mag(drawn - own)/mag(drawn))
+let points = length(frequency)
+print apart points
+.endc
+.end
+",
+        model = model.display(),
+        schematic = root().join("cells/coil.spice").display(),
+        extracted = extracted.display(),
+    );
+    let text = ngspice("extraction", &deck);
+    std::fs::remove_file(model).unwrap();
+    std::fs::remove_dir_all(folder).unwrap();
+    assert_eq!(printed(&text, "points"), 3.0);
+    let apart = printed(&text, "apart");
+    assert!(apart < 1e-6, "{}: schematic and extraction {apart:e} apart", coil.name);
+}
+
+/// Metal area of a layer inside IND for a coil whose leads leave IND as straight runs downwards.
+fn area_in_ind(drawing: &luncoil::coil::geometry::Drawing, layer: luncoil::tech::Layer) -> f64 {
+    let bottom = drawing.ind.iter().map(|point| point.1).min().unwrap();
+    on(drawing, &[layer])
+        .iter()
+        .map(|polygon| {
+            let clipped: Vec<(i64, i64)> = polygon.points.iter().map(|&(x, y)| (x, y.max(bottom))).collect();
+            area(&clipped)
+        })
+        .sum::<f64>()
+        / 1e6
+}
+
+#[test]
+fn dc_resistance_of_the_default_coil_against_squares_on_its_polygons() {
+    let tech = sg13g2();
+    let (_, _, drawing) = coils().into_iter().next().unwrap();
+    let width = drawing.deck.w_um;
+
+    // Squares are area over width squared. Current leaves each metal at the centre
+    // of a via array, so half a landing square on each metal carries none, nor
+    // does the 2 um of centre tap inside IND.
+    let vias = on(&drawing, &[tech.topvia2]).len() as f64;
+    let arrays = 2.0 * drawing.deck.nr_r as f64;
+    let topmetal2 = area_in_ind(&drawing, tech.topmetal2) / (width * width) - arrays / 2.0 - 2.0 / width;
+    let topmetal1 = area_in_ind(&drawing, tech.topmetal1) / (width * width) - arrays / 2.0;
+    let hand = 0.011 * topmetal2 + 0.018 * topmetal1 + arrays * 1.1 / (vias / arrays);
+
+    let model = model::resistance(Sizes::from(drawing.deck), tech, 0.011, 0.018).total();
+    println!("default coil: {topmetal2:.1} squares of TopMetal2, {topmetal1:.1} of TopMetal1, {vias} vias");
+    println!("Rdc by hand {hand:.4} ohm, by the model {model:.4} ohm");
+    close("Rdc", model, hand, 0.03);
+}
+
+#[test]
+fn plate_capacitance_of_the_default_coil_against_a_hand_calculation() {
+    let tech = sg13g2();
+    let (_, _, drawing) = coils().into_iter().next().unwrap();
+    let width = drawing.deck.w_um;
+    let topmetal2 = area_in_ind(&drawing, tech.topmetal2);
+
+    // TopMetal1 under TopMetal2: the crossing, four landings, and the two leads under ring 0
+    let topmetal1 = area_in_ind(&drawing, tech.topmetal1) - 7.0 * width * width;
+    let oxide = 4.1 * EPSILON0;
+    let hand = oxide * (topmetal2 / 11.23 + topmetal1 / 6.43) * 1e-6;
+    let model = model::plate(Sizes::from(drawing.deck), tech);
+    println!(
+        "parallel plate by hand {:.2} fF, by the model {:.2} fF",
+        hand * 1e15,
+        model * 1e15
+    );
+    close("plate", model, hand, 0.05);
+}
+
+#[test]
+fn skin_factor_limits() {
+    // TopMetal2 at DC, at 3.6 GHz, and far up where only two skin depths carry current
+    assert!((model::skin_factor(0.011, 3.0, 1.0) - 1.0).abs() < 1e-12);
+    let at_band = model::skin_factor(0.011, 3.0, 3.6e9);
+    assert!(at_band > 1.05 && at_band < 1.12, "{at_band}");
+    let far = 1e13;
+    let depth = (0.011 * 3e-6 / (std::f64::consts::PI * far * model::MU0)).sqrt();
+    close(
+        "skin far up",
+        model::skin_factor(0.011, 3.0, far),
+        3e-6 / (2.0 * depth),
+        0.01,
+    );
+    assert!(model::skin_factor(0.011, 3.0, 4.05e9) > model::skin_factor(0.011, 3.0, 3.15e9));
+}
+
+struct Sum {
+    coil: String,
+    sizes: Sizes,
+    total: f64,
+    coupling: f64,
+}
+
+fn filament_sums() -> Vec<Sum> {
+    let text = std::fs::read_to_string(root().join("tests/cases/filament_sums.csv")).unwrap();
+    let mut lines = text.lines().filter(|line| !line.starts_with('#'));
+    assert_eq!(lines.next(), Some("coil,w_um,s_um,d_um,nr_r,l_total_nh,l1_nh,l2_nh,k"));
+    lines
+        .map(|line| {
+            let fields: Vec<&str> = line.split(',').collect();
+            assert_eq!(fields.len(), 9, "{line}");
+            let number = |index: usize| -> f64 { fields[index].parse().unwrap_or_else(|_| panic!("{line}")) };
+            Sum {
+                coil: fields[0].to_string(),
+                sizes: Sizes {
+                    width: number(1),
+                    spacing: number(2),
+                    inner: number(3),
+                    turns: number(4) as u32,
+                },
+                total: number(5) * 1e-9,
+                coupling: number(8),
+            }
+        })
+        .collect()
+}
+
+#[test]
+fn filament_sums_cover_every_coil_with_its_own_sizes() {
+    let sums = filament_sums();
+    let drawn = coils();
+    assert_eq!(sums.len(), drawn.len());
+    for (sum, (_, coil, drawing)) in sums.iter().zip(drawn) {
+        assert_eq!(sum.coil, coil.name);
+        assert_eq!(sum.sizes, Sizes::from(drawing.deck), "{}", coil.name);
+    }
+}
+
+#[test]
+fn corrected_expression_holds_within_3_percent_of_every_filament_sum() {
+    let mut misses = Vec::new();
+    for sum in filament_sums() {
+        let bare = model::current_sheet(sum.sizes);
+        let inductance = model::inductance(sum.sizes);
+        let error = 100.0 * (inductance.total / sum.total - 1.0);
+        let k_error = inductance.coupling - sum.coupling;
+        println!(
+            "{:20} current sheet {:+6.2} %, corrected {:+6.2} %, k {:+.4}",
+            sum.coil,
+            100.0 * (bare / sum.total - 1.0),
+            error,
+            k_error
+        );
+        if error.abs() > 3.0 || k_error.abs() > 0.03 {
+            misses.push(sum.coil);
+        }
+    }
+    assert!(misses.is_empty(), "outside 3 % or 0.03 in k: {misses:?}");
 }

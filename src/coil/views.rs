@@ -162,12 +162,13 @@ pub fn spice(drawing: &Drawing, source: &str) -> String {
     )
 }
 
-/// Where `luncoil draw` puts the GDS, the LEF and the schematic of a cell.
-pub fn paths(folders: [&Path; 3], name: &str) -> [std::path::PathBuf; 3] {
-    let [gds, lef, cells] = folders;
+/// Where `luncoil draw` puts the GDS, the LEF, the schematic and the extracted netlist of a cell.
+pub fn paths(folders: [&Path; 4], name: &str) -> [std::path::PathBuf; 4] {
+    let [gds, lef, cells, extracted] = folders;
     [
         gds.join(format!("{name}.gds")),
         lef.join(format!("{name}.lef")),
         cells.join(format!("{name}.spice")),
+        extracted.join(format!("{name}.spice")),
     ]
 }

@@ -56,6 +56,8 @@ pub struct Tech {
     pub tm2_thickness_um: f64,
     pub tm1_height_um: f64,
     pub tm2_height_um: f64,
+    pub tm1_tm2_oxide_um: f64,
+    pub oxide_permittivity: f64,
     pub tm1_sheet_mohm: f64,
     pub tm2_sheet_mohm: f64,
     pub tm1_tc1_per_k: f64,
@@ -196,6 +198,12 @@ pub static SG13G2: Tech = Tech {
     // "SG13G2 Process Specification", 2.16 Layer Thickness Values, and Fig. 1.1.1
     // TopMetal1 bottom 6.43 + TTM1 2.00 + TILTM2 2.80 = 11.23.
     tm2_height_um: 11.23,
+    // "SG13G2 Process Specification", 2.16 Layer Thickness Values, TILTM2
+    tm1_tm2_oxide_um: 2.80,
+
+    // the kit's interconnect technology file of typical parasitics, ER of every
+    // oxide from the substrate up to TopMetal2
+    oxide_permittivity: 4.1,
 
     // sheet resistance
     // "SG13G2 Process Specification", 2.13 RSTM1, typical

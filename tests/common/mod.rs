@@ -50,3 +50,49 @@ pub fn on(drawing: &Drawing, layers: &[Layer]) -> Vec<Polygon> {
         .cloned()
         .collect()
 }
+
+/// Runs an ngspice deck in a folder of its own and returns what it printed.
+pub fn ngspice(name: &str, deck: &str) -> String {
+    let folder = std::env::temp_dir().join(format!("luncoil-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = std::process::Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice must be installed");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(
+        output.status.success()
+            && !text
+                .lines()
+                .any(|line| line.trim_start().to_lowercase().starts_with("error")),
+        "ngspice failed on {name}:\n{text}"
+    );
+    std::fs::remove_dir_all(&folder).unwrap();
+    text
+}
+
+/// The value that a deck printed as `name = value`.
+pub fn printed(text: &str, name: &str) -> f64 {
+    text.lines()
+        .find_map(|line| line.trim().strip_prefix(&format!("{name} = ")))
+        .unwrap_or_else(|| panic!("nothing printed as {name}:\n{text}"))
+        .split(',')
+        .next()
+        .unwrap()
+        .trim()
+        .parse()
+        .unwrap_or_else(|_| panic!("{name} is not a number:\n{text}"))
+}
+
+/// Area of a simple polygon, in nm2.
+pub fn area(points: &[(i64, i64)]) -> f64 {
+    let twice: i64 = points
+        .iter()
+        .zip(points.iter().cycle().skip(1))
+        .map(|(&(x0, y0), &(x1, y1))| x0 * y1 - x1 * y0)
+        .sum();
+    twice.abs() as f64 / 2.0
+}

@@ -1,0 +1,288 @@
+//! luncoil's own coil model: inductance, series loss and the shunt network of
+//! Figure 4 of the Cyclone paper, from the four sizes that the kit's deck reads.
+
+use std::f64::consts::{PI, SQRT_2};
+
+use super::geometry::{DeckSizes, IND_MARGIN_NM};
+use crate::tech::Tech;
+
+pub const MU0: f64 = 4e-7 * PI;
+pub const EPSILON0: f64 = 8.854_187_8128e-12;
+
+// silicon, relative permittivity
+pub const SILICON_PERMITTIVITY: f64 = 11.9;
+
+// Current-sheet coefficients of an octagon (c1, c2, c3, c4): Mohan, Hershenson,
+// Boyd and Lee, "Simple accurate expressions for planar spiral inductances",
+// section on the current sheet approximation.
+pub const SHEET: [f64; 4] = [1.07, 2.29, 0.0, 0.19];
+
+// Correction of the current-sheet inductance, over 1, s / w, w / R and ln(s / w),
+// and coupling between the halves, over 1, even turns, n, (w + s) / R and
+// sqrt(s / w). Both are least-squares fits to the filament sums of every test coil
+// and the shipped one: python3 verify/fit_model.py tests/cases/filament_sums.csv
+pub const CORRECTION: [f64; 4] = [0.93815, 0.01886, -0.64345, -0.03123];
+pub const COUPLING: [f64; 5] = [0.49948, 0.08528, 0.07683, -0.98476, -0.07633];
+
+// Sakurai and Tamaru's line over a plane: C / length = eps (1.15 w / h + 2.80 (t / h)^0.222)
+const AREA_FACTOR: f64 = 1.15;
+const FRINGE_FACTOR: f64 = 2.80;
+const FRINGE_POWER: f64 = 0.222;
+
+// octagon perimeter over its apothem
+pub const PERIMETER: f64 = 16.0 * 0.414_213_562_373_095_1;
+
+/// The four sizes of an inductor3, in um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sizes {
+    pub width: f64,
+    pub spacing: f64,
+    pub inner: f64,
+    pub turns: u32,
+}
+
+impl From<DeckSizes> for Sizes {
+    fn from(deck: DeckSizes) -> Self {
+        Sizes {
+            width: deck.w_um,
+            spacing: deck.s_um,
+            inner: deck.d_um,
+            turns: deck.nr_r,
+        }
+    }
+}
+
+impl Sizes {
+    fn n(&self) -> f64 {
+        self.turns as f64
+    }
+
+    /// Outer radius to the flats.
+    pub fn radius(&self) -> f64 {
+        self.inner / 2.0 + (self.n() - 1.0) * self.spacing + self.n() * self.width
+    }
+
+    /// Apothem of ring k's centre line, ring 0 outermost.
+    pub fn ring_centre(&self, k: u32) -> f64 {
+        self.radius() - k as f64 * (self.width + self.spacing) - self.width / 2.0
+    }
+
+    pub fn fill(&self) -> f64 {
+        let outer = 2.0 * self.radius();
+        (outer - self.inner) / (outer + self.inner)
+    }
+}
+
+/// Whole-coil inductance by the current-sheet expression, in H.
+pub fn current_sheet(sizes: Sizes) -> f64 {
+    let [c1, c2, c3, c4] = SHEET;
+    let average = (2.0 * sizes.radius() + sizes.inner) / 2.0 * 1e-6;
+    let fill = sizes.fill();
+    MU0 * sizes.n() * sizes.n() * average * c1 / 2.0 * ((c2 / fill).ln() + c3 * fill + c4 * fill * fill)
+}
+
+pub fn correction(sizes: Sizes) -> f64 {
+    let [a, b, c, d] = CORRECTION;
+    let ratio = sizes.spacing / sizes.width;
+    a + b * ratio + c * sizes.width / sizes.radius() + d * ratio.ln()
+}
+
+pub fn coupling(sizes: Sizes) -> f64 {
+    let [a, b, c, d, e] = COUPLING;
+    let even = if sizes.turns % 2 == 0 { 1.0 } else { 0.0 };
+    a + b * even
+        + c * sizes.n()
+        + d * (sizes.width + sizes.spacing) / sizes.radius()
+        + e * (sizes.spacing / sizes.width).sqrt()
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Inductance {
+    /// LA to LB, in H
+    pub total: f64,
+    /// each half, LA or LB to LC, in H
+    pub half: f64,
+    pub coupling: f64,
+}
+
+pub fn inductance(sizes: Sizes) -> Inductance {
+    let total = correction(sizes) * current_sheet(sizes);
+    let coupling = coupling(sizes);
+    Inductance {
+        total,
+        half: total / (2.0 * (1.0 + coupling)),
+        coupling,
+    }
+}
+
+/// The current path from LA to LB, in squares of each metal and TopVia2 arrays.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Path {
+    pub topmetal2_um: f64,
+    pub topmetal1_um: f64,
+    pub via_arrays: u32,
+    pub vias_per_array: u32,
+    /// the centre tap from ring 0 to the IND edge, which only common-mode current uses
+    pub tap_um: f64,
+}
+
+/// Half the run of a crossing flat that the bridges take, from the axis.
+pub fn crossing_end(sizes: Sizes) -> f64 {
+    sizes.width / SQRT_2 + sizes.spacing * (SQRT_2 - 0.5)
+}
+
+/// Where the leads leave the innermost ring, from the axis.
+pub fn lead_centre(sizes: Sizes, tech: &Tech) -> f64 {
+    let near = sizes.width + sizes.spacing;
+    if sizes.turns < 3 {
+        near
+    } else {
+        near.max(crossing_end(sizes) + 1.5 * sizes.width + tech.tm1_min_space)
+    }
+}
+
+pub fn path(sizes: Sizes, tech: &Tech) -> Path {
+    let (w, s, n) = (sizes.width, sizes.spacing, sizes.n());
+    let margin = IND_MARGIN_NM as f64 / 1000.0;
+    let rings: f64 = (0..sizes.turns).map(|k| PERIMETER * sizes.ring_centre(k)).sum();
+    let end = crossing_end(sizes);
+    let diagonal = (SQRT_2 - 1.0) * (w + s);
+
+    // Each crossing cuts both rings on its flat and joins them by one bridge on each
+    // metal. Current leaves TopMetal2 at the centre of each via array.
+    let bridge_topmetal1 = 2.0 * end + w + diagonal;
+    let crossing_topmetal2 = -2.0 * end - w + diagonal;
+    let lead = sizes.radius() + margin - sizes.ring_centre(sizes.turns - 1);
+
+    let enclosure = tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure);
+    let across = ((w - 2.0 * enclosure + tech.tv2_space) / (tech.tv2_size + tech.tv2_space))
+        .floor()
+        .max(1.0) as u32;
+    Path {
+        topmetal2_um: rings - 2.0 * lead_centre(sizes, tech) + (n - 1.0) * crossing_topmetal2,
+        topmetal1_um: (n - 1.0) * bridge_topmetal1 + 2.0 * lead,
+        via_arrays: 2 * sizes.turns,
+        vias_per_array: across * across,
+        tap_um: w / 2.0 + margin,
+    }
+}
+
+/// Series resistance from LA to LB at DC, in ohm.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Resistance {
+    pub topmetal2: f64,
+    pub topmetal1: f64,
+    pub vias: f64,
+    pub tap: f64,
+}
+
+impl Resistance {
+    pub fn total(&self) -> f64 {
+        self.topmetal2 + self.topmetal1 + self.vias
+    }
+}
+
+/// DC resistance for the given sheet resistances in ohm per square.
+pub fn resistance(sizes: Sizes, tech: &Tech, topmetal2_sheet: f64, topmetal1_sheet: f64) -> Resistance {
+    let path = path(sizes, tech);
+    Resistance {
+        topmetal2: topmetal2_sheet * path.topmetal2_um / sizes.width,
+        topmetal1: topmetal1_sheet * path.topmetal1_um / sizes.width,
+        vias: path.via_arrays as f64 * tech.tv2_ohm / path.vias_per_array as f64,
+        tap: topmetal2_sheet * path.tap_um / sizes.width,
+    }
+}
+
+/// R_ac / R_dc of a strip of this thickness that carries current on both faces.
+///
+/// The field reverses across an isolated strip, so each half of the thickness
+/// sees one face. Dowell's factor for a layer of t / 2 gives
+/// x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) with x = t / (2 delta).
+pub fn skin_factor(sheet_ohm: f64, thickness_um: f64, frequency: f64) -> f64 {
+    let thickness = thickness_um * 1e-6;
+    let resistivity = sheet_ohm * thickness;
+    let depth = (resistivity / (PI * frequency * MU0)).sqrt();
+    let x = thickness / (2.0 * depth);
+    if x < 0.1 {
+        1.0 + 4.0 * x.powi(4) / 45.0
+    } else {
+        x * ((2.0 * x).sinh() + (2.0 * x).sin()) / ((2.0 * x).cosh() - (2.0 * x).cos())
+    }
+}
+
+/// The shunt part of Figure 4 for the whole coil: Cp across LA and LB, and Cox in
+/// series with Rsub parallel to Csub, to be split over LA, LC and LB.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Shunt {
+    pub cp: f64,
+    pub cox: f64,
+    pub rsub: f64,
+    pub csub: f64,
+}
+
+/// Share of the shunt part at LA, LC and LB: half of each half-coil's at each of its ends.
+pub const SHARES: [(&str, f64); 3] = [("LA", 0.25), ("LC", 0.5), ("LB", 0.25)];
+
+/// Parallel-plate capacitance of the metal area alone, in F.
+pub fn plate(sizes: Sizes, tech: &Tech) -> f64 {
+    let (topmetal2, topmetal1) = areas(sizes, tech);
+    let oxide = tech.oxide_permittivity * EPSILON0;
+    oxide * (topmetal2 / tech.tm2_height_um + topmetal1 / tech.tm1_height_um) * 1e-6
+}
+
+/// Metal area over the substrate: TopMetal2 of the path and tap, TopMetal1 not under TopMetal2, in um2.
+fn areas(sizes: Sizes, tech: &Tech) -> (f64, f64) {
+    let path = path(sizes, tech);
+    let (w, n) = (sizes.width, sizes.n());
+    let topmetal2 = (path.topmetal2_um + path.tap_um) * w;
+
+    // each TopMetal1 bridge passes under the TopMetal2 one and half a landing at each end,
+    // and each lead under n - 1 windings and half a landing
+    let covered = 2.0 * (n - 1.0) * w * w + 2.0 * ((n - 1.0) * w * w + w * w / 2.0);
+    let topmetal1 = path.topmetal1_um * w - covered;
+    (topmetal2, topmetal1)
+}
+
+pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
+    let (w, s, n) = (sizes.width, sizes.spacing, sizes.n());
+    let oxide = tech.oxide_permittivity * EPSILON0;
+    let (topmetal2, topmetal1) = areas(sizes, tech);
+
+    // Cox: area, fringe on the coil's outer and inner edges, and on the edges that
+    // face a neighbour winding reduced by s / (s + h)
+    let fringe = |thickness: f64, height: f64| FRINGE_FACTOR / 2.0 * (thickness / height).powf(FRINGE_POWER);
+    let (h2, h1) = (tech.tm2_height_um, tech.tm1_height_um);
+    let open_edges = PERIMETER * (sizes.radius() + sizes.inner / 2.0);
+    let facing_edges: f64 = (0..sizes.turns - 1)
+        .map(|k| PERIMETER * (2.0 * sizes.ring_centre(k) - w - s))
+        .sum();
+    let topmetal1_open = topmetal1 / w;
+    let cox = oxide
+        * 1e-6
+        * (AREA_FACTOR * (topmetal2 / h2 + topmetal1 / h1)
+            + fringe(tech.tm2_thickness_um, h2) * (open_edges + facing_edges * s / (s + h2))
+            + fringe(tech.tm1_thickness_um, h1) * 2.0 * topmetal1_open);
+
+    // Cp: the bridges cross once per crossing, at the potential of their places on
+    // the path, and each lead passes under n - 1 windings at about half the swing
+    let overlap = oxide * w * w * 1e-6 / tech.tm1_tm2_oxide_um;
+    let centres: Vec<f64> = (0..sizes.turns).map(|k| sizes.ring_centre(k)).collect();
+    let all: f64 = centres.iter().sum();
+    let crossings: f64 = (0..sizes.turns - 1)
+        .map(|k| {
+            let from_la: f64 = centres[k as usize + 1..].iter().sum::<f64>() / (2.0 * all);
+            (1.0 - 2.0 * from_la).powi(2)
+        })
+        .sum();
+    let cp = overlap * (crossings + 2.0 * (n - 1.0) * 0.25);
+
+    // Rsub and Csub: a disc of the metal's area on a half-space of the bulk
+    let radius = ((topmetal2 + topmetal1) / PI).sqrt() * 1e-6;
+    let resistivity = tech.substrate_ohm_cm * 1e-2;
+    Shunt {
+        cp,
+        cox,
+        rsub: resistivity / (4.0 * radius),
+        csub: 4.0 * SILICON_PERMITTIVITY * EPSILON0 * radius,
+    }
+}

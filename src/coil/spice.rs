@@ -1,0 +1,172 @@
+//! The inductor3 model in SPICE, and the coil's own extracted netlist.
+
+use super::geometry::{Drawing, IND_MARGIN_NM};
+use super::model::{self, CORRECTION, COUPLING, EPSILON0, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes};
+use super::views::GENERATOR;
+use crate::tech::Tech;
+
+pub const MODEL_GENERATOR: &str = "luncoil model";
+
+/// The card of the shipped coil, with the sizes that pick it out.
+pub const CARD_PARAMETERS: [&str; 7] = ["card_w", "card_s", "card_d", "card_nr", "card_l1", "card_l2", "card_k"];
+
+/// The inductor3 subcircuit: w, s, d and nr_r as the kit's deck reads them.
+///
+/// Every number comes from luncoil's model and tech table, so the SPICE and the
+/// Rust model compute the same figures.
+pub fn inductor3(tech: &Tech) -> String {
+    let [c1, c2, c3, c4] = SHEET;
+    let [ca, cb, cc, cd] = CORRECTION;
+    let [ka, kb, kc, kd, ke] = COUPLING;
+    let oxide = tech.oxide_permittivity * EPSILON0;
+    let fringe2 = 1.40 * (tech.tm2_thickness_um / tech.tm2_height_um).powf(0.222);
+    let fringe1 = 1.40 * (tech.tm1_thickness_um / tech.tm1_height_um).powf(0.222);
+    let enclosure = tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure);
+    let margin = IND_MARGIN_NM as f64 / 1000.0;
+    let crossing = |k: u32| {
+        format!(
+            ".param cross{k} = {{n > {next} ? pwr(1 - ((n - {next})*a0 - pitch*(n*(n - 1) - {k}*{next})/2)/centres, 2) : 0}}",
+            next = k + 1
+        )
+    };
+    let crossings: Vec<String> = (0..4).map(crossing).collect();
+
+    format!(
+        "\
+* inductor3, luncoil's own model of its centre-tapped coil, written by {MODEL_GENERATOR}
+* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square) and
+* the shipped coil's card (card_*). Resistors follow .temp from 27 C.
+.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
+
+* sizes in um
+.param wu = {{w*1e6}}
+.param su = {{s*1e6}}
+.param du = {{d*1e6}}
+.param n = {{nr_r}}
+.param pitch = {{wu + su}}
+.param r = {{du/2 + (n - 1)*su + n*wu}}
+.param a0 = {{r - wu/2}}
+.param ainner = {{a0 - (n - 1)*pitch}}
+.param centres = {{n*a0 - pitch*n*(n - 1)/2}}
+.param fill = {{(2*r - du)/(2*r + du)}}
+
+* inductance: corrected current sheet, or the shipped coil's filament card
+.param sheet = {{{MU0:e}*n*n*(2*r + du)/2*1e-6*{c1}/2*(ln({c2}/fill) + {c3}*fill + {c4}*fill*fill)}}
+.param corr = {{{ca} + {cb}*su/wu + {cc}*wu/r + {cd}*ln(su/wu)}}
+.param kfit = {{{ka} + {kb}*(floor(n/2)*2 == n) + {kc}*n + {kd}*pitch/r + {ke}*sqrt(su/wu)}}
+.param card = {{abs(w - card_w) < 1e-9 && abs(s - card_s) < 1e-9 && abs(d - card_d) < 1e-9 && abs(nr_r - card_nr) < 0.5}}
+.param l1 = {{card ? card_l1 : corr*sheet/(2*(1 + kfit))}}
+.param l2 = {{card ? card_l2 : l1}}
+.param kk = {{card ? card_k : kfit}}
+
+* path from LA to LB in um
+.param end = {{wu/sqrt(2) + su*(sqrt(2) - 0.5)}}
+.param diag = {{(sqrt(2) - 1)*pitch}}
+.param lc = {{n < 3 ? pitch : max(pitch, end + 1.5*wu + {tm1_space})}}
+.param tm2len = {{{PERIMETER}*centres - 2*lc + (n - 1)*(diag - 2*end - wu)}}
+.param tm1len = {{(n - 1)*(2*end + wu + diag) + 2*(r + {margin} - ainner)}}
+.param taplen = {{wu/2 + {margin}}}
+.param across = {{max(1, floor((wu - {twice_enclosure} + {via_space})/({via_size} + {via_space})))}}
+.param rvias = {{2*n*{tv2}/(across*across)}}
+
+* skin effect of a strip carrying current on both faces, at f0
+.param x2 = {{{t2}/2/sqrt(coil_rsh_tm2*{t2}/({pi}*f0*{MU0:e}))}}
+.param x1 = {{{t1}/2/sqrt(coil_rsh_tm1*{t1}/({pi}*f0*{MU0:e}))}}
+.param skin2 = {{x2 < 0.1 ? 1 + 4*pwr(x2, 4)/45 : x2*(sinh(2*x2) + sin(2*x2))/(cosh(2*x2) - cos(2*x2))}}
+.param skin1 = {{x1 < 0.1 ? 1 + 4*pwr(x1, 4)/45 : x1*(sinh(2*x1) + sin(2*x1))/(cosh(2*x1) - cos(2*x1))}}
+
+* shunt part: metal area, fringe, crossings and the substrate under the metal
+.param area2 = {{(tm2len + taplen)*wu}}
+.param area1 = {{tm1len*wu - 2*(n - 1)*wu*wu - 2*((n - 1)*wu*wu + wu*wu/2)}}
+.param edges = {{{PERIMETER}*(r + du/2)}}
+.param facing = {{{PERIMETER}*((n - 1)*(2*a0 - wu - su) - pitch*(n - 1)*(n - 2))}}
+.param cox = {{{oxide:e}*1e-6*({area_factor}*(area2/{h2} + area1/{h1}) + {fringe2}*(edges + facing*su/(su + {h2})) + {fringe1}*2*area1/wu)}}
+{crossings}
+.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1))}}
+.param radius = {{sqrt((area2 + area1)/{pi})*1e-6}}
+.param rsub = {{{resistivity}/(4*radius)}}
+.param csub = {{{silicon:e}*4*radius}}
+
+* series branch, the halves coupled with their dots at LA and at the centre
+L1 LA 1 {{l1}}
+R1 1 2 {{coil_rsh_tm2*tm2len/wu/2*skin2}} tc1={tc2}
+R2 2 3 {{coil_rsh_tm1*tm1len/wu/2*skin1}} tc1={tc1}
+R3 3 c {{rvias/2}}
+L2 4 LB {{l2}}
+R4 c 5 {{coil_rsh_tm2*tm2len/wu/2*skin2}} tc1={tc2}
+R5 5 6 {{coil_rsh_tm1*tm1len/wu/2*skin1}} tc1={tc1}
+R6 6 4 {{rvias/2}}
+K1 L1 L2 {{kk}}
+R7 c LC {{coil_rsh_tm2*taplen/wu*skin2}} tc1={tc2}
+
+* shunt branch, dropped with shunt=0
+C1 LA LB {{shunt*cp}}
+C2 LA 7 {{shunt*cox*{share_a}}}
+R8 7 B {{rsub/{share_a}}}
+C3 7 B {{shunt*csub*{share_a}}}
+C4 LC 8 {{shunt*cox*{share_c}}}
+R9 8 B {{rsub/{share_c}}}
+C5 8 B {{shunt*csub*{share_c}}}
+C6 LB 9 {{shunt*cox*{share_b}}}
+R10 9 B {{rsub/{share_b}}}
+C7 9 B {{shunt*csub*{share_b}}}
+.ends inductor3
+",
+        tm1_space = tech.tm1_min_space,
+        twice_enclosure = 2.0 * enclosure,
+        via_space = tech.tv2_space,
+        via_size = tech.tv2_size,
+        tv2 = tech.tv2_ohm,
+        t2 = tech.tm2_thickness_um * 1e-6,
+        t1 = tech.tm1_thickness_um * 1e-6,
+        pi = std::f64::consts::PI,
+        area_factor = 1.15,
+        h2 = tech.tm2_height_um,
+        h1 = tech.tm1_height_um,
+        overlap = oxide / tech.tm1_tm2_oxide_um,
+        resistivity = tech.substrate_ohm_cm * 1e-2,
+        silicon = SILICON_PERMITTIVITY * EPSILON0,
+        tc2 = tech.tm2_tc1_per_k,
+        tc1 = tech.tm1_tc1_per_k,
+        crossings = crossings.join("\n"),
+        share_a = SHARES[0].1,
+        share_c = SHARES[1].1,
+        share_b = SHARES[2].1,
+    )
+}
+
+fn value(number: f64) -> String {
+    format!("{number:.6e}")
+}
+
+/// The coil's own extraction: the inductor3 without its shunt part, and that part
+/// written out as elements, so that the spiral's capacitance is counted once.
+pub fn extracted(drawing: &Drawing, tech: &Tech, source: &str) -> String {
+    let deck = drawing.deck;
+    let shunt = model::shunt(Sizes::from(deck), tech);
+    let mut lines = vec![
+        format!("* {}, extracted by {GENERATOR} from {source}", drawing.name),
+        format!(".subckt {} LA LC LB B", drawing.name),
+        format!(
+            "XL1 LA LC LB B inductor3 w={}u s={}u d={}u nr_r={} shunt=0",
+            trimmed(deck.w_um),
+            trimmed(deck.s_um),
+            trimmed(deck.d_um),
+            deck.nr_r
+        ),
+        format!("Cp LA LB {}", value(shunt.cp)),
+    ];
+    for (number, (port, share)) in SHARES.iter().enumerate() {
+        let node = format!("sub{}", number + 1);
+        lines.push(format!("Cox{} {port} {node} {}", number + 1, value(shunt.cox * share)));
+        lines.push(format!("Rsub{} {node} B {}", number + 1, value(shunt.rsub / share)));
+        lines.push(format!("Csub{} {node} B {}", number + 1, value(shunt.csub * share)));
+    }
+    lines.push(format!(".ends {}", drawing.name));
+    lines.join("\n") + "\n"
+}
+
+fn trimmed(um: f64) -> String {
+    let text = format!("{um:.3}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
