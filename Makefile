@@ -5,11 +5,17 @@ LUNCOIL := target/release/luncoil
 COILS := designs/coil.toml $(sort $(wildcard tests/cases/coils/*.toml))
 PYTHON ?= python3
 
-.PHONY: coil layout reference views test signoff deck-check luncoil bench-coil FORCE
+.PHONY: coil python-packages layout reference views test signoff deck-check luncoil bench-coil FORCE
 
-# the default coil, with its committed views
+# the default coil, with its committed views and the inductor3 model
 coil: luncoil
 	$(LUNCOIL) draw designs/coil.toml
+	$(LUNCOIL) model --out models/inductor3.spice
+
+# the filament reference reads GDS with gdstk
+python-packages:
+	@$(PYTHON) -c "import numpy" || { echo "$(PYTHON) has no numpy"; exit 1; }
+	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk==1.0.3
 
 luncoil:
 	$(CARGO) build --release --locked
@@ -22,7 +28,7 @@ layout: luncoil
 	$(LUNCOIL) model --out build/models/inductor3.spice
 
 # the filament reference: the shipped coil's card, and the sums on every coil that the model is fitted to
-reference: layout
+reference: layout python-packages
 	$(MAKE) --no-print-directory build/models/coil_card.spice build/reference/filament_sums.csv
 
 %/coil_card.spice: FORCE
@@ -44,13 +50,13 @@ views: layout
 
 FORCE:
 
-test:
+test: python-packages
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s verify -t . -v
 
 # the model against the filament sum on the bench's coils, timed in one run
 bench-coil: layout
-	$(PYTHON) verify/bench_speed.py
+	$(CARGO) bench --locked --bench coil_model
 
 signoff: reference
 	signoff run signoff/vco.toml

@@ -39,8 +39,8 @@ COARSEST_STEP = 2.0
 DEFAULT_STEP = 0.5
 
 # sweeps per level, in multiples of the node count along the longer side
-FIRST_SWEEPS = 4.0
-REFINE_SWEEPS = 1.0
+FIRST_SWEEPS = 2.0
+REFINE_SWEEPS = 0.5
 
 
 class LaplaceError(Exception):
@@ -79,7 +79,10 @@ def check_arguments(strips, width, gap, step):
         raise LaplaceError(f"gap must not be negative, got {gap}")
     if step <= 0:
         raise LaplaceError(f"grid must be positive, got {step}")
-    for name, value in (("width", width), ("gap", gap), ("metal thickness", METAL_THICKNESS)):
+    sizes = [("width", width), ("metal thickness", METAL_THICKNESS)]
+    if strips > 1:
+        sizes.append(("gap", gap))
+    for name, value in sizes:
         if not _whole(value, step):
             raise LaplaceError(f"grid {step} um does not divide the {name} of {value} um")
 
@@ -106,9 +109,10 @@ def _layer_integrals(top):
 
 
 def build_grid(edges, step, coarsest):
-    # x nodes start at the left strip edge and y nodes at the metal bottom,
-    # so the coarse nodes are a subset of the fine ones; only the first row
-    # above the silicon is closer than one step.
+    # x nodes count from the left strip edge and y nodes from the metal
+    # bottom, so every level keeps the same box and the coarse nodes are a
+    # subset of the fine ones. The first row sits 0.5 to 1.5 steps above
+    # the silicon.
     total = edges[-1][1] - edges[0][0]
     width = max(BOX_WIDTH, total + 2 * BOX_MARGIN)
     margin = math.ceil((width - total) / 2 / coarsest) * coarsest
@@ -120,8 +124,8 @@ def build_grid(edges, step, coarsest):
     rows = np.arange(-below, round(rise / step) + 1) * step + METAL_BOTTOM
     y = np.concatenate(([0.0], rows))
 
-    # snap the metal to the nearest nodes, at least one each way; only the
-    # coarse levels need it
+    # snap the metal to the nearest nodes, which moves it only on the
+    # coarse levels
     def index(values, value):
         return math.floor((value - values[0]) / step + 0.5)
 
@@ -131,7 +135,9 @@ def build_grid(edges, step, coarsest):
     for left, right in edges:
         metal[bottom : top + 1, index(x, left) : index(x, right) + 1] = True
 
-    # face conductances in units of eps0
+    # Sideways faces take the layers in parallel and upward faces in series,
+    # so the oxide and nitride tops need not fall on a node. Conductances
+    # are in units of eps0.
     of_eps, of_inverse = _layer_integrals(y[-1])
     middle = np.concatenate(([0.0], 0.5 * (y[1:] + y[:-1]), [y[-1]]))
     across = (of_eps(middle[1:]) - of_eps(middle[:-1])) / step
@@ -213,8 +219,8 @@ def _boundary(grid, potential):
     return potential
 
 
-def solve(strips, width, gap, step=DEFAULT_STEP):
-    """Capacitance to the grounded silicon in fF per um of strip length, with a value per level."""
+def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0):
+    """Capacitance to the grounded silicon in fF per um of strip length, as (step, value) per level."""
     check_arguments(strips, width, gap, step)
     edges = strip_edges(strips, width, gap)
     steps = level_steps(step)
@@ -229,7 +235,7 @@ def solve(strips, width, gap, step=DEFAULT_STEP):
         else:
             potential = _boundary(grid, resample(potential, previous, grid))
             sweeps = REFINE_SWEEPS
-        relax(grid, potential, round(sweeps * max(potential.shape)))
+        relax(grid, potential, max(1, round(effort * sweeps * max(potential.shape))))
         value = EPS0_FF_PER_UM * energy(grid, potential)
         if not math.isfinite(value) or value <= 0:
             raise LaplaceError(f"field solve gave {value} fF/um at a {level_step} um grid")

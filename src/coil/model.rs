@@ -29,6 +29,13 @@ const AREA_FACTOR: f64 = 1.15;
 const FRINGE_FACTOR: f64 = 2.80;
 const FRINGE_POWER: f64 = 0.222;
 
+// and for two such lines at spacing s:
+// C / length = eps (0.03 w / h + 0.83 t / h - 0.07 (t / h)^0.222) (s / h)^-1.34
+const COUPLING_AREA: f64 = 0.03;
+const COUPLING_THICKNESS: f64 = 0.83;
+const COUPLING_FRINGE: f64 = 0.07;
+const COUPLING_POWER: f64 = -1.34;
+
 // octagon perimeter over its apothem
 pub const PERIMETER: f64 = 16.0 * 0.414_213_562_373_095_1;
 
@@ -263,8 +270,9 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
             + fringe(tech.tm2_thickness_um, h2) * (open_edges + facing_edges * s / (s + h2))
             + fringe(tech.tm1_thickness_um, h1) * 2.0 * topmetal1_open);
 
-    // Cp: the bridges cross once per crossing, at the potential of their places on
-    // the path, and each lead passes under n - 1 windings at about half the swing
+    // Cp, as seen across LA and LB: the bridges cross once per crossing, at the
+    // potential of their places on the path, and each lead passes under n - 1
+    // windings at about half the swing
     let overlap = oxide * w * w * 1e-6 / tech.tm1_tm2_oxide_um;
     let centres: Vec<f64> = (0..sizes.turns).map(|k| sizes.ring_centre(k)).collect();
     let all: f64 = centres.iter().sum();
@@ -274,7 +282,24 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
             (1.0 - 2.0 * from_la).powi(2)
         })
         .sum();
-    let cp = overlap * (crossings + 2.0 * (n - 1.0) * 0.25);
+
+    // Neighbouring windings belong to opposite halves, so they differ by a third to
+    // two thirds of the swing along their whole run. Sakurai and Tamaru's coupling
+    // term gives their side capacitance per length.
+    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
+    let side = oxide
+        * 1e-6
+        * (COUPLING_AREA * w / h + COUPLING_THICKNESS * t / h - COUPLING_FRINGE * (t / h).powf(FRINGE_POWER))
+        * (s / h).powf(COUPLING_POWER);
+    let sides: f64 = (0..sizes.turns as usize - 1)
+        .map(|k| {
+            let before: f64 = centres[..=k].iter().sum();
+            let pitch = w + s;
+            let swing = ((before / all).powi(2) + ((before - pitch / 2.0) / all).powi(2)) / 2.0;
+            PERIMETER * (centres[k] - pitch / 2.0) * swing
+        })
+        .sum();
+    let cp = overlap * (crossings + 2.0 * (n - 1.0) * 0.25) + side * sides;
 
     // Rsub and Csub: a disc of the metal's area on a half-space of the bulk
     let radius = ((topmetal2 + topmetal1) / PI).sqrt() * 1e-6;

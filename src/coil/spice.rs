@@ -30,6 +30,20 @@ pub fn inductor3(tech: &Tech) -> String {
         )
     };
     let crossings: Vec<String> = (0..4).map(crossing).collect();
+    let side = |k: u32| {
+        format!(
+            ".param side{k} = {{n > {next} ? ({PERIMETER}*(a0 - {k}*pitch - pitch/2))*(pwr(({next}*a0 - pitch*{pairs})/centres, 2) + pwr(({next}*a0 - pitch*{pairs} - pitch/2)/centres, 2))/2 : 0}}",
+            next = k + 1,
+            pairs = k * (k + 1) / 2
+        )
+    };
+    let sides: Vec<String> = (0..4).map(side).collect();
+    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
+    let coupling_bracket = format!(
+        "(0.03*wu/{h} + {thickness} - {fringe})*pwr(su/{h}, -1.34)",
+        thickness = 0.83 * t / h,
+        fringe = 0.07 * (t / h).powf(0.222)
+    );
 
     format!(
         "\
@@ -82,7 +96,8 @@ pub fn inductor3(tech: &Tech) -> String {
 .param facing = {{{PERIMETER}*((n - 1)*(2*a0 - wu - su) - pitch*(n - 1)*(n - 2))}}
 .param cox = {{{oxide:e}*1e-6*({area_factor}*(area2/{h2} + area1/{h1}) + {fringe2}*(edges + facing*su/(su + {h2})) + {fringe1}*2*area1/wu)}}
 {crossings}
-.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1))}}
+{sides}
+.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + {oxide:e}*1e-6*{coupling_bracket}*(side0 + side1 + side2 + side3)}}
 .param radius = {{sqrt((area2 + area1)/{pi})*1e-6}}
 .param rsub = {{{resistivity}/(4*radius)}}
 .param csub = {{{silicon:e}*4*radius}}
@@ -129,6 +144,7 @@ C7 9 B {{shunt*csub*{share_b}}}
         tc2 = tech.tm2_tc1_per_k,
         tc1 = tech.tm1_tc1_per_k,
         crossings = crossings.join("\n"),
+        sides = sides.join("\n"),
         share_a = SHARES[0].1,
         share_c = SHARES[1].1,
         share_b = SHARES[2].1,

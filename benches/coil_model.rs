@@ -1,0 +1,72 @@
+//! Times luncoil's coil model against the filament sum on the coils of the coil bench.
+//! Run by `make bench-coil`, which draws the GDS that the filament sum reads.
+
+use std::hint::black_box;
+use std::path::Path;
+use std::process::Command;
+use std::time::Instant;
+
+use luncoil::coil::{self, model};
+use luncoil::{spec, tech};
+
+const COILS: [&str; 6] = [
+    "designs/coil.toml",
+    "tests/cases/coils/coil_t2w6r50.toml",
+    "tests/cases/coils/coil_t2w20r150.toml",
+    "tests/cases/coils/coil_t3w10r120.toml",
+    "tests/cases/coils/coil_t4w6r100.toml",
+    "tests/cases/coils/coil_t5w4r80.toml",
+];
+
+// model evaluations per coil, enough to be well above the clock's resolution
+const REPEATS: u32 = 100_000;
+
+fn main() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let tech = tech::lookup("ihp-sg13g2").unwrap();
+    let (mut model_total, mut filament_total) = (0.0, 0.0);
+    println!("{:20} {:>14} {:>14}", "coil", "model us", "filaments ms");
+    for file in COILS {
+        let description = spec::read(&root.join(file)).unwrap();
+        let drawing = coil::draw(&description, tech).unwrap();
+        let sizes = model::Sizes::from(drawing.deck);
+
+        let started = Instant::now();
+        for _ in 0..REPEATS {
+            let sizes = black_box(sizes);
+            black_box(model::inductance(sizes));
+            black_box(model::resistance(sizes, tech, 0.011, 0.018));
+            black_box(model::shunt(sizes, tech));
+        }
+        let model_seconds = started.elapsed().as_secs_f64() / REPEATS as f64;
+
+        let gds = root.join("build/gds").join(format!("{}.gds", description.name));
+        let started = Instant::now();
+        let run = Command::new("python3")
+            .arg(root.join("verify/neumann.py"))
+            .arg(&gds)
+            .output()
+            .expect("python3 must be installed");
+        let filament_seconds = started.elapsed().as_secs_f64();
+        assert!(
+            run.status.success(),
+            "the filament sum failed on {}: {}",
+            gds.display(),
+            String::from_utf8_lossy(&run.stderr)
+        );
+
+        println!(
+            "{:20} {:>14.3} {:>14.1}",
+            description.name,
+            model_seconds * 1e6,
+            filament_seconds * 1e3
+        );
+        model_total += model_seconds;
+        filament_total += filament_seconds;
+    }
+    println!(
+        "the filament sum takes {:.0} times as long as the model over these {} coils",
+        filament_total / model_total,
+        COILS.len()
+    );
+}
