@@ -24,9 +24,13 @@ architecture, and the cases of a second review follow the table.
      - The extracted netlist uses the model with ``shunt=0`` and writes Cp,
        Cox, Rsub and Csub as explicit R and C, so the capacitance of the
        spiral is counted once.
-     - ``pex`` of ``coil``, and the Cox of luncoil compared with Magic's
-       capacitance of the same spiral.
-     - open: the coil model and its own extraction
+     - ``pex`` of ``coil`` and of the five coils of the inductance proof
+       (92.75 fF in the shipped coil's netlist against Magic's 36.35 fF), the
+       test that holds schematic and extraction to the same impedance, which
+       catches the fault ``extraction_without_shunt``, and luncoil's Cox
+       against Magic's capacitance and a 2D field solve in ``tests/cox.rs``.
+     - closed on 2930ee0 (``signoff run signoff/vco.toml``); luncoil's Cox is
+       1.93 times Magic's, see the coil model page
    * - R2
      - Magic, when the project runs it, extracts the npn13G2 with one
        emitter left open and le and we swapped. signoff mends this only in
@@ -159,13 +163,31 @@ architecture, and the cases of a second review follow the table.
        run of the static case, and the trnoise check expects the 3 dB.
      - The trnoise comparison run, recorded in the datasheet.
      - open: the noise bench and its trnoise run
+   * - R14
+     - The sizing places the lowest band on an inductance that is too high.
+       The optimiser used the current-sheet expression, 5.7% to 9.9% above
+       the filament sum on the drawn coils, while the benches use the shipped
+       coil's filament card, so a band placed at 3.15 GHz comes out at
+       3.24 GHz to 3.32 GHz.
+     - blocks a release
+     - The expression is multiplied by a correction fitted to the filament
+       sums and held within 3% of them on every test coil, and the band plan
+       is checked against the shipped coil's card before the sized
+       description is committed.
+     - The test ``corrected_expression_holds_within_3_percent_of_every_filament_sum``
+       (within 1.64% on all 17 coils on 2930ee0, where the bare expression
+       is 4.7% to 12.7% above on all but one), and the tune bench on the
+       sized core.
+     - open: the correction is in, the band plan and the tune bench are not
+       built yet
 
 Second review
 -------------
 
-A second review of the plan found five more cases. Each of them holds for the
-plan as written, and none is built yet. Nothing was simulated for these
-cases.
+A second review of the plan found five more cases. Each of them held for the
+plan as written. The review itself simulated nothing. Cases 2 and 4 are now
+covered by the coil model, as their rows say, with the runs on the coil model
+page.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +208,10 @@ cases.
      - A 10% error in Ls passes the ``coil_inductance`` row but can move the
        real tuning range out of the specification.
      - yes
-     - open: not built yet (the coil model and the core benches). The
-       filament Ls of the shipped coil must go into the model that the core
-       benches use.
+     - the model side is built on 2930ee0: ``models/coil_card.spice`` holds
+       the filament L1, L2 and k of the shipped coil, ``inductor3`` takes them
+       for the shipped sizes, and ``[[rebuilt]]`` holds the card to a fresh
+       build. Open until the core benches use it.
    * - 3
      - Start-up is tested only with a 100 ps supply edge, so a bias that
        stays off on a slow ramp passes.
@@ -200,9 +223,13 @@ cases.
      - The model of the centre-tapped coil has no coupling between its
        halves, so its common-mode resonance is wrong.
      - yes
-     - open: not built yet (the coil model of release 1). Its Neumann
-       reference must give the self inductance of each half and the mutual
-       inductance between them, and the model must carry that coupling.
+     - closed on 2930ee0: the filament sum gives each half and their mutual
+       inductance, ``inductor3`` couples its halves with K (k of 0.54 to
+       0.77 on the bench's coils, within 0.018 of the sums), and the fault
+       ``halves_uncoupled`` fails the ``coil_inductance`` row. With 1 pF from
+       each end of the shipped coil, its card resonates at 7.89 GHz
+       differentially and 14.74 GHz in common mode, as worked by hand (test
+       ``common_mode_resonance_of_the_shipped_coil_lies_near_twice_the_differential_one``).
    * - 5
      - The phase-noise figure leaves out noise that reaches the varactors
        through KVCO, and the trnoise check has the same gap.
@@ -218,7 +245,8 @@ The figures behind each case are as follows.
    w = 5 um, well below the 3.15 GHz to 4.05 GHz of the core.
 2. The Neumann sum runs on the five test coils, which need not include the
    shipped one. A coil of 0.90 nH modelled as 1.00 nH moves f_low from
-   3.15 GHz to 3.32 GHz.
+   3.15 GHz to 3.32 GHz. The sum now also runs on the shipped coil, and its
+   card holds 0.8147 nH where the corrected expression gives 0.810 nH.
 3. Through 100 fF the supply injects 1.2 mA on the 100 ps edge but only
    12 nA on a 10 us ramp.
 4. With a coupling near 0.6 between the halves, the common-mode resonance

@@ -297,3 +297,76 @@ fn corrected_expression_holds_within_3_percent_of_every_filament_sum() {
     }
     assert!(misses.is_empty(), "outside 3 % or 0.03 in k: {misses:?}");
 }
+
+#[test]
+fn common_mode_resonance_of_the_shipped_coil_lies_near_twice_the_differential_one() {
+    let sizes = Sizes {
+        width: 10.0,
+        spacing: 2.0,
+        inner: 106.0,
+        turns: 2,
+    };
+    let model = model_file("common_mode");
+    let card = std::fs::read_to_string(root().join("models/coil_card.spice")).unwrap();
+    let size = instance(sizes);
+
+    // 1 pF from each end to ground, LC grounded: the differential mode sees L1 + L2 + 2M
+    // with 0.5 pF, the common mode (L - M) / 2 with 2 pF
+    let deck = format!(
+        "* tank modes
+.param coil_rsh_tm2=0.011 coil_rsh_tm1=0.018
+{card}
+.include {model}
+X1 a 0 b 0 inductor3 {size} shunt=0
+Ca a 0 1p
+Cb b 0 1p
+Id 0 a dc 0 ac 1
+Ie b 0 dc 0 ac 1
+X2 c 0 e 0 inductor3 {size} shunt=0
+Cc c 0 1p
+Ce e 0 1p
+Ic 0 c dc 0 ac 1
+Ig 0 e dc 0 ac 1
+.ac dec 2000 1e9 2e11
+.control
+run
+let differential = mag(v(a) - v(b))
+let common = mag(v(c) + v(e))
+meas ac fd max_at differential
+meas ac fc max_at common
+print fd fc
+.endc
+.end
+",
+        model = model.display()
+    );
+    let text = ngspice("common_mode", &deck);
+    std::fs::remove_file(model).unwrap();
+    let (differential, common) = (printed(&text, "fd"), printed(&text, "fc"));
+
+    let value = |name: &str| -> f64 {
+        let start = card.find(&format!("{name}=")).unwrap() + name.len() + 1;
+        card[start..].split_whitespace().next().unwrap().parse().unwrap()
+    };
+    let (first, second, coupling) = (value("card_l1"), value("card_l2"), value("card_k"));
+    let mutual = coupling * (first * second).sqrt();
+    let hand_differential = 1.0 / (2.0 * std::f64::consts::PI * ((first + second + 2.0 * mutual) * 0.5e-12).sqrt());
+    let hand_common = 1.0
+        / (2.0
+            * std::f64::consts::PI
+            * ((first * second - mutual * mutual) / (first + second + 2.0 * mutual) * 2e-12).sqrt());
+    println!(
+        "differential {:.2} GHz (by hand {:.2}), common mode {:.2} GHz (by hand {:.2})",
+        differential / 1e9,
+        hand_differential / 1e9,
+        common / 1e9,
+        hand_common / 1e9
+    );
+    close("differential", differential, hand_differential, 0.01);
+    close("common mode", common, hand_common, 0.01);
+    let ratio = common / differential;
+    assert!(
+        (1.6..=2.2).contains(&ratio),
+        "common mode {ratio} times the differential"
+    );
+}

@@ -1,0 +1,428 @@
+The coil model
+==============
+
+The kit has no inductor model and no field solver is installed here, so the
+model of the coil is luncoil's own. It is the lumped network of Figure 4 of
+"CYCLONE: Automated Design and Layout of RF LC-Oscillators" (section 4) on each
+half of the centre-tapped coil, with the two halves coupled. ``luncoil model``
+writes it as the subcircuit ``inductor3`` in ``models/inductor3.spice``, with the
+pins ``LA LC LB B`` and the parameters ``w s d nr_r`` that the kit's LVS deck
+reads, so the schematic instance, the deck's device and the simulated model are
+one element. The same equations are in ``src/coil/model.rs`` for the sizing
+loop, and a test holds the two to each other on every test coil.
+
+The network
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Element
+     - Between
+     - Value
+   * - L1, L2
+     - LA and LB to the centre
+     - each half's self inductance
+   * - K1
+     - L1, L2
+     - coupling k, dotted so that current from LA to LB adds the mutual
+       inductance
+   * - R1 to R6
+     - in series with L1 and L2
+     - half of the TopMetal2, TopMetal1 and TopVia2 resistance each, TopMetal
+       with TC1
+   * - R7
+     - centre to LC
+     - the centre tap inside IND
+   * - C1 (Cp)
+     - LA to LB
+     - crossings, leads under the windings and the side capacitance of
+       neighbouring windings
+   * - C2, C4, C6 (Cox)
+     - LA, LC, LB to an inner node
+     - a quarter, a half and a quarter of Cox, half of each half-coil's at each
+       of its ends
+   * - R8 to R10 (Rsub), C3, C5, C7 (Csub)
+     - each inner node to B
+     - the substrate under each share of the metal
+
+With ``shunt=0`` the instance drops C1 to C7, which the coil's own extraction
+then writes as elements (below). ``f0`` (default 3.6 GHz) is the frequency of
+the skin-effect factor. The model reads the corner parameters ``coil_rsh_tm2``
+and ``coil_rsh_tm1`` and the shipped coil's card, so a deck that includes the
+model must include ``models/coil_card.spice`` and define both parameters.
+
+Inductance
+----------
+
+The whole coil's inductance starts from the current-sheet expression for an
+octagon (Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for
+planar spiral inductances", the current sheet approximation, with c1 = 1.07,
+c2 = 2.29, c3 = 0 and c4 = 0.19)::
+
+    L_sheet = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
+
+where d_avg is the mean of the outer and inner diameters across the flats and
+rho is the fill ratio. On our coils it runs 4.7% to 12.7% above the filament
+sum, and 4.6% below it on the one coil whose spacing is ten times its width. luncoil multiplies
+it by a correction fitted to the filament sums of all 17 coils, and takes the
+coupling from a second fit. With R the outer radius::
+
+    L_total = L_sheet (0.93815 + 0.01886 s/w - 0.64345 w/R - 0.03123 ln(s/w))
+    k = 0.49948 + 0.08528 [n even] + 0.07683 n - 0.98476 (w + s)/R - 0.07633 sqrt(s/w)
+    L1 = L2 = L_total / (2 (1 + k))
+
+The fit is made by ``python3 verify/fit_model.py tests/cases/filament_sums.csv``
+(least squares), and the test
+``corrected_expression_holds_within_3_percent_of_every_filament_sum`` holds the
+corrected expression within 3% and k within 0.03 of the sums on every coil. On
+2930ee0 the corrected expression is within 1.64% of every sum, and k within
+0.018. The sums call for the term in even turns: at like sizes, four turns
+couple more than three or five.
+
+Neighbouring windings belong to opposite halves, so the halves interleave and k
+is 0.49 to 0.78. The common-mode resonance then lies near
+sqrt((1 + k)/(1 - k)) times the differential one, about twice it at k = 0.6.
+With 1 pF from each end of the shipped coil to ground and LC grounded, the card
+resonates at 7.89 GHz differentially and at 14.74 GHz in common mode, both as
+worked by hand from L1, L2 and k (a test in ``tests/model.rs``).
+
+The shipped coil's card
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The core benches must not use the expression for the shipped coil (second review,
+case 2). ``make reference`` runs the filament sum over the shipped coil's own GDS
+and writes ``models/coil_card.spice``, with its L1, L2 and k and the sizes that
+``luncoil sizes --card`` gives it. ``inductor3`` takes L1, L2 and k from the card
+whenever its own ``w s d nr_r`` equal the card's, and from the expression
+otherwise. A ``[[rebuilt]]`` entry holds the committed card equal to a fresh
+build, and a test checks that a coil one grid step away uses the expression.
+The card on 2930ee0 holds L1 = 0.26166 nH, L2 = 0.26223 nH and k = 0.5550
+(0.8147 nH from LA to LB), where the corrected expression gives 0.810 nH.
+
+Series loss
+-----------
+
+The resistance from LA to LB is the squares of TopMetal2 and TopMetal1 along the
+current path, times the corner's sheet resistance, and one TopVia2 array at each
+change of metal (2n arrays of c x c vias, with c as many as fit in the width at
+TV2.a, TV2.b and the 0.5 um enclosure). The path runs along each ring's centre
+line, is cut at each crossing flat where the two bridges join the rings, and
+leaves each metal at the centre of its via array, so the dead ends beyond the
+via centres carry nothing. The TopMetal1 leads count from the innermost ring to
+the IND edge. Half of the total goes into each half-coil.
+
+The skin effect is that of a strip that carries current on both faces, because
+the field reverses across an isolated strip. Each half of the thickness then
+sees one face, and Dowell's factor for a layer of t/2 gives::
+
+    R_ac / R_dc = x (sinh 2x + sin 2x) / (cosh 2x - cos 2x),  x = t / (2 delta)
+
+This is 1.08 for TopMetal2 at 3.6 GHz. The TopMetal resistors carry the kit's
+TC1 and follow ``.temp`` from 27 C. The TopVia2 arrays have no TC1 here, and the
+skin factor is taken at the nominal temperature. Current crowding, which adds
+more loss than the skin effect on wide tracks (second review, case 1), is not in
+the model yet, and nor is the filament impedance solve that Rs and Q are to be
+fitted to. Both stay open under ``release1:coil_model``.
+
+The shunt part
+--------------
+
+Cox is the metal's area over the oxide to the silicon plus the fringe, from
+Sakurai and Tamaru's expression for a line over a plane,
+C / length = eps (1.15 w / h + 2.80 (t / h)^0.222). The area term covers the
+TopMetal2 of the path and tap at h = 11.23 um and the TopMetal1 that no
+TopMetal2 covers at h = 6.43 um. The fringe term counts in full on the coil's
+outer and inner edges and on the exposed TopMetal1, and on the edges that face a
+neighbouring winding it is reduced by s / (s + h).
+
+Cp is the capacitance seen across LA and LB. The TopMetal1 bridge of each
+crossing passes under the TopMetal2 bridge (w by w over TILTM2), weighted by the
+square of the potential difference of their places on the path. Each lead passes
+under n - 1 windings at about half the swing. The largest part is the side
+capacitance of neighbouring windings, from Sakurai and Tamaru's coupling term,
+eps (0.03 w / h + 0.83 t / h - 0.07 (t / h)^0.222) (s / h)^-1.34 per length,
+because neighbouring windings belong to opposite halves and differ by a third to
+two thirds of the swing along their whole run.
+
+Rsub and Csub are those of a disc with the metal's area on a half-space of the
+bulk, rho / (4 a) and 4 eps_si a, whose product is the bulk's dielectric
+relaxation time. The 3.75 um epitaxial layer is thin against the disc's radius
+and is left out. Cox, Rsub and Csub are split a quarter to LA, a half to LC and a
+quarter to LB.
+
+Sources of the numbers
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Number
+     - Value
+     - Source
+   * - TopMetal2, TopMetal1 sheet resistance (typical)
+     - 11, 18 mOhm/sq
+     - "SG13G2 Process Specification", 2.13, RSTM2 and RSTM1; the corners
+       carry the spread as ``coil_rsh_tm2`` and ``coil_rsh_tm1``
+   * - TC1 of TopMetal2, TopMetal1
+     - 3800, 3700 ppm/K
+     - "SG13G2 Process Specification", 2.13, TC1RSTM2 and TC1RSTM1
+   * - TopVia2 resistance
+     - 1.1 ohm
+     - "SG13G2 Process Specification", 2.14, RTV2
+   * - TopMetal2, TopMetal1 thickness
+     - 3.0, 2.0 um
+     - "SG13G2 Process Specification", 2.16, TTM2 and TTM1
+   * - height of TopMetal2, TopMetal1 over the silicon
+     - 11.23, 6.43 um
+     - "SG13G2 Process Specification", 2.16 and Fig. 1.1.1, summed
+   * - oxide between TopMetal1 and TopMetal2
+     - 2.80 um
+     - "SG13G2 Process Specification", 2.16, TILTM2
+   * - oxide permittivity
+     - 4.1
+     - the kit's interconnect technology file of typical parasitics, every
+       oxide from the substrate to TopMetal2
+   * - substrate resistivity
+     - 50 Ohm cm
+     - "SG13G2 Process Specification", 2.13, RSBLK
+   * - TopVia2 size, space, enclosure
+     - 0.90, 1.06, 0.50 um
+     - "SG13G2 Layout Rules", 5.24, TV2.a to TV2.d
+   * - silicon permittivity, mu0, eps0
+     - 11.9
+     - physical constants, not kit figures
+
+The coil's own extraction
+-------------------------
+
+Magic can't extract an ``inductor3``, so ``luncoil draw`` writes the coil's own
+extracted netlist into ``build/extracted`` and ``signoff/vco.toml`` names it as
+``extracted``. It holds the ``inductor3`` with ``shunt=0`` and Cp, Cox, Rsub and
+Csub as elements, from the same equations, so the spiral's capacitance is
+counted once (design review R1). signoff requires it to match the schematic and
+to hold at least half of the capacitance that Magic finds on the layout. A test
+holds the schematic (``shunt=1``) and the extraction to within 1e-6 of each
+other in impedance at 3.6 GHz to 15 GHz, and the fault
+``extraction_without_shunt`` plants an extraction without its shunt elements,
+which that test catches.
+
+Proof of the model
+------------------
+
+``verify/neumann.py`` reads the coil's GDS with gdstk and shares no code with
+luncoil. It merges each metal, pairs the facing edges of each strip to find its
+centre line and width, joins the strips at bends, at the centre tap and at the
+TopVia2 arrays, clips the path at the IND edge, and finds the path between two
+ports. Any metal left unexplained, a missing label or port, or a file that can't
+be read is an error. Each straight piece is split into filaments across the
+width and through the thickness (6 by 2 by default), mitred at the bends. It sums
+the partial inductances of every pair: the exact formula for parallel filaments,
+numerical integration for the 45 degree pairs, and a self term at Grover's
+geometric mean distance of the filament's section. Its tests check parallel
+filaments and a rectangular bar against closed forms, corner pairs against
+Grover, missing layers and garbled files, and the convergence below.
+
+.. list-table:: Filament count on the shipped coil, 2 through the thickness, on 2930ee0 (``python3 verify/neumann.py build/gds/coil.gds --across N``)
+   :header-rows: 1
+
+   * - across
+     - L total, nH
+     - L1, nH
+     - k
+   * - 1
+     - 0.8784
+     - 0.2992
+     - 0.4681
+   * - 2
+     - 0.8236
+     - 0.2677
+     - 0.5375
+   * - 4
+     - 0.8142
+     - 0.2617
+     - 0.5542
+   * - 8
+     - 0.8157
+     - 0.2621
+     - 0.5544
+   * - 12 (4 through)
+     - 0.8148
+     - 0.2617
+     - 0.5550
+
+The five coils of the proof and the shipped one are cells of
+``signoff/vco.toml``, each with its own extraction. The bench ``coil``
+(``verify/coil_bench.py``) runs ngspice on each cell of the netlist that signoff
+hands it, drives LA to LB, LA to LC and LB to LC at 10 MHz, and compares L and k
+with the filament sum over the cell's GDS. It prints ``l_error_pct``, the worst
+total-inductance error of the five test coils, for the row ``coil_inductance``
+(at most 10%), and ``k_error``, the worst error of k. The shipped coil is
+reported apart as ``shipped_l_error_pct``, because its card is the filament sum
+itself.
+
+.. list-table:: Inductance on 2930ee0 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
+   :header-rows: 1
+
+   * - Coil
+     - Current sheet, nH
+     - Corrected, nH
+     - Filaments, nH
+     - Error bare, %
+     - Error corrected, %
+     - k model
+     - k filaments
+   * - coil (shipped)
+     - 0.893
+     - 0.810
+     - 0.815
+     - +9.6
+     - -0.6
+     - 0.547
+     - 0.555
+   * - coil_t2w6r50
+     - 0.613
+     - 0.552
+     - 0.543
+     - +12.7
+     - +1.6
+     - 0.537
+     - 0.551
+   * - coil_t2w20r150
+     - 1.838
+     - 1.702
+     - 1.723
+     - +6.6
+     - -1.2
+     - 0.570
+     - 0.570
+   * - coil_t3w10r120
+     - 3.286
+     - 3.084
+     - 3.048
+     - +7.8
+     - +1.2
+     - 0.597
+     - 0.597
+   * - coil_t4w6r100
+     - 4.698
+     - 4.417
+     - 4.378
+     - +7.3
+     - +0.9
+     - 0.769
+     - 0.773
+   * - coil_t5w4r80
+     - 5.301
+     - 4.967
+     - 4.938
+     - +7.4
+     - +0.6
+     - 0.756
+     - 0.756
+
+The filament sum of coil_t3w10r120, 3.048 nH with k = 0.597, is 2.6% above
+the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
+
+.. list-table:: Loss and shunt part at the typical corner, same run (Magic: ``verify/magic_cap.tcl`` on the whole cell, leads outside IND included; SRF: differential, LC open, B grounded)
+   :header-rows: 1
+
+   * - Coil
+     - Rs at DC, ohm
+     - Plate, fF
+     - Cox, fF
+     - Magic, fF
+     - Cp, fF
+     - Rsub, ohm
+     - Csub, fF
+     - SRF, GHz
+   * - coil (shipped)
+     - 1.185
+     - 27.3
+     - 70.1
+     - 36.4
+     - 9.41
+     - 2433
+     - 21.7
+     - 52.2
+   * - coil_t2w6r50
+     - 1.620
+     - 11.1
+     - 39.1
+     - 17.6
+     - 5.69
+     - 3817
+     - 13.8
+     - 81.0
+   * - coil_t2w20r150
+     - 1.053
+     - 109.0
+     - 202.2
+     - 127.3
+     - 23.14
+     - 1214
+     - 43.4
+     - 23.2
+   * - coil_t3w10r120
+     - 2.641
+     - 65.4
+     - 145.6
+     - 75.9
+     - 31.33
+     - 1569
+     - 33.6
+     - 15.4
+   * - coil_t4w6r100
+     - 5.333
+     - 43.8
+     - 115.9
+     - 51.3
+     - 36.74
+     - 1918
+     - 27.5
+     - 12.0
+   * - coil_t5w4r80
+     - 9.123
+     - 28.6
+     - 90.1
+     - 34.7
+     - 37.50
+     - 2377
+     - 22.2
+     - 11.3
+
+The self-resonance is the model's only. The filament sum has no capacitance, so
+there is no reference for it.
+
+Checks against hand calculations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the outputs of ``cargo test --release --test model --test cox --
+--nocapture`` on 2930ee0, all on the shipped coil.
+
+- Rs at DC: the squares counted on the drawn polygons (area over width squared,
+  less the dead ends and the tap) give 80.2 squares of TopMetal2 and 7.1 of
+  TopMetal1 with 100 vias, so 1.1851 ohm by hand against 1.1850 ohm by the model.
+  The test allows 3%.
+- Parallel plate: the drawn area inside IND over the oxide gives 27.80 fF by
+  hand against the model's area term of 27.31 fF (5% allowed).
+- Cox against Magic: 70.1 fF by luncoil against 36.4 fF by Magic, a ratio of
+  1.93. Magic counts much less fringe than the field solve below, which puts
+  luncoil's figure near twice Magic's. The test holds the ratio between 1.4 and
+  2.8, which a Cox off by a factor of 2 either way would leave.
+- Cox against a 2D field solve: ``verify/laplace.py`` solves the cross-section
+  of the two windings (finite differences, 0.5 um grid, the stack's oxides,
+  nitride and air) and gives 0.1401 fF/um. Along the band's mean perimeter this
+  is 59.4 fF, and luncoil's 70.1 fF is 1.18 times that. The test allows 0.75 to
+  1.5. Sakurai and Tamaru's fit assumes one dielectric, while here the fringe
+  above the passivation is in air, which is why luncoil runs high.
+
+Speed
+-----
+
+``make bench-coil`` times the model (inductance, resistance and shunt part)
+against the filament sum on the six coils of the bench in one run. On 2930ee0
+the model took 0.24 us to 0.31 us a coil and the filament sum 0.46 s to 1.78 s
+(Python start-up included), a ratio of about 3.3 million.
