@@ -3,7 +3,8 @@
 CARGO ?= cargo
 LUNCOIL := target/release/luncoil
 COILS := designs/coil.toml $(sort $(wildcard tests/cases/coils/*.toml))
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: coil python-packages layout reference views test signoff deck-check luncoil bench-coil FORCE
 
@@ -12,8 +13,10 @@ coil: luncoil
 	$(LUNCOIL) draw designs/coil.toml
 	$(LUNCOIL) model --out models/inductor3.spice
 
-# the filament reference reads GDS with gdstk
+# The filament reference reads GDS with gdstk, which goes into a virtual environment
+# of its own because the system's Python may refuse packages from pip.
 python-packages:
+	@test -x $(PYTHON) || python3 -m venv --system-site-packages $(VENV)
 	@$(PYTHON) -c "import numpy" || { echo "$(PYTHON) has no numpy"; exit 1; }
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk==1.0.3
 
@@ -39,7 +42,7 @@ reference: layout python-packages
 
 %/filament_sums.csv: FORCE
 	@mkdir -p $(dir $@)
-	verify/filament_sums.sh $(LUNCOIL) build/gds $(COILS) > $@.new
+	verify/filament_sums.sh $(PYTHON) $(LUNCOIL) build/gds $(COILS) > $@.new
 	mv $@.new $@
 
 # rewrite the committed LEF, schematics and models
@@ -55,7 +58,7 @@ test: python-packages
 	$(PYTHON) -m unittest discover -s verify -t . -v
 
 # the model against the filament sum on the bench's coils, timed in one run
-bench-coil: layout
+bench-coil: layout python-packages
 	$(CARGO) bench --locked --bench coil_model
 
 signoff: reference

@@ -42,11 +42,11 @@ fn main() {
 
         let gds = root.join("build/gds").join(format!("{}.gds", description.name));
         let started = Instant::now();
-        let run = Command::new("python3")
+        let run = Command::new(root.join("build/venv/bin/python"))
             .arg(root.join("verify/neumann.py"))
             .arg(&gds)
             .output()
-            .expect("python3 must be installed");
+            .expect("make python-packages sets up build/venv");
         let filament_seconds = started.elapsed().as_secs_f64();
         assert!(
             run.status.success(),

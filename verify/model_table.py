@@ -63,11 +63,16 @@ def magic(cell, root, folder):
     if "magic_cap: done" not in run.stdout:
         raise RuntimeError(f"{cell}: Magic failed\n{run.stdout}")
     scale = {"f": 1e-15, "p": 1e-12}
-    total = 0.0
+    total, found = 0.0, 0
     for line in (Path(folder) / "coil_cap.spice").read_text().splitlines():
         if line.startswith("C"):
-            value = line.split()[3]
-            total += float(value[:-1]) * scale[value[-1]]
+            words = line.split()
+            if len(words) < 4 or words[3][-1] not in scale:
+                raise RuntimeError(f"{cell}: unreadable capacitor '{line}'")
+            total += float(words[3][:-1]) * scale[words[3][-1]]
+            found += 1
+    if not found:
+        raise RuntimeError(f"{cell}: Magic wrote no capacitor")
     return total
 
 
