@@ -261,7 +261,10 @@ with the filament sum over the cell's GDS. It prints ``l_error_pct``, the worst
 total-inductance error of the five test coils, for the row ``coil_inductance``
 (at most 10%), and ``k_error``, the worst error of k. The shipped coil is
 reported apart as ``shipped_l_error_pct``, because its card is the filament sum
-itself.
+itself. In a fresh clone's ``.ci/run`` on 2d638df the bench printed
+``l_error_pct = 1.625`` (coil_t2w6r50, the row allows 10), ``k_error = 0.0143``
+(the same coil) and ``shipped_l_error_pct = 0.013``, and ``pex`` passed on all
+six cells.
 
 .. list-table:: Inductance on 2930ee0 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1

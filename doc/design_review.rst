@@ -1,9 +1,13 @@
 Design review
 =============
 
-This is our table of the design review of the plan, with one row for each
-finding and the test or run that covers it. Every fix is part of the luncoil
-architecture, and the cases of a second review follow the table.
+This is our table of the design review of the plan and of the later reviews
+of the revised plan, the amplitude-control change and the varactor-feed
+change, with one row for each finding and the test or run that covers it.
+R22 was found by a study rather than by a review. Every fix is part of the
+luncoil architecture, except the first fix of R15, which the row "R15 revised"
+replaces, and that of R22, which was withdrawn after R23. The cases of a
+second review follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +29,13 @@ architecture, and the cases of a second review follow the table.
        Cox, Rsub and Csub as explicit R and C, so the capacitance of the
        spiral is counted once.
      - ``pex`` of ``coil`` and of the five coils of the inductance proof
-       (92.75 fF in the shipped coil's netlist against Magic's 36.35 fF), the
+       (101.1 fF in the shipped coil's netlist against Magic's 36.35 fF in
+       a fresh clone's ``.ci/run`` on 2d638df), the
        test that holds schematic and extraction to the same impedance, which
        catches the fault ``extraction_without_shunt``, and luncoil's Cox
        against Magic's capacitance and a 2D field solve in ``tests/cox.rs``.
-     - closed on 2930ee0 (``signoff run signoff/vco.toml``); luncoil's Cox is
-       1.93 times Magic's, see the coil model page
+     - closed on 2d638df; luncoil's Cox is 1.93 times Magic's, see the coil
+       model page
    * - R2
      - Magic, when the project runs it, extracts the npn13G2 with one
        emitter left open and le and we swapped. signoff mends this only in
@@ -180,6 +185,187 @@ architecture, and the cases of a second review follow the table.
        sized core.
      - open: the correction is in, the band plan and the tune bench are not
        built yet
+   * - R15
+     - At one gate voltage an sg13_lv_nmos tail carries 2.4 to 3.1 times as
+       much current at fast_cold as at slow_hot, so a clamp on the gate
+       voltage set for slow_hot repeats the fixed-current case (2.72 V of
+       VCE at fast_cold). In an envelope model of the highest band at
+       fast_cold, an integrator held at the clamp while the swing grew gave
+       at least 1.55 V of VCE at any loop bandwidth. A clamp at 4 mA plus the
+       auxiliary currents fails the current row at slow_hot.
+     - blocks a release
+     - The mirror of the tail is scaled with the band code, and a
+       proportional loop with no integrator holds the swing (see R15
+       revised). The first fix (an integrator with a proportional path, a
+       clamp on sensed current and a soft start) failed when it was tried
+       with the kit's models.
+     - The start-up bench at fast_cold and 1.32 V from both start states,
+       first in the highest band and since R15 revised in both bands.
+     - open: the band-scaled tail and loop of the core, and the start-up
+       bench of release 2
+   * - R15 revised
+     - Tried with the kit's models, the integrator of the first R15 fix
+       wound up while the oscillation grew, and VCE reached 1.965 V at
+       fast_cold from the zero-current state. A slower soft start made it
+       worse. The control path ran out of headroom at 1.08 V and 125 C, and
+       the slow corners took 23 ns to 29 ns to start.
+     - blocks a release
+     - The mirror of the tail is scaled with the band code, and a
+       proportional loop with no integrator holds the swing. In the third
+       study this met swing, VCE, start-up and settled current at every
+       corner, in both bands and from both start states.
+     - The start-up bench at fast_cold and 1.32 V in both bands and from
+       both start states. The worst VCE of the third study fell in the
+       lowest band.
+     - open: the band-scaled tail and loop of the core, and the start-up
+       bench of release 2
+   * - R16
+     - Without ``uic`` the operating point holds OUTP and OUTN apart across
+       the DC path of the coil, which in a run drove 135 mA through two
+       0.65 nH halves and threw the tank to -5.5 V within 0.1 ns. ``uic``
+       cannot be used, because the rc pieces of an extracted net take .ic
+       only without it. Every 10 ns run of tune and push then measures
+       during settling, while the ratio of the varactors still moves with
+       the swing.
+     - misses a row
+     - .ic is given from a settled run only to nodes that see nothing but
+       capacitors (the nodes of the loop and the tail gate), and the tank is
+       kicked. The settling length is measured once on the extracted core.
+     - A run at one point in which a full start-up and the kicked start give
+       the same frequency.
+     - open: the tune and push benches of release 2 and the extracted core
+   * - R17
+     - signoff runs the whole start-up deck of four transients at every
+       corner, again at 1.32 V, for each of 30 samples and under tail_halved.
+       With tune, push, noise and spur this comes to about 12,200 simulated
+       ns against the 4,300 planned. That fits 60 minutes on 2 cores only
+       below about 0.4 s per ns, and at the unmerged 0.92 s per ns it takes
+       over 90 minutes.
+     - costs time
+     - The budget counts deck runs times the transients of each run. Where
+       signoff accepts it, mismatch samples run only the transients that
+       their rows read, and the benches must stay below 0.3 s per ns on the
+       extracted core.
+     - The simulated length and run time of each bench and their sum, printed
+       by CI.
+     - open: the extracted-core benches and the budget counts in CI
+   * - R18
+     - With no oscillation the detector and its replica read alike and the
+       integrator rails to the clamp. The ``.noise`` run for F and the AC
+       runs for R_eff and delta Rs then sit at the clamp current, and the
+       shot noise of the pair is overstated by 3.8 dB to 8.3 dB. With a
+       binary bank KVCO grows roughly as f cubed (about 101 MHz/V in the
+       lowest band and 195 MHz/V in the highest), and in the highest band
+       -115 dBc/Hz allows only 7.9 nV/rtHz of varactor-path noise, not 11.
+     - misreads the stretch row by several dB
+     - Every static run holds the control node of the loop at its settled
+       value, and the varactor-path noise is taken at the KVCO of the
+       highest band.
+     - The static current of the noise bench compared with that of the
+       settled transient, and the trnoise check.
+     - open: the noise bench of release 2 and its trnoise run
+   * - R19
+     - The band-scaled tail gives the lowest band 2.4 times the current of the
+       highest, more than the factor of about 2 in R_p. In the third study
+       the worst swing (0.640 V) therefore fell in the highest band and the
+       worst VCE (1.341 V) in the lowest. A bench that reads swing only in
+       the lowest band and VCE only in the highest prints 0.677 V and
+       1.210 V, and with the clamp at 100 uA at slow_hot it passed a core
+       whose highest band swung 0.590 V.
+     - blocks a release
+     - Every start-up figure is the worst over both bands and both start
+       states, in the bench and in the sizing loop.
+     - The tests of the start-up bench's picker, and the case with the clamp
+       at 100 uA as a run that must fail.
+     - open: the start-up bench of release 2 and its picker
+   * - R20
+     - A supply step couples into the varactor gates, and their rppd feed
+       (1.84 pF and 19.8 kOhm, about 36 ns) still moved the envelope of the
+       highest band by 0.16% to 0.25% per ns at 40 ns. The rule of 0.1% per
+       ns then fails the swing row at every corner.
+     - misses a row
+     - The varactor feed settles within about 8 ns of a supply step, through
+       a smaller time constant with its loss counted in R_p or through a
+       power-on path. A longer transient is not used, as it would add about
+       1,800 ns to the budget.
+     - The settling of the start-up bench in the highest band after the
+       supply step.
+     - open: the varactor feed of the core and the start-up bench of
+       release 2
+   * - R21
+     - With ideal references the loop lets the swing rise with VDD, and the
+       pushing is already 21.2 MHz/V at fast_cold in the highest band. There
+       the frequency moves by about -191 MHz per volt of set voltage and
+       -408 MHz per volt of well reference. A set voltage that falls 0.05 V
+       per volt of VDD gave 30.8 MHz/V in a direct run, and both references
+       at that slope give about 51 MHz/V.
+     - misses a row
+     - The set voltage and the well reference each move by at most 0.01 V
+       per volt of VDD (about 27 MHz/V in all), and the binding push case is
+       fast_cold, highest band, mid tuning. The local KVCO of about
+       408 MHz/V there also halves the varactor-path noise allowance of R18,
+       to about 3.8 nV/rtHz.
+     - The push bench at that case, and the slope of the references, which
+       the bench prints.
+     - open: the push bench of release 2 and the references of the bias
+       block
+   * - R22
+     - This case was found by a study, not by a review. In the core of the
+       third study at tt, the 19.8 kOhm rppd feed put 17.8 nV/rtHz on each
+       gate at 600 kHz. Through the local KVCO of -439 MHz/V in the highest
+       band this gave -103.8 dBc/Hz, against -107.1 dBc/Hz from equation 5
+       for the tank, so the stretch row read about -102 dBc/Hz. A longer rppd
+       made it worse.
+     - misreads nothing, but puts the stretch row 13 dB out of reach
+     - The feed is an rppd of about 4 kOhm, whose noise below its pole is
+       sqrt(4kTR), about 8 nV/rtHz. The first fix (a high-value feed of kit
+       devices of about 300 MOhm, giving 1.1 nV/rtHz with 1.84 pF, with a
+       power-on path for the 8 ns of R20) was withdrawn after R23.
+     - The varactor-path term of the noise bench in the highest band.
+     - open: the varactor feed of the core and the noise bench of release 2
+   * - R23
+     - A pseudo-resistor of two back-to-back diode-connected sg13_lv_pmos,
+       405 MOhm at tt, measured 1.55 MOhm at ff and 125 C and 178 GOhm at ss
+       and -40 C. At fast_cold its leakage left the gate at 0.746 V for a
+       VTUNE of 1.0 V, which moved the lowest band from 3.143 GHz to
+       3.236 GHz and missed tune_low by 86 MHz. Its pole below 300 Hz would
+       sit inside the loop of any PLL, and above the pole the gate follows
+       VDD through the coupling capacitor at 0.89 V per volt (about
+       360 MHz/V).
+     - blocks releases 2 and 3
+     - The fix of R22 is withdrawn, and the feed is an rppd of about
+       4 kOhm. It settles within about 8 ns (R20), puts about 8 nV/rtHz on
+       the gates and costs R_p several per cent. Its pole is the bandwidth
+       of the tuning port, carried in the datasheet and the Verilog-A model,
+       and release 3 keeps its loop bandwidth at least ten times below it.
+     - An AC run from VTUNE to the gates, and the tune bench at fast_cold.
+     - open: the varactor feed of the core, the tune bench of release 2 and
+       the loop of release 3
+   * - R24
+     - At tt in the third study the worst swing fell in the highest band and
+       the worst start-up in the lowest, so a sample run of one transient
+       misreads mismatch_swing or mismatch_startup. Our own mismatch row at
+       slow_hot adds 30 sample runs that the budget did not count.
+     - misreads a binding row
+     - Sample runs cover both bands from the supply step, and the budget is
+       recounted at about 13,000 simulated ns. That fits 60 minutes on
+       2 cores below about 0.3 s per ns.
+     - The sample runs of the start-up bench, which print the figures of
+       both bands.
+     - open: the sample runs of the start-up bench and the budget counts in
+       CI
+   * - R25
+     - The stretch row cannot close in the studied core even with a perfect
+       feed. With the base-bias noise and the varactor path both removed,
+       equation 5 would give -108.5 dBc/Hz in the highest band and
+       -110.5 dBc/Hz in the lowest, which is 6.5 dB and 4.5 dB short of
+       -115 dBc/Hz.
+     - costs time
+     - The row is expected to print as unmet with its best figure. Further
+       work goes to the collector shot noise of the pair, its base
+       resistance and KVCO.
+     - The noise bench.
+     - open: the noise bench of release 2
 
 Second review
 -------------

@@ -25,16 +25,16 @@ pub const CORRECTION: [f64; 4] = [0.93815, 0.01886, -0.64345, -0.03123];
 pub const COUPLING: [f64; 5] = [0.49948, 0.08528, 0.07683, -0.98476, -0.07633];
 
 // Sakurai and Tamaru's line over a plane: C / length = eps (1.15 w / h + 2.80 (t / h)^0.222)
-const AREA_FACTOR: f64 = 1.15;
-const FRINGE_FACTOR: f64 = 2.80;
-const FRINGE_POWER: f64 = 0.222;
+pub const AREA_FACTOR: f64 = 1.15;
+pub const FRINGE_FACTOR: f64 = 2.80;
+pub const FRINGE_POWER: f64 = 0.222;
 
 // and for two such lines at spacing s:
 // C / length = eps (0.03 w / h + 0.83 t / h - 0.07 (t / h)^0.222) (s / h)^-1.34
-const COUPLING_AREA: f64 = 0.03;
-const COUPLING_THICKNESS: f64 = 0.83;
-const COUPLING_FRINGE: f64 = 0.07;
-const COUPLING_POWER: f64 = -1.34;
+pub const COUPLING_AREA: f64 = 0.03;
+pub const COUPLING_THICKNESS: f64 = 0.83;
+pub const COUPLING_FRINGE: f64 = 0.07;
+pub const COUPLING_POWER: f64 = -1.34;
 
 // octagon perimeter over its apothem
 pub const PERIMETER: f64 = 16.0 * 0.414_213_562_373_095_1;

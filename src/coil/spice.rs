@@ -1,14 +1,14 @@
 //! The inductor3 model in SPICE, and the coil's own extracted netlist.
 
 use super::geometry::{Drawing, IND_MARGIN_NM};
-use super::model::{self, CORRECTION, COUPLING, EPSILON0, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes};
+use super::model::{
+    self, AREA_FACTOR, CORRECTION, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
+    EPSILON0, FRINGE_FACTOR, FRINGE_POWER, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes,
+};
 use super::views::GENERATOR;
 use crate::tech::Tech;
 
 pub const MODEL_GENERATOR: &str = "luncoil model";
-
-/// The card of the shipped coil, with the sizes that pick it out.
-pub const CARD_PARAMETERS: [&str; 7] = ["card_w", "card_s", "card_d", "card_nr", "card_l1", "card_l2", "card_k"];
 
 /// The inductor3 subcircuit: w, s, d and nr_r as the kit's deck reads them.
 ///
@@ -19,8 +19,9 @@ pub fn inductor3(tech: &Tech) -> String {
     let [ca, cb, cc, cd] = CORRECTION;
     let [ka, kb, kc, kd, ke] = COUPLING;
     let oxide = tech.oxide_permittivity * EPSILON0;
-    let fringe2 = 1.40 * (tech.tm2_thickness_um / tech.tm2_height_um).powf(0.222);
-    let fringe1 = 1.40 * (tech.tm1_thickness_um / tech.tm1_height_um).powf(0.222);
+    let fringe = |thickness: f64, height: f64| FRINGE_FACTOR / 2.0 * (thickness / height).powf(FRINGE_POWER);
+    let fringe2 = fringe(tech.tm2_thickness_um, tech.tm2_height_um);
+    let fringe1 = fringe(tech.tm1_thickness_um, tech.tm1_height_um);
     let enclosure = tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure);
     let margin = IND_MARGIN_NM as f64 / 1000.0;
     let crossing = |k: u32| {
@@ -40,9 +41,9 @@ pub fn inductor3(tech: &Tech) -> String {
     let sides: Vec<String> = (0..4).map(side).collect();
     let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
     let coupling_bracket = format!(
-        "(0.03*wu/{h} + {thickness} - {fringe})*pwr(su/{h}, -1.34)",
-        thickness = 0.83 * t / h,
-        fringe = 0.07 * (t / h).powf(0.222)
+        "({COUPLING_AREA}*wu/{h} + {thickness} - {fringe})*pwr(su/{h}, {COUPLING_POWER})",
+        thickness = COUPLING_THICKNESS * t / h,
+        fringe = COUPLING_FRINGE * (t / h).powf(FRINGE_POWER)
     );
 
     format!(
@@ -135,7 +136,7 @@ C7 9 B {{shunt*csub*{share_b}}}
         t2 = tech.tm2_thickness_um * 1e-6,
         t1 = tech.tm1_thickness_um * 1e-6,
         pi = std::f64::consts::PI,
-        area_factor = 1.15,
+        area_factor = AREA_FACTOR,
         h2 = tech.tm2_height_um,
         h1 = tech.tm1_height_um,
         overlap = oxide / tech.tm1_tm2_oxide_um,
