@@ -250,6 +250,11 @@ fn areas(sizes: Sizes, tech: &Tech) -> (f64, f64) {
     (topmetal2, topmetal1)
 }
 
+/// Fringe capacitance of one edge of a line over the substrate, over the oxide's permittivity.
+pub fn fringe(thickness: f64, height: f64) -> f64 {
+    FRINGE_FACTOR / 2.0 * (thickness / height).powf(FRINGE_POWER)
+}
+
 pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
     let (w, s, n) = (sizes.width, sizes.spacing, sizes.n());
     let oxide = tech.oxide_permittivity * EPSILON0;
@@ -257,7 +262,6 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
 
     // Cox: area, fringe on the coil's outer and inner edges, and on the edges that
     // face a neighbour winding reduced by s / (s + h)
-    let fringe = |thickness: f64, height: f64| FRINGE_FACTOR / 2.0 * (thickness / height).powf(FRINGE_POWER);
     let (h2, h1) = (tech.tm2_height_um, tech.tm1_height_um);
     let open_edges = PERIMETER * (sizes.radius() + sizes.inner / 2.0);
     let facing_edges: f64 = (0..sizes.turns - 1)

@@ -3,9 +3,9 @@
 use super::geometry::{Drawing, IND_MARGIN_NM};
 use super::model::{
     self, AREA_FACTOR, CORRECTION, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
-    EPSILON0, FRINGE_FACTOR, FRINGE_POWER, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes,
+    EPSILON0, FRINGE_POWER, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes,
 };
-use super::views::GENERATOR;
+use super::views::{self, GENERATOR};
 use crate::tech::Tech;
 
 pub const MODEL_GENERATOR: &str = "luncoil model";
@@ -19,9 +19,8 @@ pub fn inductor3(tech: &Tech) -> String {
     let [ca, cb, cc, cd] = CORRECTION;
     let [ka, kb, kc, kd, ke] = COUPLING;
     let oxide = tech.oxide_permittivity * EPSILON0;
-    let fringe = |thickness: f64, height: f64| FRINGE_FACTOR / 2.0 * (thickness / height).powf(FRINGE_POWER);
-    let fringe2 = fringe(tech.tm2_thickness_um, tech.tm2_height_um);
-    let fringe1 = fringe(tech.tm1_thickness_um, tech.tm1_height_um);
+    let fringe2 = model::fringe(tech.tm2_thickness_um, tech.tm2_height_um);
+    let fringe1 = model::fringe(tech.tm1_thickness_um, tech.tm1_height_um);
     let enclosure = tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure);
     let margin = IND_MARGIN_NM as f64 / 1000.0;
     let crossing = |k: u32| {
@@ -164,13 +163,7 @@ pub fn extracted(drawing: &Drawing, tech: &Tech, source: &str) -> String {
     let mut lines = vec![
         format!("* {}, extracted by {GENERATOR} from {source}", drawing.name),
         format!(".subckt {} LA LC LB B", drawing.name),
-        format!(
-            "XL1 LA LC LB B inductor3 w={}u s={}u d={}u nr_r={} shunt=0",
-            trimmed(deck.w_um),
-            trimmed(deck.s_um),
-            trimmed(deck.d_um),
-            deck.nr_r
-        ),
+        format!("{} shunt=0", views::instance(drawing)),
         format!("Cp LA LB {}", value(shunt.cp)),
     ];
     for (number, (port, share)) in SHARES.iter().enumerate() {
@@ -181,9 +174,4 @@ pub fn extracted(drawing: &Drawing, tech: &Tech, source: &str) -> String {
     }
     lines.push(format!(".ends {}", drawing.name));
     lines.join("\n") + "\n"
-}
-
-fn trimmed(um: f64) -> String {
-    let text = format!("{um:.3}");
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

@@ -146,19 +146,27 @@ fn value(um: f64) -> String {
     format!("{text}u")
 }
 
-/// The schematic: one inductor3 with the sizes that the kit's LVS deck measures on this drawing.
-pub fn spice(drawing: &Drawing, source: &str) -> String {
+/// The inductor3 instance with the sizes that the kit's LVS deck measures on this drawing.
+pub fn instance(drawing: &Drawing) -> String {
     let deck = drawing.deck;
+    format!(
+        "XL1 LA LC LB B inductor3 w={} s={} d={} nr_r={}",
+        value(deck.w_um),
+        value(deck.s_um),
+        value(deck.d_um),
+        deck.nr_r
+    )
+}
+
+/// The schematic: one inductor3.
+pub fn spice(drawing: &Drawing, source: &str) -> String {
     format!(
         "* {name}, written by {GENERATOR} from {source}\n\
          .subckt {name} LA LC LB B\n\
-         XL1 LA LC LB B inductor3 w={w} s={s} d={d} nr_r={nr}\n\
+         {instance}\n\
          .ends {name}\n",
         name = drawing.name,
-        w = value(deck.w_um),
-        s = value(deck.s_um),
-        d = value(deck.d_um),
-        nr = deck.nr_r,
+        instance = instance(drawing),
     )
 }
 
