@@ -30,15 +30,26 @@ layout: luncoil
 	done
 	$(LUNCOIL) model --out build/models/inductor3.spice
 
-# the filament reference: the shipped coil's card, and the sums on every coil that the model is fitted to
+# the filament reference: the shipped coil's card, and the sums and impedance
+# solves on every coil that the model is fitted to
 reference: layout python-packages
-	$(MAKE) --no-print-directory build/models/coil_card.spice build/reference/filament_sums.csv
+	$(MAKE) --no-print-directory build/models/coil_card.spice build/reference/filament_sums.csv \
+		build/reference/filament_impedance.csv
 
 %/coil_card.spice: FORCE
 	@mkdir -p $(dir $@)
 	$(PYTHON) verify/neumann.py build/gds/coil.gds --card $@.new >/dev/null
+	$(PYTHON) verify/impedance.py build/gds/coil.gds --whole --card $@.loss >/dev/null
+	cat $@.loss >> $@.new && rm $@.loss
 	$(LUNCOIL) sizes --card designs/coil.toml >> $@.new
 	mv $@.new $@
+
+%/filament_impedance.csv %/bar_skin.csv: FORCE
+	@mkdir -p $*
+	$(PYTHON) verify/loss_tables.py --luncoil $(LUNCOIL) --gds build/gds \
+		--coils $*/filament_impedance.csv.new --bars $*/bar_skin.csv.new $(COILS)
+	mv $*/filament_impedance.csv.new $*/filament_impedance.csv
+	mv $*/bar_skin.csv.new $*/bar_skin.csv
 
 %/filament_sums.csv: FORCE
 	@mkdir -p $(dir $@)
@@ -49,7 +60,7 @@ reference: layout python-packages
 views: layout
 	@for coil in $(COILS); do $(LUNCOIL) draw $$coil --gds build/gds --extracted build/extracted || exit 1; done
 	$(LUNCOIL) model --out models/inductor3.spice
-	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv
+	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv
 
 FORCE:
 

@@ -100,31 +100,63 @@ otherwise. A ``[[rebuilt]]`` entry holds the committed card equal to a fresh
 build, and a test checks that a coil one grid step away uses the expression.
 The card on 2930ee0 holds L1 = 0.26166 nH, L2 = 0.26223 nH and k = 0.5550
 (0.8147 nH from LA to LB), where the corrected expression gives 0.810 nH.
+It also carries the shipped coil's Rs from the impedance solve (see Series
+loss), written by ``verify/impedance.py --whole --card``.
 
 Series loss
 -----------
 
-The resistance from LA to LB is the squares of TopMetal2 and TopMetal1 along the
-current path, times the corner's sheet resistance, and one TopVia2 array at each
-change of metal (2n arrays of c x c vias, with c as many as fit in the width at
-TV2.a, TV2.b and the 0.5 um enclosure). The path runs along each ring's centre
-line, is cut at each crossing flat where the two bridges join the rings, and
-leaves each metal at the centre of its via array, so the dead ends beyond the
-via centres carry nothing. The TopMetal1 leads count from the innermost ring to
-the IND edge. Half of the total goes into each half-coil.
+The resistance from LA to LB starts from the squares of TopMetal2 and TopMetal1
+along the current path, times the corner's sheet resistance, and one TopVia2
+array at each change of metal (2n arrays of c x c vias, with c as many as fit in
+the width at TV2.a, TV2.b and the 0.5 um enclosure). The path runs along each
+ring's centre line, is cut at each crossing flat where the two bridges join the
+rings, and leaves each metal at the centre of its via array, so the dead ends
+beyond the via centres carry nothing. The TopMetal1 leads count from the
+innermost ring to the IND edge.
 
-The skin effect is that of a strip that carries current on both faces, because
-the field reverses across an isolated strip. Each half of the thickness then
-sees one face, and Dowell's factor for a layer of t/2 gives::
+At the oscillation frequency two effects raise the metal's part of it. The first
+is the skin effect of each strip as if it were alone, which in a strip much
+wider than thick also pushes the current to its edges. The second is current
+crowding, where the field of the neighbouring windings drives eddy currents
+across the width. Both are fitted to the filament impedance solve (below)::
 
-    R_ac / R_dc = x (sinh 2x + sin 2x) / (cosh 2x - cos 2x),  x = t / (2 delta)
+    Rs = R_vias + (R_TM2 F(w, t2, Rsh2) + R_TM1 F(w, t1, Rsh1)) (1 + C)
 
-This is 1.08 for TopMetal2 at 3.6 GHz. The TopMetal resistors carry the kit's
-TC1 and follow ``.temp`` from 27 C. The TopVia2 arrays have no TC1 here, and the
-skin factor is taken at the nominal temperature. Current crowding, which adds
-more loss than the skin effect on wide tracks (second review, case 1), is not in
-the model yet, and nor is the filament impedance solve that Rs and Q are to be
-fitted to. Both stay open under ``release1:coil_model``.
+    F = 1 + z^2 / (337.186 + 5.99972 z^1.38937 (w / t)^0.396707),  z = pi f mu0 w / Rsh
+    C = 0.112353 (n - 1)^1.13542 (w / R)^0.770042 x^2 / (1 + 0.0935118 x^2),  x = f / f_crit
+    f_crit = 3.1 Rsh2 (w + s) / (2 pi mu0 w^2)
+
+z is w t / delta^2, the strip's section over the square of the skin depth, and
+f_crit is the onset of crowding of Kuhn and Ibrahim ("Analysis of current crowding
+effects in multiturn spiral inductors"). At low frequency F - 1 grows as z^2/337,
+close to the z^2/474 of a round wire of the same section, and C as x^2, and C
+saturates once x is well above 3. The constants come from
+``python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv``
+(least squares on the relative error). F is fitted to 264 solves of straight
+bars (2 um to 30 um wide, both metals, 0.25 GHz to 10 GHz) and holds within
+3.2% of each. C is then fitted to 12 frequencies from 0.5 GHz to 8 GHz on all
+17 coils and holds Rs within 4.6% of every solve, and within 2.4% in the band.
+Half of Rs goes into each half-coil. The centre tap takes the skin factor alone,
+because only common-mode current flows in it.
+
+The loss follows the corner. The sheet resistances are the corner's
+``coil_rsh_tm2`` and ``coil_rsh_tm1`` at 27 C, raised by TC1 to the
+temperature, and the skin and crowding factors are taken at those raised values,
+so a hot corner has a deeper skin and a later crowding onset as well as more
+squares of resistance. In the SPICE the resistors carry TC1 and the factors read
+``temper``. The eddy problem depends on Rsh / f alone, so the spread of the five
+corners (5.6 to 19.9 mOhm/sq on TopMetal2 at temperature) looks like 2.0 GHz to
+7.1 GHz at the typical corner, which the fit covers. The TopVia2 arrays have no
+TC1 here.
+
+The shipped coil's card carries Rs from LA to LB by the solve at 3.15 GHz,
+3.6 GHz and 4.05 GHz at the typical corner (``card_f1`` to ``card_f3`` and
+``card_rs1`` to ``card_rs3``). For the shipped sizes ``inductor3`` scales its
+whole series resistance by the ratio of the card to the model's own typical Rs,
+taken linearly between the three frequencies and held beyond them, so every core
+bench sees the solve at the typical corner and the model's corner scaling
+elsewhere. On the committed card that ratio is 1.0016 at all three frequencies.
 
 The shunt part
 --------------

@@ -1,6 +1,7 @@
 * inductor3, luncoil's own model of its centre-tapped coil, written by luncoil model
-* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square) and
-* the shipped coil's card (card_*). Resistors follow .temp from 27 C.
+* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square at
+* 27 C) and the shipped coil's card (card_*). The loss follows .temp from 27 C,
+* and f0 is the frequency of its skin and crowding factors.
 .subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
 
 * sizes in um
@@ -34,11 +35,43 @@
 .param across = {max(1, floor((wu - 1 + 1.06)/(0.9 + 1.06)))}
 .param rvias = {2*n*1.1/(across*across)}
 
-* skin effect of a strip carrying current on both faces, at f0
-.param x2 = {0.000003/2/sqrt(coil_rsh_tm2*0.000003/(3.141592653589793*f0*1.2566370614359173e-6))}
-.param x1 = {0.000002/2/sqrt(coil_rsh_tm1*0.000002/(3.141592653589793*f0*1.2566370614359173e-6))}
-.param skin2 = {x2 < 0.1 ? 1 + 4*pwr(x2, 4)/45 : x2*(sinh(2*x2) + sin(2*x2))/(cosh(2*x2) - cos(2*x2))}
-.param skin1 = {x1 < 0.1 ? 1 + 4*pwr(x1, 4)/45 : x1*(sinh(2*x1) + sin(2*x1))/(cosh(2*x1) - cos(2*x1))}
+* loss at f0: each metal's sheet resistance at .temp, the skin effect of a
+* strip alone and the crowding by the neighbouring windings
+.param rsh2 = {coil_rsh_tm2*(1 + 0.0038*(temper - 27))}
+.param rsh1 = {coil_rsh_tm1*(1 + 0.0037*(temper - 27))}
+.param z2 = {3.141592653589793*f0*1.2566370614359173e-6*wu*1e-6/rsh2}
+.param skin2 = {1 + pwr(z2, 2)/(337.186 + 5.99972*pwr(z2, 1.38937)*pwr(wu/3, 0.396707))}
+.param z1 = {3.141592653589793*f0*1.2566370614359173e-6*wu*1e-6/rsh1}
+.param skin1 = {1 + pwr(z1, 2)/(337.186 + 5.99972*pwr(z1, 1.38937)*pwr(wu/2, 0.396707))}
+.param xcrowd = {f0*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*rsh2*(wu + su))}
+.param crowd = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowd, 2)/(1 + 0.0935118*pwr(xcrowd, 2))}
+
+* The shipped coil's card holds Rs of the filament solve at the typical corner
+* at three frequencies. Its ratio to the model's Rs there, taken linearly
+* between them and held beyond, scales the model at every corner.
+.param z2t1 = {3.141592653589793*card_f1*1.2566370614359173e-6*wu*1e-6/11e-3}
+.param skin2t1 = {1 + pwr(z2t1, 2)/(337.186 + 5.99972*pwr(z2t1, 1.38937)*pwr(wu/3, 0.396707))}
+.param z1t1 = {3.141592653589793*card_f1*1.2566370614359173e-6*wu*1e-6/18e-3}
+.param skin1t1 = {1 + pwr(z1t1, 2)/(337.186 + 5.99972*pwr(z1t1, 1.38937)*pwr(wu/2, 0.396707))}
+.param xcrowdt1 = {card_f1*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param crowdt1 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt1, 2)/(1 + 0.0935118*pwr(xcrowdt1, 2))}
+.param z2t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/11e-3}
+.param skin2t2 = {1 + pwr(z2t2, 2)/(337.186 + 5.99972*pwr(z2t2, 1.38937)*pwr(wu/3, 0.396707))}
+.param z1t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/18e-3}
+.param skin1t2 = {1 + pwr(z1t2, 2)/(337.186 + 5.99972*pwr(z1t2, 1.38937)*pwr(wu/2, 0.396707))}
+.param xcrowdt2 = {card_f2*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param crowdt2 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt2, 2)/(1 + 0.0935118*pwr(xcrowdt2, 2))}
+.param z2t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/11e-3}
+.param skin2t3 = {1 + pwr(z2t3, 2)/(337.186 + 5.99972*pwr(z2t3, 1.38937)*pwr(wu/3, 0.396707))}
+.param z1t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/18e-3}
+.param skin1t3 = {1 + pwr(z1t3, 2)/(337.186 + 5.99972*pwr(z1t3, 1.38937)*pwr(wu/2, 0.396707))}
+.param xcrowdt3 = {card_f3*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param crowdt3 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt3, 2)/(1 + 0.0935118*pwr(xcrowdt3, 2))}
+.param ratio1 = {card_rs1/((11e-3*tm2len*skin2t1 + 18e-3*tm1len*skin1t1)*crowdt1/wu + rvias)}
+.param ratio2 = {card_rs2/((11e-3*tm2len*skin2t2 + 18e-3*tm1len*skin1t2)*crowdt2/wu + rvias)}
+.param ratio3 = {card_rs3/((11e-3*tm2len*skin2t3 + 18e-3*tm1len*skin1t3)*crowdt3/wu + rvias)}
+.param fc = {min(max(f0, card_f1), card_f3)}
+.param scale = {card ? (fc < card_f2 ? ratio1 + (ratio2 - ratio1)*(fc - card_f1)/(card_f2 - card_f1) : ratio2 + (ratio3 - ratio2)*(fc - card_f2)/(card_f3 - card_f2)) : 1}
 
 * shunt part: metal area, fringe, crossings and the substrate under the metal
 .param area2 = {(tm2len + taplen)*wu}
@@ -61,13 +94,13 @@
 
 * series branch, the halves coupled with their dots at LA and at the centre
 L1 LA 1 {l1}
-R1 1 2 {coil_rsh_tm2*tm2len/wu/2*skin2} tc1=0.0038
-R2 2 3 {coil_rsh_tm1*tm1len/wu/2*skin1} tc1=0.0037
-R3 3 c {rvias/2}
+R1 1 2 {scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd} tc1=0.0038
+R2 2 3 {scale*coil_rsh_tm1*tm1len/wu/2*skin1*crowd} tc1=0.0037
+R3 3 c {scale*rvias/2}
 L2 4 LB {l2}
-R4 c 5 {coil_rsh_tm2*tm2len/wu/2*skin2} tc1=0.0038
-R5 5 6 {coil_rsh_tm1*tm1len/wu/2*skin1} tc1=0.0037
-R6 6 4 {rvias/2}
+R4 c 5 {scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd} tc1=0.0038
+R5 5 6 {scale*coil_rsh_tm1*tm1len/wu/2*skin1*crowd} tc1=0.0037
+R6 6 4 {scale*rvias/2}
 K1 L1 L2 {kk}
 R7 c LC {coil_rsh_tm2*taplen/wu*skin2} tc1=0.0038
 

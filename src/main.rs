@@ -110,6 +110,7 @@ fn values(description: &Path) -> Result<(), String> {
     let inductance = model::inductance(sizes);
     let resistance = model::resistance(sizes, tech, tech.tm2_sheet_mohm * 1e-3, tech.tm1_sheet_mohm * 1e-3);
     let shunt = model::shunt(sizes, tech);
+    let typical = model::Corner::typical(tech);
     let lines = [
         ("l_sheet_nh", model::current_sheet(sizes) * 1e9),
         ("correction", model::correction(sizes)),
@@ -125,6 +126,12 @@ fn values(description: &Path) -> Result<(), String> {
     ];
     for (name, value) in lines {
         println!("{name} = {value:.4}");
+    }
+    for frequency in [3.15e9, 3.6e9, 4.05e9] {
+        let tag = format!("{:.2}ghz", frequency / 1e9);
+        let rs = model::series(sizes, tech, typical, frequency).total();
+        println!("rs_{tag}_ohm = {rs:.4}");
+        println!("q_{tag} = {:.4}", model::quality(sizes, tech, typical, frequency));
     }
     Ok(())
 }

@@ -6,7 +6,8 @@ use common::{area, coils, ngspice, on, printed, root, sg13g2};
 use luncoil::coil::model::{self, EPSILON0, Sizes};
 use luncoil::coil::spice;
 
-const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5";
+const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5
+.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
 
 fn model_file(name: &str) -> std::path::PathBuf {
     let path = std::env::temp_dir().join(format!("luncoil-inductor3-{name}-{}.spice", std::process::id()));
@@ -98,7 +99,8 @@ fn the_card_replaces_the_expression_only_for_its_own_sizes() {
         inner: 106.0,
         turns: 2,
     };
-    let card = ".param card_w=10u card_s=2u card_d=106u card_nr=2 card_l1=0.3n card_l2=0.31n card_k=0.55";
+    let card = ".param card_w=10u card_s=2u card_d=106u card_nr=2 card_l1=0.3n card_l2=0.31n card_k=0.55
+.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
     let [total, first, ..] = simulated("card", sizes, card);
     close("card L1", first, 0.3e-9, 1e-6);
     close(
@@ -215,23 +217,6 @@ fn plate_capacitance_of_the_default_coil_against_a_hand_calculation() {
         model * 1e15
     );
     close("plate", model, hand, 0.05);
-}
-
-#[test]
-fn skin_factor_limits() {
-    // TopMetal2 at DC, at 3.6 GHz, and far up where only two skin depths carry current
-    assert!((model::skin_factor(0.011, 3.0, 1.0) - 1.0).abs() < 1e-12);
-    let at_band = model::skin_factor(0.011, 3.0, 3.6e9);
-    assert!(at_band > 1.05 && at_band < 1.12, "{at_band}");
-    let far = 1e13;
-    let depth = (0.011 * 3e-6 / (std::f64::consts::PI * far * model::MU0)).sqrt();
-    close(
-        "skin far up",
-        model::skin_factor(0.011, 3.0, far),
-        3e-6 / (2.0 * depth),
-        0.01,
-    );
-    assert!(model::skin_factor(0.011, 3.0, 4.05e9) > model::skin_factor(0.011, 3.0, 3.15e9));
 }
 
 struct Sum {

@@ -1,14 +1,19 @@
 #!/usr/bin/env python3
-"""Bench coil: the model's inductance in the netlist that signoff hands over, against the filament sum over each GDS."""
+"""Bench coil: the model in signoff's netlist against the filament sum and the impedance solve over each GDS."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SHIPPED = "coil"
 FREQUENCY = 1e7
+GHZ = 3.6
+SIZES = ("w", "s", "d", "nr_r")
+SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
 
 DECK = """* {cell}: inductance of the model, each pair of ports
 .include {header}
@@ -27,6 +32,21 @@ R3 a3 0 1e12
 run
 let omega = 2*pi*{frequency}
 print imag(v(a1)/(-i(v1)))/omega imag(v(a2)/(-i(v2)))/omega imag(v(b3)/(-i(v3)))/omega
+.endc
+.end
+"""
+
+# the solve has no capacitance, so the model goes without its shunt branch too
+SERIES = """* {cell}: series branch of the model at {ghz} GHz
+.include {header}
+X1 a c 0 0 inductor3 {sizes} shunt=0 f0={ghz}g
+V1 a 0 dc 0 ac 1
+R1 c 0 1e12
+.ac lin 1 {ghz}g {ghz}g
+.control
+run
+let omega = 2*pi*{ghz}e9
+print real(v(a)/(-i(v1))) imag(v(a)/(-i(v1)))/omega
 .endc
 .end
 """
@@ -58,15 +78,58 @@ def parse_figures(text, names):
     return values
 
 
-def model(cell, header, netlist, folder):
-    deck = folder / f"{cell}.sp"
-    deck.write_text(DECK.format(cell=cell, header=header, netlist=netlist, frequency=FREQUENCY))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{cell}.out").write_text(run.stdout + run.stderr)
+def instance(netlist_text, cell):
+    """The sizes on the cell's own inductor3 line, as written there."""
+    block = re.search(
+        rf"^\s*\.subckt\s+{re.escape(cell)}\s.*?^\s*\.ends\b", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL
+    )
+    if not block:
+        raise BenchError(f"{cell}: no subcircuit")
+    lines = re.sub(r"\n\s*\+", " ", block.group(0)).splitlines()
+    found = []
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words and words[0][0] in "xX" and "inductor3" in [word.lower() for word in words]:
+            found.append(dict(word.split("=", 1) for word in words if "=" in word))
+    if len(found) != 1:
+        raise BenchError(f"{cell}: {len(found)} inductor3 instances, not one")
+    given = {name.lower(): value for name, value in found[0].items()}
+    missing = [name for name in SIZES if name not in given]
+    if missing:
+        raise BenchError(f"{cell}: the inductor3 instance has no {', '.join(missing)}")
+    return {name: given[name] for name in SIZES}
+
+
+def sheets(header_text):
+    """The corner's TopMetal sheet resistances, which the solve must share with the model."""
+    values = {}
+    for name in ("coil_rsh_tm2", "coil_rsh_tm1"):
+        match = re.search(rf"^\s*\.param\b.*\b{name}\s*=\s*(\S+)", header_text, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise BenchError(f"the header sets no {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError as problem:
+            raise BenchError(f"unreadable {name} '{match.group(1)}' in the header") from problem
+    return values
+
+
+def ngspice(name, deck_text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    run = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env={**os.environ, **SINGLE_THREAD}
+    )
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"{cell}: ngspice failed, see {folder / (cell + '.out')}")
+        raise BenchError(f"{name}: ngspice failed, see {folder / (name + '.out')}")
+    return run.stdout
+
+
+def model(cell, header, netlist, folder):
+    stdout = ngspice(cell, DECK.format(cell=cell, header=header, netlist=netlist, frequency=FREQUENCY), folder)
     values = []
-    for line in run.stdout.splitlines():
+    for line in stdout.splitlines():
         match = re.match(r"\s*imag\(.*\)/omega\s*=\s*(\S+)", line)
         if match:
             values.append(float(match.group(1)))
@@ -75,6 +138,33 @@ def model(cell, header, netlist, folder):
     total, first, second = values
     mutual = (total - first - second) / 2
     return {"l_total": total, "l1": first, "l2": second, "k": mutual / (first * second) ** 0.5}
+
+
+def series(cell, sizes, header, folder):
+    """Rs, L and Q of the model's series branch from LA to LB."""
+    words = " ".join(f"{name}={value}" for name, value in sizes.items())
+    stdout = ngspice(f"{cell}.series", SERIES.format(cell=cell, header=header, sizes=words, ghz=GHZ), folder)
+    try:
+        return series_figures(stdout)
+    except BenchError as problem:
+        raise BenchError(f"{cell}: {problem}") from problem
+
+
+def series_figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(real|imag)\(.*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as problem:
+                raise BenchError(f"unreadable impedance in '{line.strip()}'") from problem
+    if set(values) != {"real", "imag"}:
+        raise BenchError(f"ngspice printed no impedance at {GHZ} GHz")
+    rs, inductance = values["real"], values["imag"]
+    if rs <= 0:
+        raise BenchError(f"the model's Rs at {GHZ} GHz is {rs} ohm")
+    return {"rs": rs, "l": inductance, "q": 2 * math.pi * GHZ * 1e9 * inductance / rs}
 
 
 def filament(gds):
@@ -94,6 +184,29 @@ def filament(gds):
     }
 
 
+def impedance_figures(text):
+    tag = f"{GHZ:.2f}ghz"
+    figures = parse_figures(text, [f"r_{tag}_ohm", f"l_{tag}_nh", f"q_{tag}"])
+    return {"rs": figures[f"r_{tag}_ohm"], "l": figures[f"l_{tag}_nh"] * 1e-9, "q": figures[f"q_{tag}"]}
+
+
+def solve(gds, rsh):
+    if not Path(gds).is_file():
+        raise BenchError(f"{gds} is missing")
+    command = [sys.executable, str(Path(__file__).with_name("impedance.py")), str(gds), "--whole"]
+    command += ["--frequency", str(GHZ), "--rsh-tm2", str(rsh["coil_rsh_tm2"]), "--rsh-tm1", str(rsh["coil_rsh_tm1"])]
+    run = subprocess.run(command, capture_output=True, text=True, env={**os.environ, **SINGLE_THREAD})
+    if run.returncode != 0:
+        raise BenchError(f"{gds}: the impedance solve failed: {run.stderr.strip()}")
+    return impedance_figures(run.stdout)
+
+
+def solve_all(paths, rsh):
+    """One solve process for each coil, as many at once as there are cores."""
+    with ThreadPoolExecutor(max_workers=max(1, min(os.cpu_count() or 1, len(paths)))) as pool:
+        return list(pool.map(lambda gds: solve(gds, rsh), paths))
+
+
 def errors(model_values, reference):
     return {
         "l_pct": 100 * (model_values["l_total"] - reference["l_total"]) / reference["l_total"],
@@ -103,11 +216,20 @@ def errors(model_values, reference):
     }
 
 
+def impedance_errors(model_values, reference):
+    return {f"{name}_pct": 100 * (model_values[name] - reference[name]) / reference[name] for name in ("rs", "l", "q")}
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     if not values:
         raise BenchError("no coil to judge")
     return max(values, key=abs)
+
+
+def worst_test(found, key):
+    """The worst of one error over the test coils, the shipped coil left out."""
+    return worst([row[key] for cell, row in found.items() if cell != SHIPPED])
 
 
 def main():
@@ -118,15 +240,26 @@ def main():
     except KeyError as missing:
         print(f"coil bench: {missing} is not set", file=sys.stderr)
         return 1
+    gds = Path(os.environ.get("COIL_BENCH_GDS", "build/gds"))
     try:
-        names = cells(Path(netlist).read_text())
+        netlist_text = Path(netlist).read_text()
+        rsh = sheets(Path(header).read_text())
+        names = cells(netlist_text)
+        sizes = {cell: instance(netlist_text, cell) for cell in names}
         rows = {}
         for cell in names:
-            rows[cell] = (model(cell, header, netlist, folder), filament(Path("build/gds") / f"{cell}.gds"))
-        tests = [cell for cell in names if cell != SHIPPED]
+            rows[cell] = (model(cell, header, netlist, folder), filament(gds / f"{cell}.gds"))
         found = {cell: errors(*rows[cell]) for cell in names}
-        l_worst = worst([found[cell]["l_pct"] for cell in tests])
-        k_worst = worst([found[cell]["k"] for cell in tests])
+        l_worst = worst_test(found, "l_pct")
+        k_worst = worst_test(found, "k")
+
+        # series impedance at the band centre
+        # The model's resistors follow .temp and the solve's don't, so Rs compares like with like at 27 C only.
+        branch = {cell: series(cell, sizes[cell], header, folder) for cell in names}
+        solved = dict(zip(names, solve_all([gds / f"{cell}.gds" for cell in names], rsh)))
+        missed = {cell: impedance_errors(branch[cell], solved[cell]) for cell in names}
+        rs_worst = worst_test(missed, "rs_pct")
+        q_worst = worst_test(missed, "q_pct")
     except (BenchError, OSError) as problem:
         print(f"coil bench: {problem}", file=sys.stderr)
         return 1
@@ -142,6 +275,20 @@ def main():
     print(f"k_error = {abs(k_worst):.4f}")
     if SHIPPED in found:
         print(f"shipped_l_error_pct = {abs(found[SHIPPED]['l_pct']):.3f}")
+
+    for cell in names:
+        model_values, solution, error = branch[cell], solved[cell], missed[cell]
+        print(
+            f"{cell} at {GHZ} GHz: model Rs {model_values['rs']:.4f} ohm L {model_values['l'] * 1e9:.4f} nH "
+            f"Q {model_values['q']:.3f}, solve Rs {solution['rs']:.4f} ohm L {solution['l'] * 1e9:.4f} nH "
+            f"Q {solution['q']:.3f}, "
+            f"error Rs {error['rs_pct']:+.2f} % L {error['l_pct']:+.2f} % Q {error['q_pct']:+.2f} %"
+        )
+    print(f"rs_error_pct = {abs(rs_worst):.3f}")
+    print(f"q_error_pct = {abs(q_worst):.3f}")
+    if SHIPPED in missed:
+        print(f"shipped_rs_error_pct = {abs(missed[SHIPPED]['rs_pct']):.3f}")
+        print(f"shipped_q_error_pct = {abs(missed[SHIPPED]['q_pct']):.3f}")
     return 0
 
 

@@ -39,6 +39,10 @@ NEAR = 0.02
 # Grover's geometric mean distance of a rectangle is 0.2235 (a + b)
 GMD_RECTANGLE = 0.2235
 
+# parallel filaments nearer than this many times their largest side use the
+# geometric mean distance of their sections
+NEIGHBOURS = 4.0
+
 GAUSS_POINTS = 8
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(GAUSS_POINTS)
 GAUSS_NODES = 0.5 * (GAUSS_NODES + 1.0)
@@ -428,7 +432,7 @@ def _link_vias(graph, cell, metals, ind):
         if not gdstk.inside([centre], ind)[0]:
             continue
         nodes = [_node_on(graph, layer, centre) for layer in ("TopMetal2", "TopMetal1")]
-        graph.links.append(tuple(nodes))
+        graph.links.append((*nodes, len(members)))
 
 
 def _node_on(graph, layer, point):
@@ -552,17 +556,18 @@ def _read_coil(path, cell):
 # path
 
 
-def trace(coil, source, sink):
+def _route(coil, source, sink):
+    # steps (from, to, piece or None, vias) from source to sink
     graph = coil.graph
     if source not in coil.ports or sink not in coil.ports:
         raise CoilError(f"no port {source if source not in coil.ports else sink}")
     neighbours = {}
     for index, (a, b, _, _) in enumerate(graph.pieces):
-        neighbours.setdefault(a, []).append((b, index))
-        neighbours.setdefault(b, []).append((a, index))
-    for a, b in graph.links:
-        neighbours.setdefault(a, []).append((b, None))
-        neighbours.setdefault(b, []).append((a, None))
+        neighbours.setdefault(a, []).append((b, index, 0))
+        neighbours.setdefault(b, []).append((a, index, 0))
+    for a, b, vias in graph.links:
+        neighbours.setdefault(a, []).append((b, None, vias))
+        neighbours.setdefault(b, []).append((a, None, vias))
 
     # breadth first from the source, then back from the sink
     start, goal = coil.ports[source], coil.ports[sink]
@@ -570,10 +575,10 @@ def trace(coil, source, sink):
     queue = [start]
     edges = 0
     for node in queue:
-        for other, index in neighbours.get(node, []):
+        for other, index, vias in neighbours.get(node, []):
             edges += 1
             if other not in came:
-                came[other] = (node, index)
+                came[other] = (node, index, vias)
                 queue.append(other)
     if edges // 2 != len(came) - 1:
         raise CoilError(f"the metal from {source} closes a loop; the current path is not unique")
@@ -583,14 +588,19 @@ def trace(coil, source, sink):
     steps = []
     node = goal
     while came[node] is not None:
-        previous, index = came[node]
-        if index is not None:
-            steps.append((previous, node, index))
+        previous, index, vias = came[node]
+        steps.append((previous, node, index, vias))
         node = previous
     steps.reverse()
+    return steps
 
+
+def trace(coil, source, sink):
+    graph = coil.graph
     pieces = []
-    for a, b, index in steps:
+    for a, b, index, _ in _route(coil, source, sink):
+        if index is None:
+            continue
         width, layer = graph.pieces[index][2:]
         piece = Piece(layer, graph.points[a], graph.points[b], width)
         if pieces and _continues(pieces[-1], piece):
@@ -598,6 +608,11 @@ def trace(coil, source, sink):
         else:
             pieces.append(piece)
     return pieces
+
+
+def via_arrays(coil, source, sink):
+    """TopVia2 count of each array that the path from source to sink passes."""
+    return [vias for _, _, index, vias in _route(coil, source, sink) if index is None]
 
 
 def _continues(first, second):
@@ -621,60 +636,105 @@ def _lane_point(piece, offset, corner, neighbour, neighbour_offset):
     return np.array(corner) + offset * n
 
 
-def filaments(path, across=6, through=2):
+def cells(count, graded=False):
+    """Centres and sizes of count cells on -0.5..0.5, graded finer toward both faces if asked."""
+    if graded:
+        edges = -0.5 * np.cos(np.pi * np.arange(count + 1) / count)
+    else:
+        edges = np.arange(count + 1) / count - 0.5
+    return (edges[:-1] + edges[1:]) / 2, np.diff(edges)
+
+
+def filaments(path, across=6, through=2, graded=False):
     # Filaments near square (6 by 2 on a 10 um strip) give the converged sum;
-    # tall or flat ones overstate the mutual of their neighbours.
+    # tall or flat ones overstate the mutual of their neighbours unless the
+    # matrix takes their sections (inductance_matrix with sections=True).
     if across < 1 or through < 1:
         raise CoilError("need at least one filament across and through")
-    lanes = (np.arange(across) + 0.5) / across - 0.5
-    levels = (np.arange(through) + 0.5) / through
-    starts, ends, widths, thicknesses, owners = [], [], [], [], []
+    lanes, lane_sizes = cells(across, graded)
+    levels, level_sizes = cells(through, graded)
+    levels = levels + 0.5
+    starts, ends, widths, thicknesses, owners, shares = [], [], [], [], [], []
     for index, piece in enumerate(path):
         before = path[index - 1] if index > 0 else None
         after = path[index + 1] if index + 1 < len(path) else None
         bottom, top = HEIGHTS[piece.layer]
-        for lane in lanes:
+        for lane, lane_size in zip(lanes, lane_sizes):
             offset = lane * piece.width
             first = _lane_point(piece, offset, piece.start, before, lane * before.width if before else 0.0)
             last = _lane_point(piece, offset, piece.end, after, lane * after.width if after else 0.0)
             if (last - first) @ np.array(piece.direction) <= GRID:
                 x, y = piece.start
                 raise CoilError(f"{piece.layer} piece at ({x:.3f}, {y:.3f}) is too short for {across} lanes")
-            for level in levels:
+            for level, level_size in zip(levels, level_sizes):
                 z = bottom + level * (top - bottom)
                 starts.append([first[0], first[1], z])
                 ends.append([last[0], last[1], z])
-                widths.append(piece.width / across)
-                thicknesses.append((top - bottom) / through)
+                widths.append(piece.width * lane_size)
+                thicknesses.append((top - bottom) * level_size)
                 owners.append(index)
-    count = across * through
+                shares.append(lane_size * level_size)
     return Filaments(
         np.array(starts),
         np.array(ends),
         np.array(widths),
         np.array(thicknesses),
         np.array(owners),
-        np.full(len(owners), 1.0 / count),
+        np.array(shares),
     )
 
 
 # partial inductances
 
 
-def parallel_integral(a0, a1, b0, b1):
-    # exact double integral of two parallel straight filaments, in um
+def parallel_integral(a0, a1, b0, b1, apart=None):
+    # exact double integral of two parallel straight filaments, in um; apart
+    # replaces their distance, as the geometric mean distance of two bars does
     along = a1 - a0
     length = np.linalg.norm(along, axis=-1)
     u = along / length[..., None]
     near = np.sum((b0 - a0) * u, axis=-1)
     far = np.sum((b1 - a0) * u, axis=-1)
-    apart = np.linalg.norm(b0 - a0 - near[..., None] * u, axis=-1)
+    if apart is None:
+        apart = np.linalg.norm(b0 - a0 - near[..., None] * u, axis=-1)
     apart = np.maximum(apart, 1e-7)
 
     def g(z):
         return z * np.arcsinh(z / apart) - np.hypot(z, apart)
 
     return g(length - near) - g(length - far) - g(-near) + g(-far)
+
+
+def _fourfold(x, z):
+    # H with d4H / dx2 dz2 = ln sqrt(x^2 + z^2), even in x and z
+    x, z = np.abs(x), np.abs(z)
+    square = x * x + z * z
+    log = np.log(np.maximum(square, 1e-300))
+    return (
+        -(x**4 + z**4) * log / 48
+        + x * x * z * z * log / 8
+        + (x**3 * z * np.arctan2(z, x) + x * z**3 * np.arctan2(x, z)) / 6
+        - 25 * x * x * z * z / 48
+    )
+
+
+def log_mean_distance(across, up, first, second):
+    """ln of the geometric mean distance between two rectangular sections.
+
+    across and up are the offsets of the second section's centre from the
+    first's, and first and second their (width, thickness), all in um. The
+    fourfold integral of ln r over both rectangles is taken in closed form, so
+    touching and overlapping sections are exact too.
+    """
+    across, up = np.atleast_1d(np.asarray(across, dtype=float)), np.atleast_1d(np.asarray(up, dtype=float))
+    (w1, t1), (w2, t2) = (np.atleast_1d(np.asarray(a, dtype=float)) for a in first), (
+        np.atleast_1d(np.asarray(b, dtype=float)) for b in second
+    )
+    total = np.zeros(np.broadcast(across, up, w1, t1, w2, t2).shape)
+    for x, x_sign in ((across + (w1 + w2) / 2, 1), (across + (w1 - w2) / 2, -1), (across - (w1 - w2) / 2, -1), (across - (w1 + w2) / 2, 1)):
+        for z, z_sign in ((up + (t1 + t2) / 2, 1), (up + (t1 - t2) / 2, -1), (up - (t1 - t2) / 2, -1), (up - (t1 + t2) / 2, 1)):
+            total += x_sign * z_sign * _fourfold(x, z)
+    return total / (w1 * t1 * w2 * t2)
 
 
 def self_integral(length, width, thickness):
@@ -769,7 +829,10 @@ def slanted_integral(a0, a1, b0, b1, chunk=4000):
     return cosine * total
 
 
-def inductance_matrix(fil):
+def inductance_matrix(fil, sections=False):
+    # With sections, parallel neighbours closer than NEIGHBOURS times their
+    # largest side take the geometric mean distance of their sections, which
+    # thin filaments of a graded grid need.
     count = len(fil)
     direction = fil.end - fil.start
     length = np.linalg.norm(direction, axis=1)
@@ -780,9 +843,34 @@ def inductance_matrix(fil):
     values = np.zeros(len(i))
     parallel = np.abs(cosine) > 1 - 1e-9
     slanted = (np.abs(cosine) > 1e-9) & ~parallel
-    for chosen, integral in ((parallel, parallel_integral), (slanted, slanted_integral)):
-        first, second = i[chosen], j[chosen]
-        values[chosen] = integral(fil.start[first], fil.end[first], fil.start[second], fil.end[second])
+    first, second = i[slanted], j[slanted]
+    values[slanted] = slanted_integral(fil.start[first], fil.end[first], fil.start[second], fil.end[second])
+
+    first, second = i[parallel], j[parallel]
+    a0, a1, b0, b1 = fil.start[first], fil.end[first], fil.start[second], fil.end[second]
+    apart = None
+    if sections:
+        u = unit[first]
+        offset = b0 - a0
+        offset = offset - np.sum(offset * u, axis=1)[:, None] * u
+        up = offset[:, 2]
+        across = np.hypot(offset[:, 0], offset[:, 1])
+        size = np.max([fil.width[first], fil.thickness[first], fil.width[second], fil.thickness[second]], axis=0)
+        apart = np.hypot(across, up)
+        near = (apart < NEIGHBOURS * size) & (apart > GRID)
+        apart[near] = np.exp(
+            log_mean_distance(
+                across[near],
+                up[near],
+                (fil.width[first][near], fil.thickness[first][near]),
+                (fil.width[second][near], fil.thickness[second][near]),
+            )
+        )
+
+        # filaments in line share their section, whose own GMD they take
+        in_line = apart <= GRID
+        apart[in_line] = GMD_RECTANGLE * (fil.width[first] + fil.thickness[first])[in_line]
+    values[parallel] = parallel_integral(a0, a1, b0, b1, apart)
 
     matrix = np.zeros((count, count))
     matrix[i, j] = values

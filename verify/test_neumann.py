@@ -289,5 +289,126 @@ class Drawn(unittest.TestCase):
         self.assertRegex(lines[1], rf"^\.param card_l1={henry} card_l2={henry} card_k=0\.\d{{4}}$")
 
 
+class Sections(unittest.TestCase):
+    def strip(self, across, through):
+        piece = [neumann.Piece("TopMetal2", (0.0, 0.0), (200.0, 0.0), 10.0)]
+        return neumann.filaments(piece, across, through, graded=True)
+
+    def test_uniform_cells(self):
+        centres, sizes = neumann.cells(4, False)
+        np.testing.assert_allclose(sizes, 0.25, rtol=1e-12)
+        np.testing.assert_allclose(centres, [-0.375, -0.125, 0.125, 0.375], atol=1e-12)
+        self.assertAlmostEqual(float(np.sum(sizes)), 1.0, delta=1e-12)
+
+    def test_graded_cells(self):
+        centres, sizes = neumann.cells(8, True)
+        self.assertAlmostEqual(float(np.sum(sizes)), 1.0, delta=1e-12)
+        np.testing.assert_allclose(sizes, sizes[::-1], atol=1e-12)
+        np.testing.assert_allclose(centres, -centres[::-1], atol=1e-12)
+        self.assertGreater(sizes[3], 3 * sizes[0])
+        self.assertTrue(np.all(np.diff(sizes[:4]) > 0))
+        np.testing.assert_allclose(neumann.cells(1, True), ([0.0], [1.0]), atol=1e-12)
+
+    def test_graded_shares_per_piece(self):
+        path = [
+            neumann.Piece("TopMetal2", (0.0, 0.0), (60.0, 0.0), 10.0),
+            neumann.Piece("TopMetal2", (60.0, 0.0), (60.0, 50.0), 10.0),
+            neumann.Piece("TopMetal1", (60.0, 50.0), (100.0, 50.0), 8.0),
+        ]
+        fil = neumann.filaments(path, 6, 3, graded=True)
+        for index, piece in enumerate(path):
+            mine = fil.piece == index
+            bottom, top = neumann.HEIGHTS[piece.layer]
+            self.assertAlmostEqual(float(np.sum(fil.share[mine])), 1.0, delta=1e-12)
+            area = float(np.sum(fil.width[mine] * fil.thickness[mine]))
+            self.assertAlmostEqual(area, piece.width * (top - bottom), delta=1e-9)
+        self.assertGreater(np.max(fil.share) / np.min(fil.share), 3.0)
+        np.testing.assert_allclose(neumann.filaments(path, 6, 3).share, 1 / 18, rtol=1e-12)
+        with self.assertRaises(neumann.CoilError):
+            neumann.filaments(path, 0, 3, graded=True)
+
+    def test_far_squares(self):
+        for across, up in ((50.0, 0.0), (0.0, 50.0)):
+            value = neumann.log_mean_distance(across, up, (1.0, 1.0), (1.0, 1.0))[0]
+            self.assertAlmostEqual(value, math.log(50.0), delta=1e-6)
+
+    def test_square_from_its_quarters(self):
+        # a 2 um square as four 1 um ones: 4 own, 8 side by side and 4 corner pairs
+        side = neumann.log_mean_distance(1.0, 0.0, (1.0, 1.0), (1.0, 1.0))[0]
+        corner = neumann.log_mean_distance(1.0, 1.0, (1.0, 1.0), (1.0, 1.0))[0]
+        whole = math.exp((4 * math.log(0.44705) + 8 * side + 4 * corner) / 16)
+        self.assertTrue(within(whole, 0.44705 * 2, 0.05), whole)
+
+    def test_unequal_sections_in_both_orders(self):
+        tall, flat = (1.0, 2.0), (3.0, 0.5)
+        first = neumann.log_mean_distance(2.5, 0.7, tall, flat)[0]
+        self.assertAlmostEqual(neumann.log_mean_distance(2.5, 0.7, flat, tall)[0], first, delta=1e-12)
+        self.assertAlmostEqual(neumann.log_mean_distance(-2.5, -0.7, flat, tall)[0], first, delta=1e-12)
+        self.assertNotAlmostEqual(neumann.log_mean_distance(0.7, 2.5, tall, flat)[0], first, delta=1e-3)
+
+    def test_far_pairs_keep_centre_distance(self):
+        fil = self.strip(16, 2)
+        plain = neumann.inductance_matrix(fil)
+        sections = neumann.inductance_matrix(fil, sections=True)
+        apart = np.hypot(*(fil.start[:, None, 1:] - fil.start[None, :, 1:]).transpose(2, 0, 1))
+        side = np.maximum(fil.width, fil.thickness)
+        reach = apart / np.maximum.outer(side, side)
+        change = np.abs(sections / plain - 1)
+        np.fill_diagonal(reach, np.inf)
+        self.assertLess(np.max(change[reach >= neumann.NEIGHBOURS]), 1e-3)
+
+        # just inside the reach the sections move the mutual little
+        inside = (reach >= neumann.NEIGHBOURS - 1) & (reach < neumann.NEIGHBOURS)
+        self.assertTrue(np.any(inside))
+        self.assertLess(np.max(change[inside]), 5e-3)
+
+    def test_touching_thin_strips(self):
+        # Lanes 0 and 1 of a 16-lane graded grid are 0.10 and 0.28 um wide and
+        # 1.5 um tall. Most point pairs of two such strips sit at different
+        # heights, so their GMD (0.47 um) is well above the 0.19 um between
+        # centres and the section mutual comes out the smaller one.
+        fil = self.strip(16, 2)
+        first, second = 0, 2
+        self.assertEqual(fil.start[first, 2], fil.start[second, 2])
+        plain = neumann.inductance_matrix(fil)[first, second]
+        sections = neumann.inductance_matrix(fil, sections=True)[first, second]
+        centres = abs(fil.start[first, 1] - fil.start[second, 1])
+
+        # midpoint GMD of the two sections
+        def points(width, thickness, offset):
+            x = ((np.arange(20) + 0.5) / 20 - 0.5) * width + offset
+            z = ((np.arange(80) + 0.5) / 80 - 0.5) * thickness
+            return [grid.ravel() for grid in np.meshgrid(x, z, indexing="ij")]
+
+        x1, z1 = points(fil.width[first], fil.thickness[first], 0.0)
+        x2, z2 = points(fil.width[second], fil.thickness[second], centres)
+        gmd = math.exp(np.mean(0.5 * np.log((x1[:, None] - x2) ** 2 + (z1[:, None] - z2) ** 2)))
+
+        self.assertGreater(gmd, 2 * centres)
+        self.assertLess(sections, 0.9 * plain)
+        a0, a1 = fil.start[[first]], fil.end[[first]]
+        b0, b1 = fil.start[[second]], fil.end[[second]]
+        expected = 1e-13 * neumann.parallel_integral(a0, a1, b0, b1, np.array([gmd]))[0]
+        self.assertTrue(within(sections, expected, 0.5), (sections, expected))
+
+    def in_line_mutual(self, offset, sections=True):
+        pieces = [
+            neumann.Piece("TopMetal2", (0.0, 0.0), (50.0, 0.0), 10.0),
+            neumann.Piece("TopMetal2", (50.0, offset), (120.0, offset), 10.0),
+        ]
+        return neumann.inductance_matrix(neumann.filaments(pieces, 1, 1), sections)[0, 1]
+
+    def test_in_line_pair_takes_own_section(self):
+        fil = neumann.filaments([neumann.Piece("TopMetal2", (0.0, 0.0), (50.0, 0.0), 10.0)], 1, 1)
+        later = neumann.filaments([neumann.Piece("TopMetal2", (50.0, 0.0), (120.0, 0.0), 10.0)], 1, 1)
+        own = np.array([neumann.GMD_RECTANGLE * 13.0])
+        expected = 1e-13 * neumann.parallel_integral(fil.start, fil.end, later.start, later.end, own)[0]
+        self.assertAlmostEqual(self.in_line_mutual(0.0) / expected, 1.0, delta=1e-12)
+        self.assertFalse(within(self.in_line_mutual(0.0, sections=False), expected, 1.0))
+
+    def test_just_off_line_matches_in_line(self):
+        self.assertTrue(within(self.in_line_mutual(1.2 * neumann.GRID), self.in_line_mutual(0.0), 0.1))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -24,6 +24,18 @@ pub const SHEET: [f64; 4] = [1.07, 2.29, 0.0, 0.19];
 pub const CORRECTION: [f64; 4] = [0.93815, 0.01886, -0.64345, -0.03123];
 pub const COUPLING: [f64; 5] = [0.49948, 0.08528, 0.07683, -0.98476, -0.07633];
 
+// Skin effect of a strip alone, R_ac / R_dc = 1 + z^2 / (c1 + c2 z^c3 (w / t)^c4)
+// with z = w t / delta^2 = pi f mu0 w / Rsh, and crowding by the neighbouring
+// windings, a (n - 1)^b (w / R)^e x^2 / (1 + c x^2) with x = f / f_crit, as
+// [a, b, c, e]. Least-squares fits to the filament impedance solves:
+// python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv
+pub const SKIN: [f64; 4] = [337.186, 5.99972, 1.38937, 0.396707];
+pub const CROWDING: [f64; 4] = [0.112353, 1.13542, 0.0935118, 0.770042];
+
+// Kuhn and Ibrahim, "Analysis of current crowding effects in multiturn spiral
+// inductors": crowding sets in near f_crit = 3.1 Rsh (w + s) / (2 pi mu0 w^2)
+pub const ONSET: f64 = 3.1;
+
 // Sakurai and Tamaru's line over a plane: C / length = eps (1.15 w / h + 2.80 (t / h)^0.222)
 pub const AREA_FACTOR: f64 = 1.15;
 pub const FRINGE_FACTOR: f64 = 2.80;
@@ -200,21 +212,73 @@ pub fn resistance(sizes: Sizes, tech: &Tech, topmetal2_sheet: f64, topmetal1_she
     }
 }
 
-/// R_ac / R_dc of a strip of this thickness that carries current on both faces.
-///
-/// The field reverses across an isolated strip, so each half of the thickness
-/// sees one face. Dowell's factor for a layer of t / 2 gives
-/// x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) with x = t / (2 delta).
-pub fn skin_factor(sheet_ohm: f64, thickness_um: f64, frequency: f64) -> f64 {
-    let thickness = thickness_um * 1e-6;
-    let resistivity = sheet_ohm * thickness;
-    let depth = (resistivity / (PI * frequency * MU0)).sqrt();
-    let x = thickness / (2.0 * depth);
-    if x < 0.1 {
-        1.0 + 4.0 * x.powi(4) / 45.0
-    } else {
-        x * ((2.0 * x).sinh() + (2.0 * x).sin()) / ((2.0 * x).cosh() - (2.0 * x).cos())
+/// R_ac / R_dc of a strip of this section alone, from the fit to the solve of bars.
+pub fn skin_factor(width_um: f64, thickness_um: f64, sheet_ohm: f64, frequency: f64) -> f64 {
+    let [c1, c2, c3, c4] = SKIN;
+    let z = PI * frequency * MU0 * width_um * 1e-6 / sheet_ohm;
+    1.0 + z * z / (c1 + c2 * z.powf(c3) * (width_um / thickness_um).powf(c4))
+}
+
+/// Frequency where current crowding sets in, in Hz.
+pub fn critical_frequency(sizes: Sizes, sheet_ohm: f64) -> f64 {
+    let (w, s) = (sizes.width * 1e-6, sizes.spacing * 1e-6);
+    ONSET * sheet_ohm * (w + s) / (2.0 * PI * MU0 * w * w)
+}
+
+/// Loss that the neighbouring windings add to the strip's own, as a fraction of it.
+pub fn crowding(sizes: Sizes, sheet_ohm: f64, frequency: f64) -> f64 {
+    let [a, b, c, e] = CROWDING;
+    let x = frequency / critical_frequency(sizes, sheet_ohm);
+    a * (sizes.n() - 1.0).powf(b) * (sizes.width / sizes.radius()).powf(e) * x * x / (1.0 + c * x * x)
+}
+
+/// Sheet resistances of a corner at 27 C, and its temperature.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Corner {
+    pub topmetal2_sheet: f64,
+    pub topmetal1_sheet: f64,
+    pub temperature: f64,
+}
+
+impl Corner {
+    pub fn typical(tech: &Tech) -> Self {
+        Corner {
+            topmetal2_sheet: tech.tm2_sheet_mohm * 1e-3,
+            topmetal1_sheet: tech.tm1_sheet_mohm * 1e-3,
+            temperature: 27.0,
+        }
     }
+
+    /// Sheet resistances at the corner's temperature, by TC1.
+    pub fn sheets(&self, tech: &Tech) -> (f64, f64) {
+        let heat = self.temperature - 27.0;
+        (
+            self.topmetal2_sheet * (1.0 + tech.tm2_tc1_per_k * heat),
+            self.topmetal1_sheet * (1.0 + tech.tm1_tc1_per_k * heat),
+        )
+    }
+}
+
+/// Series resistance from LA to LB at a frequency: the squares at the corner's
+/// sheet resistance and temperature, times the skin factor of each metal and
+/// the crowding by the neighbouring windings. The TopVia2 arrays take neither.
+pub fn series(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> Resistance {
+    let (topmetal2_sheet, topmetal1_sheet) = corner.sheets(tech);
+    let direct = resistance(sizes, tech, topmetal2_sheet, topmetal1_sheet);
+    let skin2 = skin_factor(sizes.width, tech.tm2_thickness_um, topmetal2_sheet, frequency);
+    let skin1 = skin_factor(sizes.width, tech.tm1_thickness_um, topmetal1_sheet, frequency);
+    let crowd = 1.0 + crowding(sizes, topmetal2_sheet, frequency);
+    Resistance {
+        topmetal2: direct.topmetal2 * skin2 * crowd,
+        topmetal1: direct.topmetal1 * skin1 * crowd,
+        vias: direct.vias,
+        tap: direct.tap * skin2,
+    }
+}
+
+/// Series Q from LA to LB, omega L over Rs, without the shunt part.
+pub fn quality(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> f64 {
+    2.0 * PI * frequency * inductance(sizes).total / series(sizes, tech, corner, frequency).total()
 }
 
 /// The shunt part of Figure 4 for the whole coil: Cp across LA and LB, and Cox in

@@ -3,12 +3,33 @@
 use super::geometry::{Drawing, IND_MARGIN_NM};
 use super::model::{
     self, AREA_FACTOR, CORRECTION, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
-    EPSILON0, FRINGE_POWER, MU0, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, Sizes,
+    CROWDING, EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, SKIN, Sizes,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
 
 pub const MODEL_GENERATOR: &str = "luncoil model";
+
+/// Parameters skin2, skin1 and crowd (each with the suffix) at the given sheet
+/// resistances and frequency, as SPICE expressions.
+fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, frequency: &str) -> String {
+    let [c1, c2, c3, c4] = SKIN;
+    let [a, b, c, e] = CROWDING;
+    let pi = std::f64::consts::PI;
+    let skin = |metal: u32, sheet: &str, thickness: f64| {
+        format!(
+            ".param z{metal}{suffix} = {{{pi}*{frequency}*{MU0:e}*wu*1e-6/{sheet}}}\n\
+             .param skin{metal}{suffix} = {{1 + pwr(z{metal}{suffix}, 2)/({c1} + {c2}*pwr(z{metal}{suffix}, {c3})*pwr(wu/{thickness}, {c4}))}}"
+        )
+    };
+    format!(
+        "{}\n{}\n\
+         .param xcrowd{suffix} = {{{frequency}*2*{pi}*{MU0:e}*wu*wu*1e-6/({ONSET}*{topmetal2}*(wu + su))}}\n\
+         .param crowd{suffix} = {{1 + {a}*pwr(n - 1, {b})*pwr(wu/r, {e})*pwr(xcrowd{suffix}, 2)/(1 + {c}*pwr(xcrowd{suffix}, 2))}}",
+        skin(2, topmetal2, tech.tm2_thickness_um),
+        skin(1, topmetal1, tech.tm1_thickness_um),
+    )
+}
 
 /// The inductor3 subcircuit: w, s, d and nr_r as the kit's deck reads them.
 ///
@@ -39,6 +60,8 @@ pub fn inductor3(tech: &Tech) -> String {
     };
     let sides: Vec<String> = (0..4).map(side).collect();
     let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
+    let typical2 = format!("{}e-3", tech.tm2_sheet_mohm);
+    let typical1 = format!("{}e-3", tech.tm1_sheet_mohm);
     let coupling_bracket = format!(
         "({COUPLING_AREA}*wu/{h} + {thickness} - {fringe})*pwr(su/{h}, {COUPLING_POWER})",
         thickness = COUPLING_THICKNESS * t / h,
@@ -48,8 +71,9 @@ pub fn inductor3(tech: &Tech) -> String {
     format!(
         "\
 * inductor3, luncoil's own model of its centre-tapped coil, written by {MODEL_GENERATOR}
-* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square) and
-* the shipped coil's card (card_*). Resistors follow .temp from 27 C.
+* Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square at
+* 27 C) and the shipped coil's card (card_*). The loss follows .temp from 27 C,
+* and f0 is the frequency of its skin and crowding factors.
 .subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
 
 * sizes in um
@@ -83,11 +107,21 @@ pub fn inductor3(tech: &Tech) -> String {
 .param across = {{max(1, floor((wu - {twice_enclosure} + {via_space})/({via_size} + {via_space})))}}
 .param rvias = {{2*n*{tv2}/(across*across)}}
 
-* skin effect of a strip carrying current on both faces, at f0
-.param x2 = {{{t2}/2/sqrt(coil_rsh_tm2*{t2}/({pi}*f0*{MU0:e}))}}
-.param x1 = {{{t1}/2/sqrt(coil_rsh_tm1*{t1}/({pi}*f0*{MU0:e}))}}
-.param skin2 = {{x2 < 0.1 ? 1 + 4*pwr(x2, 4)/45 : x2*(sinh(2*x2) + sin(2*x2))/(cosh(2*x2) - cos(2*x2))}}
-.param skin1 = {{x1 < 0.1 ? 1 + 4*pwr(x1, 4)/45 : x1*(sinh(2*x1) + sin(2*x1))/(cosh(2*x1) - cos(2*x1))}}
+* loss at f0: each metal's sheet resistance at .temp, the skin effect of a
+* strip alone and the crowding by the neighbouring windings
+.param rsh2 = {{coil_rsh_tm2*(1 + {tc2}*(temper - 27))}}
+.param rsh1 = {{coil_rsh_tm1*(1 + {tc1}*(temper - 27))}}
+{factors}
+
+* The shipped coil's card holds Rs of the filament solve at the typical corner
+* at three frequencies. Its ratio to the model's Rs there, taken linearly
+* between them and held beyond, scales the model at every corner.
+{card_factors}
+.param ratio1 = {{card_rs1/(({typical2}*tm2len*skin2t1 + {typical1}*tm1len*skin1t1)*crowdt1/wu + rvias)}}
+.param ratio2 = {{card_rs2/(({typical2}*tm2len*skin2t2 + {typical1}*tm1len*skin1t2)*crowdt2/wu + rvias)}}
+.param ratio3 = {{card_rs3/(({typical2}*tm2len*skin2t3 + {typical1}*tm1len*skin1t3)*crowdt3/wu + rvias)}}
+.param fc = {{min(max(f0, card_f1), card_f3)}}
+.param scale = {{card ? (fc < card_f2 ? ratio1 + (ratio2 - ratio1)*(fc - card_f1)/(card_f2 - card_f1) : ratio2 + (ratio3 - ratio2)*(fc - card_f2)/(card_f3 - card_f2)) : 1}}
 
 * shunt part: metal area, fringe, crossings and the substrate under the metal
 .param area2 = {{(tm2len + taplen)*wu}}
@@ -104,13 +138,13 @@ pub fn inductor3(tech: &Tech) -> String {
 
 * series branch, the halves coupled with their dots at LA and at the centre
 L1 LA 1 {{l1}}
-R1 1 2 {{coil_rsh_tm2*tm2len/wu/2*skin2}} tc1={tc2}
-R2 2 3 {{coil_rsh_tm1*tm1len/wu/2*skin1}} tc1={tc1}
-R3 3 c {{rvias/2}}
+R1 1 2 {{scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd}} tc1={tc2}
+R2 2 3 {{scale*coil_rsh_tm1*tm1len/wu/2*skin1*crowd}} tc1={tc1}
+R3 3 c {{scale*rvias/2}}
 L2 4 LB {{l2}}
-R4 c 5 {{coil_rsh_tm2*tm2len/wu/2*skin2}} tc1={tc2}
-R5 5 6 {{coil_rsh_tm1*tm1len/wu/2*skin1}} tc1={tc1}
-R6 6 4 {{rvias/2}}
+R4 c 5 {{scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd}} tc1={tc2}
+R5 5 6 {{scale*coil_rsh_tm1*tm1len/wu/2*skin1*crowd}} tc1={tc1}
+R6 6 4 {{scale*rvias/2}}
 K1 L1 L2 {{kk}}
 R7 c LC {{coil_rsh_tm2*taplen/wu*skin2}} tc1={tc2}
 
@@ -132,8 +166,19 @@ C7 9 B {{shunt*csub*{share_b}}}
         via_space = tech.tv2_space,
         via_size = tech.tv2_size,
         tv2 = tech.tv2_ohm,
-        t2 = tech.tm2_thickness_um * 1e-6,
-        t1 = tech.tm1_thickness_um * 1e-6,
+        factors = loss_factors(tech, "", "rsh2", "rsh1", "f0"),
+        card_factors = (1..=3)
+            .map(|index| loss_factors(
+                tech,
+                &format!("t{index}"),
+                &typical2,
+                &typical1,
+                &format!("card_f{index}")
+            ))
+            .collect::<Vec<_>>()
+            .join("\n"),
+        typical2 = typical2,
+        typical1 = typical1,
         pi = std::f64::consts::PI,
         area_factor = AREA_FACTOR,
         h2 = tech.tm2_height_um,
