@@ -285,6 +285,182 @@ Grover, missing layers and garbled files, and the convergence below.
      - 0.2617
      - 0.5550
 
+The impedance solve
+~~~~~~~~~~~~~~~~~~~
+
+``verify/impedance.py`` gives the same filaments their resistance and solves
+R + j omega L for the loss. It splits each straight piece on a grid that is finer
+at the faces (cosine spacing, 10 across and 4 through by default), because the
+skin depth of TopMetal2 is about 1.5 um at 3.6 GHz. The partial inductances are
+those of the inductance proof, except that parallel filaments closer than four
+times their largest side take the geometric mean distance of their two sections
+in closed form, since the thin filaments at the faces are far from square. The
+filaments of one piece are in parallel between its end nodes and the pieces are
+in series, so the impedance from port to port is 1^T (B^T Z^-1 B)^-1 1, with Z the
+filament impedance matrix and B the incidence of filaments on pieces. Each
+TopVia2 array on the path adds 1.1 ohm over its count of vias. At 0 Hz the
+current divides by conductance alone.
+
+It gives R and L from LA to LB and for each half at 3.15 GHz, 3.6 GHz and
+4.05 GHz, and writes the shipped coil's card (``--card``). Its tests check that at
+0 Hz it gives the shipped coil's squares (1.1819 ohm against 1.1851 ohm by hand)
+and the inductance proof's L (0.8110 nH against 0.8147 nH), that a bar alone
+(10 um by 3 um, 16 by 8 filaments) rises from 1.000 at 1 MHz to 1.26 at 3.6 GHz and 3.0 at 30 GHz, where it lies
+1.26 times above the perimeter skin-depth estimate with a slope of 0.47 in
+ln R against ln f, that the loss depends on Rsh / f alone, and that a missing or
+garbled GDS fails.
+
+.. list-table:: Grid of the solve on the shipped coil at 3.6 GHz, on 17b7251 (``python3 verify/impedance.py build/gds/coil.gds --whole --frequency 3.6 --across N --through M``)
+   :header-rows: 1
+
+   * - across by through
+     - R at 0 Hz, ohm
+     - L at 0 Hz, nH
+     - R, ohm
+     - L, nH
+     - Q
+   * - 4 by 2
+     - 1.18217
+     - 0.81127
+     - 1.64626
+     - 0.78374
+     - 10.77
+   * - 6 by 3
+     - 1.18201
+     - 0.81101
+     - 1.67242
+     - 0.78238
+     - 10.58
+   * - 10 by 4 (default)
+     - 1.18193
+     - 0.81097
+     - 1.67900
+     - 0.78162
+     - 10.53
+   * - 16 by 8
+     - 1.18190
+     - 0.81093
+     - 1.68700
+     - 0.78123
+     - 10.47
+
+The default grid is 0.5% below the 16 by 8 one in R and within 0.05% in L.
+On narrow bars it leaves out more of the excess over DC (0.84 times that of a
+32 by 16 grid on a 2 um bar at 3.6 GHz), but the excess there is only about 1%.
+
+The loss of every coil
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table holds the model's Rs and the solve's at the three frequencies, their
+ratio to each one's own DC resistance, and the series Q (omega L over Rs, without
+the shunt part). The model takes Q from its low-frequency L. The last column is
+the share of the solve's loss that crowding adds, that is the part above the
+same strips each carrying its current alone (each metal's DC resistance times the
+solve of a bar of that width, plus the vias).
+
+.. csv-table:: Loss at the typical corner on 17b7251 (``python3 verify/loss_report.py`` with the shipped coil and the 16 test coils)
+   :header: "Coil", "f, GHz", "Rs model, ohm", "Rs solve, ohm", "Error, %", "R_ac/R_dc model", "R_ac/R_dc solve", "Q model", "Q solve", "Error, %", "Crowding, %"
+
+   coil (shipped), 3.15, 1.617, 1.620, -0.2, 1.364, 1.370, 9.91, 9.58, +3.5, 15
+   coil (shipped), 3.60, 1.676, 1.679, -0.2, 1.415, 1.421, 10.93, 10.53, +3.8, 15
+   coil (shipped), 4.05, 1.733, 1.736, -0.2, 1.462, 1.469, 11.89, 11.43, +4.0, 16
+   coil_t2w20r150, 3.15, 1.758, 1.744, +0.8, 1.670, 1.661, 19.16, 18.59, +3.1, 19
+   coil_t2w20r150, 3.60, 1.826, 1.813, +0.7, 1.734, 1.727, 21.09, 20.40, +3.4, 19
+   coil_t2w20r150, 4.05, 1.889, 1.879, +0.5, 1.794, 1.790, 22.93, 22.11, +3.7, 20
+   coil_t2w20s2r198, 3.15, 2.276, 2.247, +1.3, 1.622, 1.605, 23.23, 22.50, +3.3, 15
+   coil_t2w20s2r198, 3.60, 2.363, 2.332, +1.3, 1.685, 1.665, 25.56, 24.74, +3.3, 16
+   coil_t2w20s2r198, 4.05, 2.445, 2.413, +1.3, 1.743, 1.723, 27.79, 26.86, +3.5, 16
+   coil_t2w4s8r100, 3.15, 4.815, 4.810, +0.1, 1.044, 1.044, 6.18, 6.08, +1.7, 1
+   coil_t2w4s8r100, 3.60, 4.871, 4.865, +0.1, 1.057, 1.056, 6.98, 6.86, +1.7, 1
+   coil_t2w4s8r100, 4.05, 4.931, 4.925, +0.1, 1.070, 1.069, 7.76, 7.62, +1.8, 2
+   coil_t2w6r50, 3.15, 1.873, 1.881, -0.5, 1.156, 1.164, 5.84, 5.58, +4.6, 9
+   coil_t2w6r50, 3.60, 1.921, 1.932, -0.5, 1.186, 1.195, 6.50, 6.19, +5.0, 10
+   coil_t2w6r50, 4.05, 1.970, 1.982, -0.6, 1.216, 1.226, 7.14, 6.78, +5.3, 11
+   coil_t3w10r120, 3.15, 3.965, 3.965, -0.0, 1.501, 1.504, 15.39, 14.76, +4.3, 21
+   coil_t3w10r120, 3.60, 4.133, 4.137, -0.1, 1.565, 1.569, 16.88, 16.13, +4.6, 22
+   coil_t3w10r120, 4.05, 4.291, 4.300, -0.2, 1.625, 1.631, 18.29, 17.42, +5.0, 23
+   coil_t3w5s8r198, 3.15, 10.732, 10.779, -0.4, 1.083, 1.089, 12.59, 12.55, +0.3, 3
+   coil_t3w5s8r198, 3.60, 10.946, 10.991, -0.4, 1.105, 1.110, 14.10, 14.06, +0.3, 4
+   coil_t3w5s8r198, 4.05, 11.173, 11.213, -0.4, 1.127, 1.133, 15.54, 15.49, +0.3, 4
+   coil_t3w6s6p02r100, 3.15, 4.695, 4.674, +0.4, 1.162, 1.158, 10.23, 10.26, -0.3, 7
+   coil_t3w6s6p02r100, 3.60, 4.846, 4.804, +0.9, 1.199, 1.191, 11.32, 11.39, -0.6, 8
+   coil_t3w6s6p02r100, 4.05, 5.000, 4.933, +1.3, 1.237, 1.223, 12.35, 12.46, -0.9, 9
+   coil_t3w6s6r100, 3.15, 4.696, 4.675, +0.5, 1.162, 1.159, 10.23, 10.26, -0.3, 7
+   coil_t3w6s6r100, 3.60, 4.847, 4.805, +0.9, 1.199, 1.191, 11.33, 11.39, -0.6, 8
+   coil_t3w6s6r100, 4.05, 5.001, 4.935, +1.3, 1.237, 1.223, 12.35, 12.46, -0.9, 9
+   coil_t4w15s3r198, 3.15, 6.793, 6.627, +2.5, 1.910, 1.865, 23.14, 23.14, -0.0, 31
+   coil_t4w15s3r198, 3.60, 7.097, 6.946, +2.2, 1.995, 1.955, 25.31, 25.18, +0.5, 32
+   coil_t4w15s3r198, 4.05, 7.378, 7.247, +1.8, 2.074, 2.040, 27.39, 27.11, +1.0, 33
+   coil_t4w3s6r160, 3.15, 23.974, 24.034, -0.2, 1.025, 1.028, 7.52, 7.49, +0.4, 1
+   coil_t4w3s6r160, 3.60, 24.140, 24.217, -0.3, 1.032, 1.035, 8.54, 8.49, +0.5, 2
+   coil_t4w3s6r160, 4.05, 24.323, 24.418, -0.4, 1.040, 1.044, 9.53, 9.47, +0.6, 2
+   coil_t4w6r100, 3.15, 6.906, 6.966, -0.9, 1.295, 1.308, 12.66, 12.24, +3.4, 18
+   coil_t4w6r100, 3.60, 7.189, 7.273, -1.2, 1.348, 1.365, 13.90, 13.37, +4.0, 20
+   coil_t4w6r100, 4.05, 7.461, 7.571, -1.4, 1.399, 1.421, 15.06, 14.42, +4.5, 22
+   coil_t5w2s20r190, 3.15, 40.374, 40.220, +0.4, 1.010, 1.008, 5.05, 5.03, +0.5, 0
+   coil_t5w2s20r190, 3.60, 40.491, 40.318, +0.4, 1.013, 1.011, 5.76, 5.73, +0.5, 0
+   coil_t5w2s20r190, 4.05, 40.621, 40.429, +0.5, 1.016, 1.013, 6.46, 6.43, +0.5, 0
+   coil_t5w4r80, 3.15, 10.443, 10.476, -0.3, 1.145, 1.150, 9.41, 9.23, +1.9, 11
+   coil_t5w4r80, 3.60, 10.755, 10.816, -0.6, 1.179, 1.188, 10.45, 10.21, +2.3, 13
+   coil_t5w4r80, 4.05, 11.073, 11.169, -0.9, 1.214, 1.226, 11.41, 11.11, +2.8, 15
+   r03_t3, 3.15, 13.555, 13.542, +0.1, 1.014, 1.014, 3.59, 3.53, +1.8, 1
+   r03_t3, 3.60, 13.610, 13.598, +0.1, 1.018, 1.019, 4.09, 4.02, +1.8, 1
+   r03_t3, 4.05, 13.671, 13.660, +0.1, 1.023, 1.023, 4.58, 4.50, +1.8, 1
+   r04_t3, 3.15, 9.784, 9.854, -0.7, 1.097, 1.106, 12.71, 12.53, +1.4, 4
+   r04_t3, 3.60, 10.002, 10.071, -0.7, 1.122, 1.130, 14.21, 14.00, +1.4, 5
+   r04_t3, 4.05, 10.230, 10.294, -0.6, 1.147, 1.155, 15.62, 15.40, +1.4, 6
+   r06_t5, 3.15, 29.076, 29.086, -0.0, 1.017, 1.019, 6.49, 6.49, +0.0, 1
+   r06_t5, 3.60, 29.215, 29.242, -0.1, 1.021, 1.024, 7.38, 7.38, +0.1, 1
+   r06_t5, 4.05, 29.370, 29.416, -0.2, 1.027, 1.030, 8.26, 8.25, +0.2, 2
+
+.. csv-table:: Crowding onset, same run
+   :header: "Coil", "w, um", "s, um", "Turns", "f_crit, GHz", "Solve, GHz"
+
+   coil (shipped), 10, 2, 2, 0.52, 1.50
+   coil_t2w20r150, 20, 2, 2, 0.24, 0.66
+   coil_t2w20s2r198, 20, 2, 2, 0.24, 0.78
+   coil_t2w4s8r100, 4, 8, 2, 3.24, above 8
+   coil_t2w6r50, 6, 2, 2, 0.96, 3.30
+   coil_t3w10r120, 9.995, 2, 3, 0.52, 1.05
+   coil_t3w5s8r198, 4.995, 8, 3, 2.25, above 8
+   coil_t3w6s6p02r100, 5.995, 6.02, 3, 1.44, 4.16
+   coil_t3w6s6r100, 5.995, 6, 3, 1.44, 4.15
+   coil_t4w15s3r198, 15, 3, 4, 0.35, 0.55
+   coil_t4w3s6r160, 3, 6, 4, 4.32, above 8
+   coil_t4w6r100, 6, 2, 4, 0.96, 1.74
+   coil_t5w2s20r190, 1.995, 20, 5, 23.87, above 8
+   coil_t5w4r80, 3.995, 2, 5, 1.62, 2.81
+   r03_t3, 2.625, 6.55, 3, 5.75, above 8
+   r04_t3, 5.195, 6.17, 3, 1.82, above 8
+   r06_t5, 2.415, 5.65, 5, 5.97, above 8
+
+The model's Rs lies within 2.5% of the solve on every coil at every frequency
+of the band, against our own target of 10%, and no coil misses it. Crowding
+adds up to a third of the loss (coil_t4w15s3r198) and about 15% on the shipped
+coil. Wide, closely spaced tracks with several turns crowd the most, and tracks
+narrower than about 5 um, or spaced wider than their width, hardly at all.
+
+Q by the model runs up to 5.3% above the solve, and the cause is L, not Rs. The
+solve's L falls with frequency as the current moves to the edges, to 0.7816 nH
+on the shipped coil at 3.6 GHz, 3.6% below its own 0 Hz value and 4.1% below the
+card's 0.8147 nH. The model and the card hold the low-frequency L, so a simulated
+tank runs about 2% lower in frequency than the coil would (design review R26).
+
+The onset table puts f_crit, the expression of Kuhn and Ibrahim, beside the
+frequency where the solve's loss first exceeds that of the strips alone by 10%,
+which is where their 1 + (f / f_crit)^2 / 10 reaches 1.1. The solve shows the
+onset 1.6 to 3.5 times above f_crit, and above 8 GHz on the narrow or wide-spaced
+coils, so the expression is a cautious guide, and the fit takes the frequency as
+f / f_crit with constants of its own.
+
+The two halves of the shipped coil differ. The TopMetal1 bridge and two of the
+four TopVia2 arrays lie on the LA side, so LA to LC is 0.800 ohm and LC to LB
+0.681 ohm at 3.6 GHz, while ``inductor3`` puts half of the whole coil's Rs on each
+side. Driven one at a time, the halves add up to 1.481 ohm, 12% below the
+1.679 ohm of the whole, because each winding then lacks the field of the
+neighbouring windings of the other half. The test that expected the halves
+within 3% of each other stays in as a listed miss.
+
 The five coils of the proof and the shipped one are cells of
 ``signoff/vco.toml``, each with its own extraction. The bench ``coil``
 (``verify/coil_bench.py``) runs ngspice on each cell of the netlist that signoff
@@ -296,7 +472,11 @@ reported apart as ``shipped_l_error_pct``, because its card is the filament sum
 itself. In a fresh clone's ``.ci/run`` on 2d638df the bench printed
 ``l_error_pct = 1.625`` (coil_t2w6r50, the row allows 10), ``k_error = 0.0143``
 (the same coil) and ``shipped_l_error_pct = 0.013``, and ``pex`` passed on all
-six cells.
+six cells. The bench also runs the impedance solve on every cell, and ngspice on
+the cell's ``inductor3`` with ``shunt=0`` at 3.6 GHz, and prints ``rs_error_pct``
+and ``q_error_pct``, the worst errors of Rs and Q over the test coils, with
+``shipped_rs_error_pct`` and ``shipped_q_error_pct`` apart. These are figures of
+our own, and no row of the specification reads them.
 
 .. list-table:: Inductance on 2930ee0 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1

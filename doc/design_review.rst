@@ -354,6 +354,20 @@ second review follow the table.
        both bands.
      - open: the sample runs of the start-up bench and the budget counts in
        CI
+   * - R26
+     - Found by the coil's impedance solve, not by a review. The coil's L
+       falls with frequency as its current moves to the track edges. On the
+       shipped coil the solve gives 0.7816 nH at 3.6 GHz against the 0.8147 nH
+       of the card, which holds the low-frequency filament sum. A simulated
+       tank then runs about 2% (some 70 MHz) below the coil's real frequency,
+       more than the margin of the tuning rows.
+     - misreads a binding row
+     - The card carries L at the band from the solve as well, or the band
+       plan counts the drop. The solve gives L at 3.15 GHz, 3.6 GHz and
+       4.05 GHz for the whole coil and each half.
+     - The tune bench with the card, and the coil model page's table of Q,
+       where the model's Q runs up to 5.3% above the solve's because of L.
+     - open: the band plan and the tune bench of release 2
    * - R25
      - The stretch row cannot close in the studied core even with a perfect
        feed. With the base-bias noise and the varactor path both removed,
@@ -371,7 +385,7 @@ Second review
 -------------
 
 A second review of the plan found five more cases. Each of them held for the
-plan as written. The review itself simulated nothing. Cases 2 and 4 are now
+plan as written. The review itself simulated nothing. Cases 1, 2 and 4 are now
 covered by the coil model, as their rows say, with the runs on the coil model
 page.
 
@@ -387,9 +401,14 @@ page.
      - The coil loss leaves out current crowding, so the sizing favours wide
        tracks whose real loss is far higher.
      - yes
-     - open: not built yet (the coil model of release 1). Its Neumann
-       reference must give the filament resistance and the self and mutual
-       inductance of each half of the coil.
+     - closed on 17b7251: ``verify/impedance.py`` solves the filaments of
+       the inductance proof for R + j omega L, and the model's Rs takes the
+       skin effect of each strip and the crowding by its neighbours, fitted
+       to that solve. It holds within 2.5% of the solve on all 17 coils at
+       3.15 GHz, 3.6 GHz and 4.05 GHz (test
+       ``series_resistance_holds_within_10_percent_of_every_solve_in_the_band``,
+       which the fault ``crowding_dropped`` fails), and the shipped coil's
+       card carries the solve's Rs.
    * - 2
      - A 10% error in Ls passes the ``coil_inductance`` row but can move the
        real tuning range out of the specification.
@@ -428,7 +447,13 @@ The figures behind each case are as follows.
 
 1. Crowding sets in near f = 3.1 Rsh (w + s) / (2 pi mu0 w^2). With
    11 mOhm/sq and s = 2 um this is 0.24 GHz for w = 20 um and 1.2 GHz for
-   w = 5 um, well below the 3.15 GHz to 4.05 GHz of the core.
+   w = 5 um, well below the 3.15 GHz to 4.05 GHz of the core. The solve on
+   17b7251 shows the onset (10% above the same strips alone) 1.6 to 3.5 times
+   higher, at 0.66 GHz for the 20 um coil_t2w20r150, and crowding adds up to a
+   third of the loss at 3.6 GHz (coil_t4w15s3r198) and 15% on the shipped
+   coil. The model of 1b23d7b, a squares count with Dowell's skin factor for
+   a strip carrying current on both faces, gave 1.258 ohm for the shipped
+   coil at 3.6 GHz, 25% below the 1.679 ohm of the solve.
 2. The Neumann sum runs on the five test coils, which need not include the
    shipped one. A coil of 0.90 nH modelled as 1.00 nH moves f_low from
    3.15 GHz to 3.32 GHz. The sum now also runs on the shipped coil, and its
