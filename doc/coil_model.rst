@@ -637,7 +637,12 @@ These are the outputs of ``cargo test --release --test model --test cox --
 Speed
 -----
 
-``make bench-coil`` times the model (inductance, resistance and shunt part)
-against the filament sum on the six coils of the bench in one run. On 2930ee0
-the model took 0.24 us to 0.31 us a coil and the filament sum 0.46 s to 1.78 s
-(Python start-up included), a ratio of about 3.3 million.
+``make bench-coil`` times the model (inductance, DC resistance, Rs at the three
+frequencies of the band and the shunt part) against the filament sum and the
+impedance solve on the six coils of the bench, one after the other in one
+process each. On 3737199 the model took 0.65 us to 1.0 us a coil, the filament
+sum 0.40 s to 1.9 s and the impedance solve (the whole coil and both halves at
+three frequencies) 2.6 s to 23 s, Python start-up included. The solve takes
+about 10 million times as long as the model. ``verify/loss_tables.py``, as
+``make reference`` runs it, solved all 17 coils and 24 bars in 38.5 s on 8 cores
+on 3737199. A 5-turn coil with its halves takes up to 1.4 GB of memory.
