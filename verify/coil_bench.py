@@ -114,6 +114,19 @@ def sheets(header_text):
     return values
 
 
+def nominal_temperature(header_text):
+    """Fails unless the header simulates at 27 C, where the solve's sheet resistances hold."""
+    match = re.search(r"^\s*\.temp\s+(\S+)", header_text, re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        return
+    try:
+        temperature = float(match.group(1))
+    except ValueError as problem:
+        raise BenchError(f"unreadable .temp '{match.group(1)}' in the header") from problem
+    if temperature != 27.0:
+        raise BenchError(f"the header simulates at {temperature:g} C, and the solve holds at 27 C only")
+
+
 def ngspice(name, deck_text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -243,7 +256,9 @@ def main():
     gds = Path(os.environ.get("COIL_BENCH_GDS", "build/gds"))
     try:
         netlist_text = Path(netlist).read_text()
-        rsh = sheets(Path(header).read_text())
+        header_text = Path(header).read_text()
+        rsh = sheets(header_text)
+        nominal_temperature(header_text)
         names = cells(netlist_text)
         sizes = {cell: instance(netlist_text, cell) for cell in names}
         rows = {}
@@ -254,7 +269,6 @@ def main():
         k_worst = worst_test(found, "k")
 
         # series impedance at the band centre
-        # The model's resistors follow .temp and the solve's don't, so Rs compares like with like at 27 C only.
         branch = {cell: series(cell, sizes[cell], header, folder) for cell in names}
         solved = dict(zip(names, solve_all([gds / f"{cell}.gds" for cell in names], rsh)))
         missed = {cell: impedance_errors(branch[cell], solved[cell]) for cell in names}

@@ -173,6 +173,13 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(coil_bench.BenchError):
             coil_bench.sheets(".param coil_rsh_tm2=0.011\n.param coil_rsh_tm1=lots\n")
 
+    def test_temperature_of_the_header(self):
+        coil_bench.nominal_temperature(".temp 27\n")
+        coil_bench.nominal_temperature("* no .temp line, so ngspice runs at 27 C\n")
+        for text in (".temp 27.5\n", ".temp 125\n", ".temp -40\n", ".temp hot\n"):
+            with self.subTest(text=text), self.assertRaises(coil_bench.BenchError):
+                coil_bench.nominal_temperature(text)
+
     def test_missing_environment_fails(self):
         with mock.patch.dict(os.environ, {}, clear=True):
             self.assertEqual(coil_bench.main(), 1)

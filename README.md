@@ -2,14 +2,14 @@
 
 luncoil sizes an LC-VCO on IHP SG13G2 together with the octagonal spiral inductor that it draws itself, following the layout-aware flow of the Cyclone paper. One typed description in TOML goes in, and the coil comes out as a GDS layout, a LEF abstract, a SPICE schematic and its own extracted netlist, all drawn from the same geometry. The spiral is symmetric with a centre tap, wound on TopMetal2 with its crossings on TopMetal1, and carries the kit's inductor marking so that the kit's LVS deck extracts it as an `inductor3`. The sizing loop and the VCO core come in later releases.
 
-The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. A filament (Neumann) sum over the GDS in `verify/` is its independent reference, and the shipped coil's card (`models/coil_card.spice`) carries that sum's inductance into every simulation of the shipped coil.
+The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. A filament (Neumann) sum over the GDS in `verify/` is its independent reference for the inductance, and an impedance solve over the same filaments for the loss, to which the model's skin and crowding terms are fitted. The shipped coil's card (`models/coil_card.spice`) carries that sum's inductance and the solve's series resistance into every simulation of the shipped coil.
 
 ## Commands
 
     make            # draw the default coil (designs/coil.toml) and write the inductor3 model
     make test       # run the tests
 
-Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums of every coil, `make views` rewrites the committed LEF, schematics, models and filament sums, `make bench-coil` times the model against the filament sum, and `bash .ci/run` is what CI runs.
+Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums and impedance solves of every coil, `make views` rewrites the committed LEF, schematics, models, filament sums and solves, `make bench-coil` times the model against the filament sum and the solve, and `bash .ci/run` is what CI runs.
 
 `luncoil draw FILE` refuses a description with an unknown or missing key, a value outside its bounds, a kit that luncoil does not know, or a radius too small for its turns, and then writes nothing. The message names the key.
 
@@ -29,4 +29,4 @@ Lengths are multiples of 0.01 um, so that every half length lies on the 5 nm gri
 
 The project needs cargo (Rust), Python 3 with NumPy and gdstk for the filament reference in `verify/`, and for sign-off the `signoff` command with KLayout, Magic, Netgen and ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`. The tests also run ngspice and Magic. The crates are gds21 and lef21 for the views, serde and toml for the description, and clap for the command line.
 
-`signoff run signoff/vco.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. Open items stay in `signoff/pending` until nothing under them fails. It judges the shipped coil and the five coils of the inductance proof, each with its own extraction, and the bench `coil` holds the model to the filament sum. The other test coils are judged for DRC, LVS and LEF by `signoff/coils.toml`.
+`signoff run signoff/vco.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. Open items stay in `signoff/pending` until nothing under them fails. It judges the shipped coil and the five coils of the inductance proof, each with its own extraction, and the bench `coil` holds the model to the filament sum and prints its Rs and Q against the impedance solve. The other test coils are judged for DRC, LVS and LEF by `signoff/coils.toml`.
