@@ -130,13 +130,15 @@ across the width. Both are fitted to the filament impedance solve (below)::
 z is w t / delta^2, the strip's section over the square of the skin depth, and
 f_crit is the onset of crowding of Kuhn and Ibrahim ("Analysis of current crowding
 effects in multiturn spiral inductors"). At low frequency F - 1 grows as z^2/337,
-close to the z^2/474 of a round wire of the same section, and C as x^2, and C
+against z^2/474 for a round wire of the same section, and C as x^2, and C
 saturates once x is well above 3. The constants come from
 ``python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv``
-(least squares on the relative error). F is fitted to 264 solves of straight
+(least squares on the relative error), whose output on 17b7251 gives the
+figures that follow. F is fitted to 264 solves of straight
 bars (2 um to 30 um wide, both metals, 0.25 GHz to 10 GHz) and holds within
-3.2% of each. C is then fitted to 12 frequencies from 0.5 GHz to 8 GHz on all
-17 coils and holds Rs within 4.6% of every solve, and within 2.4% in the band.
+3.2% of each. C is then fitted to the solves of all 17 coils at 0 Hz and at 11
+frequencies from 0.5 GHz to 8 GHz, and holds Rs within 4.6% of every one of
+them, and within 2.4% in the band.
 Half of Rs goes into each half-coil. The centre tap takes the skin factor alone,
 because only common-mode current flows in it.
 
@@ -156,7 +158,8 @@ The shipped coil's card carries Rs from LA to LB by the solve at 3.15 GHz,
 whole series resistance by the ratio of the card to the model's own typical Rs,
 taken linearly between the three frequencies and held beyond them, so every core
 bench sees the solve at the typical corner and the model's corner scaling
-elsewhere. On the committed card that ratio is 1.0016 at all three frequencies.
+elsewhere. On the committed card that ratio is 1.0016 at all three frequencies
+(``cargo test --release --test loss -- --nocapture`` on da52cdd).
 
 The shunt part
 --------------
@@ -469,14 +472,20 @@ with the filament sum over the cell's GDS. It prints ``l_error_pct``, the worst
 total-inductance error of the five test coils, for the row ``coil_inductance``
 (at most 10%), and ``k_error``, the worst error of k. The shipped coil is
 reported apart as ``shipped_l_error_pct``, because its card is the filament sum
-itself. In a fresh clone's ``.ci/run`` on 2d638df the bench printed
-``l_error_pct = 1.625`` (coil_t2w6r50, the row allows 10), ``k_error = 0.0143``
-(the same coil) and ``shipped_l_error_pct = 0.013``, and ``pex`` passed on all
-six cells. The bench also runs the impedance solve on every cell, and ngspice on
+itself. The bench also runs the impedance solve on every cell, and ngspice on
 the cell's ``inductor3`` with ``shunt=0`` at 3.6 GHz, and prints ``rs_error_pct``
 and ``q_error_pct``, the worst errors of Rs and Q over the test coils, with
 ``shipped_rs_error_pct`` and ``shipped_q_error_pct`` apart. These are figures of
-our own, and no row of the specification reads them.
+our own, and no row of the specification reads them. It refuses a header away
+from 27 C, where the solve's sheet resistances would not hold.
+
+In a fresh clone's ``.ci/run`` on 1861991 the bench printed
+``l_error_pct = 1.622`` (coil_t2w6r50, the row allows 10), ``k_error = 0.0143``
+(the same coil), ``shipped_l_error_pct = 0.019``, ``rs_error_pct = 1.159``
+(coil_t4w6r100), ``q_error_pct = 4.965`` (coil_t2w6r50),
+``shipped_rs_error_pct = 0.000`` and ``shipped_q_error_pct = 4.226``, and
+``pex`` passed on all six cells. On 2d638df, before the loss terms, it had
+printed ``l_error_pct = 1.625``.
 
 .. list-table:: Inductance on 2930ee0 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1
