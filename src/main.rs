@@ -108,9 +108,9 @@ fn values(description: &Path) -> Result<(), String> {
     let (tech, drawing) = drawn(description)?;
     let sizes = model::Sizes::from(drawing.deck);
     let inductance = model::inductance(sizes);
-    let resistance = model::resistance(sizes, tech, tech.tm2_sheet_mohm * 1e-3, tech.tm1_sheet_mohm * 1e-3);
-    let shunt = model::shunt(sizes, tech);
     let typical = model::Corner::typical(tech);
+    let resistance = model::series(sizes, tech, typical, 0.0);
+    let shunt = model::shunt(sizes, tech);
     let lines = [
         ("l_sheet_nh", model::current_sheet(sizes) * 1e9),
         ("correction", model::correction(sizes)),

@@ -5,7 +5,7 @@ mod common;
 use std::f64::consts::PI;
 use std::process::Command;
 
-use common::{coils, ngspice, printed, root, sg13g2};
+use common::{NO_CARD, card_value, coils, instance, ngspice, printed, root, sg13g2};
 use luncoil::coil::model::{self, Corner, Sizes};
 use luncoil::coil::{spice, views};
 
@@ -14,9 +14,6 @@ const BAND: [f64; 3] = [3.15e9, 3.6e9, 4.05e9];
 // Coils whose model Rs misses the solve by more than 10 % in the band. They are
 // printed and kept, and don't fail the test.
 const LISTED_MISSES: [&str; 0] = [];
-
-const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5
-.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
 
 struct Solve {
     coil: String,
@@ -283,11 +280,6 @@ print rs
     printed(&text, "rs")
 }
 
-fn sizes_of(drawing: &luncoil::coil::geometry::Drawing) -> String {
-    let deck = drawing.deck;
-    format!("w={}u s={}u d={}u nr_r={}", deck.w_um, deck.s_um, deck.d_um, deck.nr_r)
-}
-
 #[test]
 fn spice_loss_computes_what_the_rust_model_does_at_every_locked_corner() {
     let tech = sg13g2();
@@ -295,17 +287,12 @@ fn spice_loss_computes_what_the_rust_model_does_at_every_locked_corner() {
     for locked in locked_corners() {
         for (_, coil, drawing) in drawn.iter().filter(|(_, coil, _)| coil.name != "coil").take(4) {
             let sizes = Sizes::from(drawing.deck);
-            let spice = simulated_rs(&format!("{}-{}", locked.name, coil.name), &sizes_of(drawing), locked.corner, 3.6e9, NO_CARD);
+            let spice = simulated_rs(&format!("{}-{}", locked.name, coil.name), &instance(Sizes::from(drawing.deck)), locked.corner, 3.6e9, NO_CARD);
             let rust = model::series(sizes, tech, locked.corner, 3.6e9).total();
             println!("{:10} {:20} Rs {spice:.4} ohm by ngspice, {rust:.4} ohm by luncoil", locked.name, coil.name);
             assert!((spice / rust - 1.0).abs() < 1e-3, "{} {}: {spice} {rust}", locked.name, coil.name);
         }
     }
-}
-
-fn card_value(card: &str, name: &str) -> f64 {
-    let start = card.find(&format!("{name}=")).unwrap_or_else(|| panic!("no {name} in the card")) + name.len() + 1;
-    card[start..].split_whitespace().next().unwrap().parse().unwrap()
 }
 
 #[test]
@@ -314,7 +301,7 @@ fn the_card_scales_the_shipped_coil_to_the_solve_at_every_corner() {
     let card = std::fs::read_to_string(root().join("models/coil_card.spice")).unwrap();
     let (_, _, drawing) = coils().into_iter().find(|(_, coil, _)| coil.name == "coil").unwrap();
     let sizes = Sizes::from(drawing.deck);
-    let size = sizes_of(&drawing);
+    let size = instance(sizes);
     let typical = Corner::typical(tech);
     let ratio: Vec<f64> = (1..=3)
         .map(|index| {

@@ -2,24 +2,14 @@
 
 mod common;
 
-use common::{area, coils, ngspice, on, printed, root, sg13g2};
+use common::{NO_CARD, area, card_value, coils, instance, ngspice, on, printed, root, sg13g2};
 use luncoil::coil::model::{self, EPSILON0, Sizes};
 use luncoil::coil::spice;
-
-const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5
-.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
 
 fn model_file(name: &str) -> std::path::PathBuf {
     let path = std::env::temp_dir().join(format!("luncoil-inductor3-{name}-{}.spice", std::process::id()));
     std::fs::write(&path, spice::inductor3(sg13g2())).unwrap();
     path
-}
-
-fn instance(sizes: Sizes) -> String {
-    format!(
-        "w={}u s={}u d={}u nr_r={}",
-        sizes.width, sizes.spacing, sizes.inner, sizes.turns
-    )
 }
 
 /// Inductance of each pair of ports, DC resistance and total Cox of one inductor3 by ngspice.
@@ -329,11 +319,11 @@ print fd fc
     std::fs::remove_file(model).unwrap();
     let (differential, common) = (printed(&text, "fd"), printed(&text, "fc"));
 
-    let value = |name: &str| -> f64 {
-        let start = card.find(&format!("{name}=")).unwrap() + name.len() + 1;
-        card[start..].split_whitespace().next().unwrap().parse().unwrap()
-    };
-    let (first, second, coupling) = (value("card_l1"), value("card_l2"), value("card_k"));
+    let (first, second, coupling) = (
+        card_value(&card, "card_l1"),
+        card_value(&card, "card_l2"),
+        card_value(&card, "card_k"),
+    );
     let mutual = coupling * (first * second).sqrt();
     let hand_differential = 1.0 / (2.0 * std::f64::consts::PI * ((first + second + 2.0 * mutual) * 0.5e-12).sqrt());
     let hand_common = 1.0

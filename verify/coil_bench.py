@@ -180,15 +180,19 @@ def series_figures(text):
     return {"rs": rs, "l": inductance, "q": 2 * math.pi * GHZ * 1e9 * inductance / rs}
 
 
-def filament(gds):
+def run_reference(script, gds, arguments, what):
+    """What one of the references in verify/ prints for a GDS, on one BLAS thread."""
     if not Path(gds).is_file():
         raise BenchError(f"{gds} is missing")
-    run = subprocess.run(
-        [sys.executable, str(Path(__file__).with_name("neumann.py")), str(gds)], capture_output=True, text=True
-    )
+    command = [sys.executable, str(Path(__file__).with_name(script)), str(gds), *arguments]
+    run = subprocess.run(command, capture_output=True, text=True, env={**os.environ, **SINGLE_THREAD})
     if run.returncode != 0:
-        raise BenchError(f"{gds}: the filament sum failed: {run.stderr.strip()}")
-    figures = parse_figures(run.stdout, ["l_total_nh", "l1_nh", "l2_nh", "k"])
+        raise BenchError(f"{gds}: the {what} failed: {run.stderr.strip()}")
+    return run.stdout
+
+
+def filament(gds):
+    figures = parse_figures(run_reference("neumann.py", gds, [], "filament sum"), ["l_total_nh", "l1_nh", "l2_nh", "k"])
     return {
         "l_total": figures["l_total_nh"] * 1e-9,
         "l1": figures["l1_nh"] * 1e-9,
@@ -204,14 +208,9 @@ def impedance_figures(text):
 
 
 def solve(gds, rsh):
-    if not Path(gds).is_file():
-        raise BenchError(f"{gds} is missing")
-    command = [sys.executable, str(Path(__file__).with_name("impedance.py")), str(gds), "--whole"]
-    command += ["--frequency", str(GHZ), "--rsh-tm2", str(rsh["coil_rsh_tm2"]), "--rsh-tm1", str(rsh["coil_rsh_tm1"])]
-    run = subprocess.run(command, capture_output=True, text=True, env={**os.environ, **SINGLE_THREAD})
-    if run.returncode != 0:
-        raise BenchError(f"{gds}: the impedance solve failed: {run.stderr.strip()}")
-    return impedance_figures(run.stdout)
+    arguments = ["--whole", "--frequency", str(GHZ), "--rsh-tm2", str(rsh["coil_rsh_tm2"])]
+    arguments += ["--rsh-tm1", str(rsh["coil_rsh_tm1"])]
+    return impedance_figures(run_reference("impedance.py", gds, arguments, "impedance solve"))
 
 
 def solve_all(paths, rsh):

@@ -2,17 +2,21 @@
 """Fits the model's skin and crowding factors to the impedance solves of bars and coils."""
 
 import argparse
-import csv
 import math
 import sys
 
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit_model  # noqa: E402
+import impedance  # noqa: E402
 
 MU0 = 4e-7 * math.pi
 
-# typical sheet resistance in ohm per square and thickness in um of the coil's
-# metals, "SG13G2 Process Specification", 2.13 and 2.16
-METALS = {"TopMetal2": (0.011, 3.0), "TopMetal1": (0.018, 2.0)}
+# typical sheet resistance in ohm per square and thickness in um of the solve's metals
+METALS = {layer: (sheet, impedance.thickness(layer)) for layer, sheet in impedance.SHEETS.items()}
 
 
 class FitError(Exception):
@@ -20,19 +24,10 @@ class FitError(Exception):
 
 
 def read(path, numbers):
-    with open(path) as table:
-        rows = list(csv.DictReader(line for line in table if not line.startswith("#")))
-    if not rows:
-        raise FitError(f"{path} holds no row")
-    for row in rows:
-        try:
-            for key in numbers:
-                row[key] = float(row[key])
-                if not math.isfinite(row[key]):
-                    raise ValueError
-        except (KeyError, TypeError, ValueError):
-            raise FitError(f"{path}: unreadable row {row}") from None
-    return rows
+    try:
+        return fit_model.read(path, numbers)
+    except ValueError as problem:
+        raise FitError(str(problem)) from None
 
 
 def skin(p, width, thickness, sheet, frequency):
@@ -43,11 +38,15 @@ def skin(p, width, thickness, sheet, frequency):
     return 1.0 + z * z / (c1 + c2 * z**c3 * (width / thickness) ** c4)
 
 
+def critical_frequency(width, spacing, sheet):
+    """Kuhn and Ibrahim's onset of crowding, 3.1 Rsh (w + s) / (2 pi mu0 w^2), in Hz."""
+    return 3.1 * sheet * (width + spacing) * 1e-6 / (2 * math.pi * MU0 * (width * 1e-6) ** 2)
+
+
 def crowding(p, width, spacing, turns, radius, sheet, frequency):
     """Loss added by the neighbouring windings: a (n - 1)^b (w / R)^e x^2 / (1 + c x^2), x = f / f_crit."""
     a, b, c, e = p
-    critical = 3.1 * sheet * (width + spacing) * 1e-6 / (2 * math.pi * MU0 * (width * 1e-6) ** 2)
-    x = frequency / critical
+    x = frequency / critical_frequency(width, spacing, sheet)
     return a * (turns - 1) ** b * (width / radius) ** e * x * x / (1 + c * x * x)
 
 

@@ -14,18 +14,21 @@ MU0 = 4e-7 * math.pi
 C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
 
 
-def read(path):
+def read(path, numbers=None):
+    """Rows of a table of ours, with the named columns (all but coil if none) as finite numbers."""
     with open(path) as table:
         rows = [row for row in csv.DictReader(line for line in table if not line.startswith("#"))]
     if not rows:
-        raise ValueError(f"{path} holds no coil")
-    coils = []
+        raise ValueError(f"{path} holds no row")
     for row in rows:
         try:
-            coils.append({key: (row[key] if key == "coil" else float(row[key])) for key in row})
-        except (TypeError, ValueError) as problem:
-            raise ValueError(f"{path}: unreadable row {row}") from problem
-    return coils
+            for key in [key for key in row if key != "coil"] if numbers is None else numbers:
+                row[key] = float(row[key])
+                if not math.isfinite(row[key]):
+                    raise ValueError
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: unreadable row {row}") from None
+    return rows
 
 
 def sheet(coil):

@@ -3,32 +3,16 @@
 
 import argparse
 import math
-import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import fit_loss  # noqa: E402
-import impedance  # noqa: E402
+from verify import fit_loss, impedance
+from verify.model_table import values
 
-LUNCOIL = "target/release/luncoil"
 BAND = (3.15, 3.6, 4.05)
-MU0 = 4e-7 * math.pi
 
 # crowding is taken to set in where it adds 10 % to the loss of the same strips
 # alone, which is where Kuhn and Ibrahim's 1 + (f / f_crit)^2 / 10 reaches 1.1
 ONSET_RISE = 1.10
-
-
-def description(cell):
-    return "designs/coil.toml" if cell == "coil" else f"tests/cases/coils/{cell}.toml"
-
-
-def values(cell):
-    run = subprocess.run([LUNCOIL, "values", description(cell)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise RuntimeError(f"luncoil values {description(cell)}: {run.stderr.strip()}")
-    return {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines())}
 
 
 class Bars:
@@ -100,7 +84,7 @@ def main(argv=None):
             print(f"{cell}, {ghz:.2f}, {rs:.3f}, {row['r_ohm']:.3f}, {100 * (rs / row['r_ohm'] - 1):+.1f}, "
                   f"{rs / mine['rs_dc_ohm']:.3f}, {row['r_ohm'] / direct['r_ohm']:.3f}, {q:.2f}, {q_solve:.2f}, "
                   f"{100 * (q / q_solve - 1):+.1f}, {100 * crowding:.0f}")
-        critical = 3.1 * 0.011 * (direct["w_um"] + direct["s_um"]) * 1e-6 / (2 * math.pi * MU0 * (direct["w_um"] * 1e-6) ** 2)
+        critical = fit_loss.critical_frequency(direct["w_um"], direct["s_um"], fit_loss.METALS["TopMetal2"][0])
         onsets.append((cell, direct, critical, onset(own, bars)))
 
     print("onset: cell, w um, s um, turns, f_crit GHz, solve GHz")

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 """Impedance solves that the loss model is fitted to: every coil, and bars alone, as CSV."""
 
+import argparse
+import multiprocessing
 import os
+import subprocess
+import sys
+from pathlib import Path
 
-# one BLAS thread in each worker
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
-
-import argparse  # noqa: E402
-import multiprocessing  # noqa: E402
-import subprocess  # noqa: E402
-import sys  # noqa: E402
-from pathlib import Path  # noqa: E402
-
+# impedance sets one BLAS thread for each worker before numpy loads
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import impedance  # noqa: E402
 import neumann  # noqa: E402

@@ -1,14 +1,11 @@
 import contextlib
 import io
-import sys
 import unittest
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+from verify import fit_loss, loss_report
 
-import fit_loss  # noqa: E402
-import loss_report  # noqa: E402
+HERE = Path(__file__).resolve().parent
 
 
 class FixedBars:
