@@ -361,7 +361,7 @@ the share of the solve's loss that crowding adds, that is the part above the
 same strips each carrying its current alone (each metal's DC resistance times the
 solve of a bar of that width, plus the vias).
 
-.. csv-table:: Loss at the typical corner on 17b7251 (``python3 -m verify.loss_report`` with the shipped coil and the 16 test coils)
+.. csv-table:: Loss at the typical corner on f9b19af (``python3 -m verify.loss_report`` with the shipped coil and the 16 test coils)
    :header: "Coil", "f, GHz", "Rs model, ohm", "Rs solve, ohm", "Error, %", "R_ac/R_dc model", "R_ac/R_dc solve", "Q model", "Q solve", "Error, %", "Crowding, %"
 
    coil (shipped), 3.15, 1.617, 1.620, -0.2, 1.364, 1.370, 9.91, 9.58, +3.5, 15
