@@ -35,7 +35,7 @@ fn main() {
         let started = Instant::now();
         for _ in 0..REPEATS {
             let sizes = black_box(sizes);
-            black_box(model::inductance(sizes));
+            black_box(model::inductance(sizes, tech));
             black_box(model::resistance(sizes, tech, 0.011, 0.018));
             for frequency in [3.15e9, 3.6e9, 4.05e9] {
                 black_box(model::series(sizes, tech, typical, frequency));

@@ -56,52 +56,108 @@ model must include ``models/coil_card.spice`` and define both parameters.
 Inductance
 ----------
 
-The whole coil's inductance starts from the current-sheet expression for an
-octagon (Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for
-planar spiral inductances", the current sheet approximation, with c1 = 1.07,
-c2 = 2.29, c3 = 0 and c4 = 0.19)::
+luncoil sums the inductance over the centre line of the current path from LA to
+LB (Greenhouse's method). The path is built from the four sizes alone: each ring
+is an octagon of apothem R - w/2 - k (w + s) that runs clockwise, each crossing
+replaces the middle pitch of its flat on both rings by an X of two 45 degree jogs,
+the innermost ring opens between the leads, and the two leads run on to the IND
+edge. Every piece is a strip of the TopMetal2 section. Its self inductance is
+Grover's, parallel pieces take the closed form of parallel filaments (collinear
+pieces at the geometric mean distance of the section), pieces at 45 degrees take
+Campbell's closed form for filaments in one plane, and crossed pieces add
+nothing. A 5-turn coil has 59 pieces and sums in a few microseconds.
 
-    L_sheet = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
+The sum runs 0.4% below to 5.5% above the impedance solve at 0 Hz, highest on the
+smallest coils, whose short pieces the strip formula overstates. luncoil
+multiplies it by a correction fitted to the solves at 0 Hz of all 27 coils, and
+takes the coupling from a second fit to the filament sums. With R the outer
+radius in um and A the sum of the rings' apothems::
 
-where d_avg is the mean of the outer and inner diameters across the flats and
-rho is the fill ratio. On our coils it runs 4.7% to 12.7% above the filament
-sum, and 4.6% below it on the one coil whose spacing is ten times its width. luncoil multiplies
-it by a correction fitted to the filament sums of all 17 coils, and takes the
-coupling from a second fit. With R the outer radius::
-
-    L_total = L_sheet (0.93815 + 0.01886 s/w - 0.64345 w/R - 0.03123 ln(s/w))
-    k = 0.49948 + 0.08528 [n even] + 0.07683 n - 0.98476 (w + s)/R - 0.07633 sqrt(s/w)
+    L_total = L_path exp(0.00564 + 0.01998 (w / (w + s))^2 - 0.97842 / R - 0.13755 w n / A)
+    k = 0.51168 + 0.08428 [n even] + 0.07270 n - 0.98808 (w + s)/R - 0.07151 sqrt(s/w)
     L1 = L2 = L_total / (2 (1 + k))
 
-The fit is made by ``python3 verify/fit_model.py tests/cases/filament_sums.csv``
-(least squares), and the test
-``corrected_expression_holds_within_3_percent_of_every_filament_sum`` holds the
-corrected expression within 3% and k within 0.03 of the sums on every coil. On
-2930ee0 the corrected expression is within 1.64% of every sum, and k within
-0.018. The sums call for the term in even turns: at like sizes, four turns
+The fit is made by
+``python3 verify/fit_model.py tests/cases/filament_sums.csv tests/cases/filament_impedance.csv``
+(least squares, which runs ``luncoil values`` for the path sum of each coil). On
+the run behind this page the corrected sum lies within 0.2% of every solve at
+0 Hz and within 0.8% of every filament sum, and k within 0.028 of the sums. The
+test ``corrected_path_sum_holds_within_3_percent_of_every_filament_sum`` holds 3%
+and 0.03. The sums call for the term in even turns: at like sizes, four turns
 couple more than three or five.
 
+The SPICE model can't sum a path, so ``luncoil draw`` writes the corrected sum of
+each coil's sizes on its ``inductor3`` instance as ``l0`` (in the schematic and in
+the coil's own extraction), and ``inductor3`` takes it from there. A test holds
+``l0`` and the SPICE L1, L2 and k to the Rust model on every coil. The kit's LVS
+deck does not compare ``l0``.
+
+The current-sheet expression that the model used before (Mohan, Hershenson, Boyd
+and Lee, "Simple accurate expressions for planar spiral inductances") ran 4.6%
+below to 12.7% above the filament sums, and once the test coils reached the
+corners of the drawable space no correction of up to six terms held it within
+3.9% of them.
+
 Neighbouring windings belong to opposite halves, so the halves interleave and k
-is 0.49 to 0.78. The common-mode resonance then lies near
+is 0.41 to 0.78. The common-mode resonance then lies near
 sqrt((1 + k)/(1 - k)) times the differential one, about twice it at k = 0.6.
-With 1 pF from each end of the shipped coil to ground and LC grounded, the card
-resonates at 7.89 GHz differentially and at 14.74 GHz in common mode, both as
-worked by hand from L1, L2 and k (a test in ``tests/model.rs``).
+With 1 pF from each end of the shipped coil to ground and LC grounded, the
+model at its default f0 of 3.6 GHz resonates at 8.05 GHz differentially and at
+15.05 GHz in common mode, as worked by hand from the card's L1, L2 and k scaled
+to the solve's L at 3.6 GHz (a test in ``tests/model.rs``).
+
+L in the band
+~~~~~~~~~~~~~
+
+The solve's L falls with frequency as the current moves to the track edges, by
+up to 5.9% at 3.6 GHz (coil_t2w30s2r198) and by 3.6% on the shipped coil (design
+review R26). The model multiplies L1 and L2 by a band factor at its ``f0``::
+
+    B = 1 - 0.0087251 (w / (w + s))^-0.449297 (w / d)^0.680429 n^0.250429 x^2 / (1 + 0.0394448 x^2)
+
+with x = f / f_crit, the crowding ratio of the series loss, at the corner's
+TopMetal2 sheet resistance at 27 C. The fit is the same command's, to the
+solve's L at 3.15 GHz, 3.6 GHz and 4.05 GHz over its L at 0 Hz. The band factor
+does not follow temperature, because ngspice drops an inductor whose value
+reaches ``temper`` through a ``.param`` (seen with ngspice 45), and the Rust model
+does the same so that the two agree.
+
+The test ``inductance_holds_within_1_percent_of_every_solve_in_the_band`` holds
+the model's L within 1% of the solve at the three frequencies on all 27 coils,
+and the fault ``band_dropped``, which drops the factor, fails it. The worst band
+error on the run behind this page is given in the table of every coil below.
+
+Filament grid of the inductance proof
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``verify/neumann.py`` now takes filaments about 1.5 um wide, two through the
+metal, where it took six across every track before. Six across a 2 um track
+makes filaments 0.33 um wide and 1.5 um tall, and the sum then overstated L by
+2.6% on coil_t2w2s2r20p01 (0.1909 nH against 0.1865 nH with square filaments and
+the solve's 0.1860 nH). With the new grid the sums and the solves at 0 Hz agree
+within 0.7% on every coil.
 
 The shipped coil's card
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The core benches must not use the expression for the shipped coil (second review,
-case 2). ``make reference`` runs the filament sum over the shipped coil's own GDS
-and writes ``models/coil_card.spice``, with its L1, L2 and k and the sizes that
-``luncoil sizes --card`` gives it. ``inductor3`` takes L1, L2 and k from the card
-whenever its own ``w s d nr_r`` equal the card's, and from the expression
-otherwise. A ``[[rebuilt]]`` entry holds the committed card equal to a fresh
-build, and a test checks that a coil one grid step away uses the expression.
-The card on 2930ee0 holds L1 = 0.26166 nH, L2 = 0.26223 nH and k = 0.5550
-(0.8147 nH from LA to LB), where the corrected expression gives 0.810 nH.
-It also carries the shipped coil's Rs from the impedance solve (see Series
-loss), written by ``verify/impedance.py --whole --card``.
+The core benches must not use the model's fit for the shipped coil (second
+review, case 2). ``make reference`` runs the filament sum over the shipped coil's
+own GDS and writes ``models/coil_card.spice``, with its L1, L2 and k and the
+sizes that ``luncoil sizes --card`` gives it. ``inductor3`` takes L1, L2 and k
+from the card whenever its own ``w s d nr_r`` equal the card's, and from ``l0``
+and the fit otherwise. A ``[[rebuilt]]`` entry holds the committed card equal to
+a fresh build, and a test checks that a coil one grid step away uses ``l0``.
+The card holds L1 = 0.26186 nH, L2 = 0.26245 nH and k = 0.5547 (0.8152 nH from
+LA to LB, ``make views`` on the commit that brought the band factor).
+
+The card also carries the solve's Rs and L from LA to LB at 3.15 GHz, 3.6 GHz
+and 4.05 GHz at the typical corner (``card_rs1`` to ``card_rs3`` and
+``card_ls1`` to ``card_ls3``, 0.78392 nH, 0.78162 nH and 0.77965 nH), written by
+``verify/impedance.py --whole --card``. For the shipped sizes ``inductor3``
+scales L1 and L2 by the ratio of the card's L to the model's own L there, taken
+linearly between the three frequencies and held beyond them, as it does Rs
+(see Series loss), so every core bench sees the solve's L at the typical corner
+and the band factor's corner scaling elsewhere.
 
 Series loss
 -----------

@@ -1,8 +1,10 @@
 * inductor3, luncoil's own model of its centre-tapped coil, written by luncoil model
 * Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square at
-* 27 C) and the shipped coil's card (card_*). The loss follows .temp from 27 C,
-* and f0 is the frequency of its skin and crowding factors.
-.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
+* 27 C) and the shipped coil's card (card_*). l0 is the inductance from LA to LB
+* at low frequency, which luncoil sums over the coil's path and writes on every
+* instance. The loss follows .temp from 27 C, and f0 is the frequency of the skin,
+* crowding and band factors.
+.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 l0=0 shunt=1 f0=3.6g
 
 * sizes in um
 .param wu = {w*1e6}
@@ -14,16 +16,8 @@
 .param a0 = {r - wu/2}
 .param ainner = {a0 - (n - 1)*pitch}
 .param centres = {n*a0 - pitch*n*(n - 1)/2}
-.param fill = {(2*r - du)/(2*r + du)}
-
-* inductance: corrected current sheet, or the shipped coil's filament card
-.param sheet = {1.2566370614359173e-6*n*n*(2*r + du)/2*1e-6*1.07/2*(ln(2.29/fill) + 0*fill + 0.19*fill*fill)}
-.param corr = {0.93815 + 0.01886*su/wu + -0.64345*wu/r + -0.03123*ln(su/wu)}
-.param kfit = {0.49948 + 0.08528*(floor(n/2)*2 == n) + 0.07683*n + -0.98476*pitch/r + -0.07633*sqrt(su/wu)}
+.param kfit = {0.51168 + 0.08428*(floor(n/2)*2 == n) + 0.0727*n + -0.98808*pitch/r + -0.07151*sqrt(su/wu)}
 .param card = {abs(w - card_w) < 1e-9 && abs(s - card_s) < 1e-9 && abs(d - card_d) < 1e-9 && abs(nr_r - card_nr) < 0.5}
-.param l1 = {card ? card_l1 : corr*sheet/(2*(1 + kfit))}
-.param l2 = {card ? card_l2 : l1}
-.param kk = {card ? card_k : kfit}
 
 * path from LA to LB in um
 .param end = {wu/sqrt(2) + su*(sqrt(2) - 0.5)}
@@ -44,34 +38,53 @@
 .param z1 = {3.141592653589793*f0*1.2566370614359173e-6*wu*1e-6/rsh1}
 .param skin1 = {1 + pwr(z1, 2)/(337.186 + 5.99972*pwr(z1, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowd = {f0*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*rsh2*(wu + su))}
-.param crowd = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowd, 2)/(1 + 0.0935118*pwr(xcrowd, 2))}
+.param crowd = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowd, 2)/(1 + 0.0682772*pwr(xcrowd, 2))}
+.param xband = {f0*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*coil_rsh_tm2*(wu + su))}
+.param band = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xband, 2)/(1 + 0.0394448*pwr(xband, 2))}
 
-* The shipped coil's card holds Rs of the filament solve at the typical corner
-* at three frequencies. Its ratio to the model's Rs there, taken linearly
+* The shipped coil's card holds Rs and L of the filament solve at the typical
+* corner at three frequencies. Their ratio to the model's there, taken linearly
 * between them and held beyond, scales the model at every corner.
 .param z2t1 = {3.141592653589793*card_f1*1.2566370614359173e-6*wu*1e-6/11e-3}
 .param skin2t1 = {1 + pwr(z2t1, 2)/(337.186 + 5.99972*pwr(z2t1, 1.38937)*pwr(wu/3, 0.396707))}
 .param z1t1 = {3.141592653589793*card_f1*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t1 = {1 + pwr(z1t1, 2)/(337.186 + 5.99972*pwr(z1t1, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt1 = {card_f1*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt1 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt1, 2)/(1 + 0.0935118*pwr(xcrowdt1, 2))}
+.param crowdt1 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt1, 2)/(1 + 0.0682772*pwr(xcrowdt1, 2))}
+.param xbandt1 = {card_f1*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param bandt1 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt1, 2)/(1 + 0.0394448*pwr(xbandt1, 2))}
 .param z2t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/11e-3}
 .param skin2t2 = {1 + pwr(z2t2, 2)/(337.186 + 5.99972*pwr(z2t2, 1.38937)*pwr(wu/3, 0.396707))}
 .param z1t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t2 = {1 + pwr(z1t2, 2)/(337.186 + 5.99972*pwr(z1t2, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt2 = {card_f2*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt2 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt2, 2)/(1 + 0.0935118*pwr(xcrowdt2, 2))}
+.param crowdt2 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt2, 2)/(1 + 0.0682772*pwr(xcrowdt2, 2))}
+.param xbandt2 = {card_f2*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param bandt2 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt2, 2)/(1 + 0.0394448*pwr(xbandt2, 2))}
 .param z2t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/11e-3}
 .param skin2t3 = {1 + pwr(z2t3, 2)/(337.186 + 5.99972*pwr(z2t3, 1.38937)*pwr(wu/3, 0.396707))}
 .param z1t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t3 = {1 + pwr(z1t3, 2)/(337.186 + 5.99972*pwr(z1t3, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt3 = {card_f3*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt3 = {1 + 0.112353*pwr(n - 1, 1.13542)*pwr(wu/r, 0.770042)*pwr(xcrowdt3, 2)/(1 + 0.0935118*pwr(xcrowdt3, 2))}
+.param crowdt3 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt3, 2)/(1 + 0.0682772*pwr(xcrowdt3, 2))}
+.param xbandt3 = {card_f3*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
+.param bandt3 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt3, 2)/(1 + 0.0394448*pwr(xbandt3, 2))}
 .param ratio1 = {card_rs1/((11e-3*tm2len*skin2t1 + 18e-3*tm1len*skin1t1)*crowdt1/wu + rvias)}
 .param ratio2 = {card_rs2/((11e-3*tm2len*skin2t2 + 18e-3*tm1len*skin1t2)*crowdt2/wu + rvias)}
 .param ratio3 = {card_rs3/((11e-3*tm2len*skin2t3 + 18e-3*tm1len*skin1t3)*crowdt3/wu + rvias)}
 .param fc = {min(max(f0, card_f1), card_f3)}
 .param scale = {card ? (fc < card_f2 ? ratio1 + (ratio2 - ratio1)*(fc - card_f1)/(card_f2 - card_f1) : ratio2 + (ratio3 - ratio2)*(fc - card_f2)/(card_f3 - card_f2)) : 1}
+
+* inductance at f0: l0, or the card's filament L1, L2 and k, times the band
+* factor, and for the card scaled to the solve's L at the card's frequencies as Rs is
+.param cardl = {card_l1 + card_l2 + 2*card_k*sqrt(card_l1*card_l2)}
+.param lratio1 = {card_ls1/(cardl*bandt1)}
+.param lratio2 = {card_ls2/(cardl*bandt2)}
+.param lratio3 = {card_ls3/(cardl*bandt3)}
+.param lscale = {fc < card_f2 ? lratio1 + (lratio2 - lratio1)*(fc - card_f1)/(card_f2 - card_f1) : lratio2 + (lratio3 - lratio2)*(fc - card_f2)/(card_f3 - card_f2)}
+.param l1 = {card ? card_l1*lscale*band : l0*band/(2*(1 + kfit))}
+.param l2 = {card ? card_l2*lscale*band : l1}
+.param kk = {card ? card_k : kfit}
 
 * shunt part: metal area, fringe, crossings and the substrate under the metal
 .param area2 = {(tm2len + taplen)*wu}

@@ -65,7 +65,7 @@ fn draw(description: &Path, folders: [&Path; 4]) -> Result<(), String> {
     // every view is made before any file is written
     let source = description.display().to_string();
     let lef = views::lef_text(&drawing, tech, &source)?;
-    let spice = views::spice(&drawing, &source);
+    let spice = views::spice(&drawing, tech, &source);
     let extracted = coil::spice::extracted(&drawing, tech, &source);
     let gds = views::gds(&drawing);
 
@@ -107,12 +107,12 @@ fn sizes(description: &Path, card: bool) -> Result<(), String> {
 fn values(description: &Path) -> Result<(), String> {
     let (tech, drawing) = drawn(description)?;
     let sizes = model::Sizes::from(drawing.deck);
-    let inductance = model::inductance(sizes);
+    let inductance = model::inductance(sizes, tech);
     let typical = model::Corner::typical(tech);
     let resistance = model::series(sizes, tech, typical, 0.0);
     let shunt = model::shunt(sizes, tech);
     let lines = [
-        ("l_sheet_nh", model::current_sheet(sizes) * 1e9),
+        ("l_path_nh", model::path_sum(sizes, tech) * 1e9),
         ("correction", model::correction(sizes)),
         ("l_total_nh", inductance.total * 1e9),
         ("l_half_nh", inductance.half * 1e9),
@@ -131,6 +131,8 @@ fn values(description: &Path) -> Result<(), String> {
         let tag = format!("{:.2}ghz", frequency / 1e9);
         let rs = model::series(sizes, tech, typical, frequency).total();
         println!("rs_{tag}_ohm = {rs:.4}");
+        let inductance = model::inductance_at(sizes, tech, typical, frequency).total;
+        println!("l_{tag}_nh = {:.4}", inductance * 1e9);
         println!("q_{tag} = {:.4}", model::quality(sizes, tech, typical, frequency));
     }
     Ok(())

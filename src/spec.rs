@@ -5,7 +5,6 @@ use std::path::Path;
 
 use toml::Value;
 
-use crate::coil::geometry::IND_MARGIN_NM;
 use crate::tech::{self, Tech};
 
 /// A coil as described, in um, before anything is drawn.
@@ -63,7 +62,7 @@ pub fn bounds(tech: &Tech) -> [Bound; 5] {
         .tm2_min_width
         .max(tech.tm1_min_width)
         .max(tech.tv2_size + 2.0 * tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure));
-    let widest_radius = tech.gatpoly_nofill_max / 2.0 - IND_MARGIN_NM as f64 / 1000.0;
+    let widest_radius = tech.gatpoly_nofill_max / 2.0 - tech.ind_margin_um;
     [
         Bound {
             key: "coil.radius",

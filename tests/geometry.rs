@@ -303,7 +303,7 @@ fn committed_views_are_the_drawn_ones() {
         );
         assert_eq!(
             std::fs::read_to_string(&cells).unwrap(),
-            views::spice(&drawing, &source),
+            views::spice(&drawing, tech, &source),
             "{}",
             cells.display()
         );

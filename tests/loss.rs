@@ -123,6 +123,35 @@ fn series_resistance_holds_within_10_percent_of_every_solve_in_the_band() {
 }
 
 #[test]
+fn inductance_holds_within_1_percent_of_every_solve_in_the_band() {
+    let tech = sg13g2();
+    let typical = Corner::typical(tech);
+    let mut misses = Vec::new();
+    let mut worst = (0.0f64, String::new());
+    println!("coil                 f/GHz  L model  L solve  error %  band factor");
+    for solve in solves().iter().filter(|solve| BAND.contains(&solve.frequency)) {
+        let inductance = model::inductance_at(solve.sizes, tech, typical, solve.frequency).total;
+        let error = percent(inductance, solve.inductance);
+        println!(
+            "{:20} {:5.2}  {:7.4}  {:7.4}  {error:+6.2}  {:.4}",
+            solve.coil,
+            solve.frequency / 1e9,
+            inductance * 1e9,
+            solve.inductance * 1e9,
+            model::band_factor(solve.sizes, 0.011, solve.frequency)
+        );
+        if error.abs() > worst.0.abs() {
+            worst = (error, format!("{} at {:.2} GHz", solve.coil, solve.frequency / 1e9));
+        }
+        if error.abs() > 1.0 && !misses.contains(&solve.coil) {
+            misses.push(solve.coil.clone());
+        }
+    }
+    println!("worst band error of L: {:+.2} % ({})", worst.0, worst.1);
+    assert!(misses.is_empty(), "L outside 1 % of the solve in the band: {misses:?}");
+}
+
+#[test]
 fn skin_factor_holds_to_every_bar_solve() {
     let rows = table("bar_skin.csv", "layer,w_um,t_um,rsh_ohm,f_ghz,r_ac_over_dc");
     assert!(rows.len() > 100);
@@ -249,8 +278,8 @@ fn locked_corners() -> Vec<LockedCorner> {
         .collect()
 }
 
-/// Rs from LA to LB of one inductor3 without its shunt part, by ngspice at f0.
-fn simulated_rs(name: &str, size: &str, corner: Corner, f0: f64, card: &str) -> f64 {
+/// Rs and L from LA to LB of one inductor3 without its shunt part, by ngspice at f0.
+fn simulated_series(name: &str, size: &str, corner: Corner, f0: f64, card: &str) -> (f64, f64) {
     let model = std::env::temp_dir().join(format!("luncoil-loss-{name}-{}.spice", std::process::id()));
     std::fs::write(&model, spice::inductor3(sg13g2())).unwrap();
     let deck = format!(
@@ -266,7 +295,8 @@ R1 c 0 1e12
 .control
 run
 let rs = real(v(a)/(-i(v1)))
-print rs
+let ls = imag(v(a)/(-i(v1)))/(2*pi*{f0})
+print rs ls
 .endc
 .end
 ",
@@ -277,7 +307,11 @@ print rs
     );
     let text = ngspice(&format!("loss-{name}"), &deck);
     std::fs::remove_file(model).unwrap();
-    printed(&text, "rs")
+    (printed(&text, "rs"), printed(&text, "ls"))
+}
+
+fn simulated_rs(name: &str, size: &str, corner: Corner, f0: f64, card: &str) -> f64 {
+    simulated_series(name, size, corner, f0, card).0
 }
 
 #[test]
@@ -287,10 +321,19 @@ fn spice_loss_computes_what_the_rust_model_does_at_every_locked_corner() {
     for locked in locked_corners() {
         for (_, coil, drawing) in drawn.iter().filter(|(_, coil, _)| coil.name != "coil").take(4) {
             let sizes = Sizes::from(drawing.deck);
-            let spice = simulated_rs(&format!("{}-{}", locked.name, coil.name), &instance(Sizes::from(drawing.deck)), locked.corner, 3.6e9, NO_CARD);
+            let name = format!("{}-{}", locked.name, coil.name);
+            let (spice, spice_l) = simulated_series(&name, &instance(sizes), locked.corner, 3.6e9, NO_CARD);
             let rust = model::series(sizes, tech, locked.corner, 3.6e9).total();
-            println!("{:10} {:20} Rs {spice:.4} ohm by ngspice, {rust:.4} ohm by luncoil", locked.name, coil.name);
-            assert!((spice / rust - 1.0).abs() < 1e-3, "{} {}: {spice} {rust}", locked.name, coil.name);
+            let rust_l = model::inductance_at(sizes, tech, locked.corner, 3.6e9).total;
+            println!(
+                "{:10} {:20} Rs {spice:.4} ohm L {:.4} nH by ngspice, {rust:.4} ohm {:.4} nH by luncoil",
+                locked.name,
+                coil.name,
+                spice_l * 1e9,
+                rust_l * 1e9
+            );
+            assert!((spice / rust - 1.0).abs() < 1e-3, "{name}: {spice} {rust}");
+            assert!((spice_l / rust_l - 1.0).abs() < 1e-4, "{name}: L {spice_l} {rust_l}");
         }
     }
 }
@@ -314,8 +357,10 @@ fn the_card_scales_the_shipped_coil_to_the_solve_at_every_corner() {
     // at the card's own frequencies the typical corner gives the solve
     for (index, frequency) in BAND.iter().enumerate() {
         let want = card_value(&card, &format!("card_rs{}", index + 1));
-        let got = simulated_rs(&format!("card{index}"), &size, typical, *frequency, &card);
+        let want_l = card_value(&card, &format!("card_ls{}", index + 1));
+        let (got, got_l) = simulated_series(&format!("card{index}"), &size, typical, *frequency, &card);
         assert!((got / want - 1.0).abs() < 1e-4, "{frequency}: {got} {want}");
+        assert!((got_l / want_l - 1.0).abs() < 1e-4, "{frequency}: L {got_l} {want_l}");
     }
 
     // linear between them, held beyond, and the model's own corner scaling

@@ -70,7 +70,7 @@ fn spice_model_computes_what_the_rust_model_does() {
     for (_, coil, drawing) in coils() {
         let sizes = Sizes::from(drawing.deck);
         let [total, first, coupling, rdc, cox] = simulated(&coil.name, sizes, NO_CARD);
-        let inductance = model::inductance(sizes);
+        let inductance = model::inductance(sizes, tech);
         let name = &coil.name;
         close(&format!("{name} L"), total, inductance.total, 1e-4);
         close(&format!("{name} L1"), first, inductance.half, 1e-4);
@@ -90,7 +90,9 @@ fn the_card_replaces_the_expression_only_for_its_own_sizes() {
         turns: 2,
     };
     let card = ".param card_w=10u card_s=2u card_d=106u card_nr=2 card_l1=0.3n card_l2=0.31n card_k=0.55
-.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
+.param card_f1=1 card_f2=2 card_f3=3 card_rs1=1 card_rs2=1 card_rs3=1
+.param card_ls1=0.9454549150n card_ls2=0.9454549150n card_ls3=0.9454549150n";
+    // card frequencies of 1 to 3 Hz, where the band factor is 1, so the card's L holds as written
     let [total, first, ..] = simulated("card", sizes, card);
     close("card L1", first, 0.3e-9, 1e-6);
     close(
@@ -103,7 +105,7 @@ fn the_card_replaces_the_expression_only_for_its_own_sizes() {
     // one grid step away the expression holds
     let near = Sizes { inner: 106.01, ..sizes };
     let [total, ..] = simulated("card_near", near, card);
-    close("expression L", total, model::inductance(near).total, 1e-4);
+    close("expression L", total, model::inductance(near, sg13g2()).total, 1e-4);
 }
 
 #[test]
@@ -252,15 +254,15 @@ fn filament_sums_cover_every_coil_with_its_own_sizes() {
 }
 
 #[test]
-fn corrected_expression_holds_within_3_percent_of_every_filament_sum() {
+fn corrected_path_sum_holds_within_3_percent_of_every_filament_sum() {
     let mut misses = Vec::new();
     for sum in filament_sums() {
-        let bare = model::current_sheet(sum.sizes);
-        let inductance = model::inductance(sum.sizes);
+        let bare = model::path_sum(sum.sizes, sg13g2());
+        let inductance = model::inductance(sum.sizes, sg13g2());
         let error = 100.0 * (inductance.total / sum.total - 1.0);
         let k_error = inductance.coupling - sum.coupling;
         println!(
-            "{:20} current sheet {:+6.2} %, corrected {:+6.2} %, k {:+.4}",
+            "{:20} path sum {:+6.2} %, corrected {:+6.2} %, k {:+.4}",
             sum.coil,
             100.0 * (bare / sum.total - 1.0),
             error,
@@ -319,11 +321,15 @@ print fd fc
     std::fs::remove_file(model).unwrap();
     let (differential, common) = (printed(&text, "fd"), printed(&text, "fc"));
 
+    // at its default f0 of 3.6 GHz the model scales the card's halves to the solve's L there
     let (first, second, coupling) = (
         card_value(&card, "card_l1"),
         card_value(&card, "card_l2"),
         card_value(&card, "card_k"),
     );
+    let low = first + second + 2.0 * coupling * (first * second).sqrt();
+    let scale = card_value(&card, "card_ls2") / low;
+    let (first, second) = (first * scale, second * scale);
     let mutual = coupling * (first * second).sqrt();
     let hand_differential = 1.0 / (2.0 * std::f64::consts::PI * ((first + second + 2.0 * mutual) * 0.5e-12).sqrt());
     let hand_common = 1.0

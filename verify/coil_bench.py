@@ -12,7 +12,8 @@ from pathlib import Path
 SHIPPED = "coil"
 FREQUENCY = 1e7
 GHZ = 3.6
-SIZES = ("w", "s", "d", "nr_r")
+BAND_GHZ = (3.15, 3.6, 4.05)
+SIZES = ("w", "s", "d", "nr_r", "l0")
 SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
 
 DECK = """* {cell}: inductance of the model, each pair of ports
@@ -139,8 +140,21 @@ def ngspice(name, deck_text, folder):
     return run.stdout
 
 
+def at_low_frequency(netlist_text):
+    """The netlist with every inductor3 taken at FREQUENCY rather than at its default f0 in the band."""
+    lines = []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "inductor3" in [word.lower() for word in words]:
+            line = f"{line} f0={FREQUENCY:g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def model(cell, header, netlist, folder):
-    stdout = ngspice(cell, DECK.format(cell=cell, header=header, netlist=netlist, frequency=FREQUENCY), folder)
+    low = folder / f"{cell}.low.spice"
+    low.write_text(at_low_frequency(Path(netlist).read_text()))
+    stdout = ngspice(cell, DECK.format(cell=cell, header=header, netlist=low, frequency=FREQUENCY), folder)
     values = []
     for line in stdout.splitlines():
         match = re.match(r"\s*imag\(.*\)/omega\s*=\s*(\S+)", line)
@@ -154,16 +168,19 @@ def model(cell, header, netlist, folder):
 
 
 def series(cell, sizes, header, folder):
-    """Rs, L and Q of the model's series branch from LA to LB."""
+    """Rs, L and Q of the model's series branch from LA to LB at each frequency of the band."""
     words = " ".join(f"{name}={value}" for name, value in sizes.items())
-    stdout = ngspice(f"{cell}.series", SERIES.format(cell=cell, header=header, sizes=words, ghz=GHZ), folder)
-    try:
-        return series_figures(stdout)
-    except BenchError as problem:
-        raise BenchError(f"{cell}: {problem}") from problem
+    found = {}
+    for ghz in BAND_GHZ:
+        stdout = ngspice(f"{cell}.series{ghz:g}", SERIES.format(cell=cell, header=header, sizes=words, ghz=ghz), folder)
+        try:
+            found[ghz] = series_figures(stdout, ghz)
+        except BenchError as problem:
+            raise BenchError(f"{cell}: {problem}") from problem
+    return found
 
 
-def series_figures(text):
+def series_figures(text, ghz=GHZ):
     values = {}
     for line in text.splitlines():
         match = re.match(r"\s*(real|imag)\(.*=\s*(\S+)\s*$", line)
@@ -173,11 +190,11 @@ def series_figures(text):
             except ValueError as problem:
                 raise BenchError(f"unreadable impedance in '{line.strip()}'") from problem
     if set(values) != {"real", "imag"}:
-        raise BenchError(f"ngspice printed no impedance at {GHZ} GHz")
+        raise BenchError(f"ngspice printed no impedance at {ghz} GHz")
     rs, inductance = values["real"], values["imag"]
     if rs <= 0:
-        raise BenchError(f"the model's Rs at {GHZ} GHz is {rs} ohm")
-    return {"rs": rs, "l": inductance, "q": 2 * math.pi * GHZ * 1e9 * inductance / rs}
+        raise BenchError(f"the model's Rs at {ghz} GHz is {rs} ohm")
+    return {"rs": rs, "l": inductance, "q": 2 * math.pi * ghz * 1e9 * inductance / rs}
 
 
 def run_reference(script, gds, arguments, what):
@@ -202,13 +219,17 @@ def filament(gds):
 
 
 def impedance_figures(text):
-    tag = f"{GHZ:.2f}ghz"
-    figures = parse_figures(text, [f"r_{tag}_ohm", f"l_{tag}_nh", f"q_{tag}"])
-    return {"rs": figures[f"r_{tag}_ohm"], "l": figures[f"l_{tag}_nh"] * 1e-9, "q": figures[f"q_{tag}"]}
+    """The solve's Rs, L and Q at each frequency of the band."""
+    found = {}
+    for ghz in BAND_GHZ:
+        tag = f"{ghz:.2f}ghz"
+        figures = parse_figures(text, [f"r_{tag}_ohm", f"l_{tag}_nh", f"q_{tag}"])
+        found[ghz] = {"rs": figures[f"r_{tag}_ohm"], "l": figures[f"l_{tag}_nh"] * 1e-9, "q": figures[f"q_{tag}"]}
+    return found
 
 
 def solve(gds, rsh):
-    arguments = ["--whole", "--frequency", str(GHZ), "--rsh-tm2", str(rsh["coil_rsh_tm2"])]
+    arguments = ["--whole", "--rsh-tm2", str(rsh["coil_rsh_tm2"])]
     arguments += ["--rsh-tm1", str(rsh["coil_rsh_tm1"])]
     return impedance_figures(run_reference("impedance.py", gds, arguments, "impedance solve"))
 
@@ -229,7 +250,14 @@ def errors(model_values, reference):
 
 
 def impedance_errors(model_values, reference):
-    return {f"{name}_pct": 100 * (model_values[name] - reference[name]) / reference[name] for name in ("rs", "l", "q")}
+    """Errors at the band centre, and the worst error of L over the band."""
+    found = {
+        f"{name}_pct": 100 * (model_values[GHZ][name] - reference[GHZ][name]) / reference[GHZ][name]
+        for name in ("rs", "l", "q")
+    }
+    band = [100 * (model_values[ghz]["l"] - reference[ghz]["l"]) / reference[ghz]["l"] for ghz in BAND_GHZ]
+    found["band_l_pct"] = worst(band)
+    return found
 
 
 def worst(values):
@@ -273,6 +301,7 @@ def main():
         missed = {cell: impedance_errors(branch[cell], solved[cell]) for cell in names}
         rs_worst = worst_test(missed, "rs_pct")
         q_worst = worst_test(missed, "q_pct")
+        band_worst = worst_test(missed, "band_l_pct")
     except (BenchError, OSError) as problem:
         print(f"coil bench: {problem}", file=sys.stderr)
         return 1
@@ -290,18 +319,25 @@ def main():
         print(f"shipped_l_error_pct = {abs(found[SHIPPED]['l_pct']):.3f}")
 
     for cell in names:
-        model_values, solution, error = branch[cell], solved[cell], missed[cell]
+        error = missed[cell]
+        for ghz in BAND_GHZ:
+            model_values, solution = branch[cell][ghz], solved[cell][ghz]
+            print(
+                f"{cell} at {ghz} GHz: model Rs {model_values['rs']:.4f} ohm L {model_values['l'] * 1e9:.4f} nH "
+                f"Q {model_values['q']:.3f}, solve Rs {solution['rs']:.4f} ohm L {solution['l'] * 1e9:.4f} nH "
+                f"Q {solution['q']:.3f}"
+            )
         print(
-            f"{cell} at {GHZ} GHz: model Rs {model_values['rs']:.4f} ohm L {model_values['l'] * 1e9:.4f} nH "
-            f"Q {model_values['q']:.3f}, solve Rs {solution['rs']:.4f} ohm L {solution['l'] * 1e9:.4f} nH "
-            f"Q {solution['q']:.3f}, "
-            f"error Rs {error['rs_pct']:+.2f} % L {error['l_pct']:+.2f} % Q {error['q_pct']:+.2f} %"
+            f"{cell}: error at {GHZ} GHz Rs {error['rs_pct']:+.2f} % L {error['l_pct']:+.2f} % Q {error['q_pct']:+.2f} %, "
+            f"worst L in the band {error['band_l_pct']:+.2f} %"
         )
     print(f"rs_error_pct = {abs(rs_worst):.3f}")
     print(f"q_error_pct = {abs(q_worst):.3f}")
+    print(f"band_l_error_pct = {abs(band_worst):.3f}")
     if SHIPPED in missed:
         print(f"shipped_rs_error_pct = {abs(missed[SHIPPED]['rs_pct']):.3f}")
         print(f"shipped_q_error_pct = {abs(missed[SHIPPED]['q_pct']):.3f}")
+        print(f"shipped_band_l_error_pct = {abs(missed[SHIPPED]['band_l_pct']):.3f}")
     return 0
 
 

@@ -50,40 +50,13 @@ def crowding(p, width, spacing, turns, radius, sheet, frequency):
     return a * (turns - 1) ** b * (width / radius) ** e * x * x / (1 + c * x * x)
 
 
-def levenberg_marquardt(residual, start, iterations=500):
-    p = np.array(start, dtype=float)
-    damping = 1e-3
-    r = residual(p)
-    cost = r @ r
-    for _ in range(iterations):
-        jacobian = np.empty((len(r), len(p)))
-        for k in range(len(p)):
-            step = 1e-6 * max(abs(p[k]), 1e-3)
-            q = p.copy()
-            q[k] += step
-            jacobian[:, k] = (residual(q) - r) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        while True:
-            trial = p + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            tried = residual(trial)
-            if np.all(np.isfinite(tried)) and tried @ tried < cost:
-                p, r, cost = trial, tried, tried @ tried
-                damping = max(damping / 3, 1e-9)
-                break
-            damping *= 4
-            if damping > 1e12:
-                return p
-    return p
-
-
 def fit_skin(bars):
     def residual(p):
         model = np.array([skin(p, bar["w_um"], bar["t_um"], bar["rsh_ohm"], bar["f_ghz"] * 1e9) for bar in bars])
         measured = np.array([bar["r_ac_over_dc"] for bar in bars])
         return (model - measured) / measured
 
-    p = levenberg_marquardt(residual, [450.0, 1.0, 1.5, 0.3])
+    p = fit_model.levenberg_marquardt(residual, [450.0, 1.0, 1.5, 0.3])
     return p, residual(p)
 
 
@@ -110,7 +83,7 @@ def fit_crowding(skin_p, coils):
         measured = np.array([row["r_ohm"] for row in coils])
         return (model - measured) / measured
 
-    p = levenberg_marquardt(residual, [0.1, 1.0, 0.1, 0.7])
+    p = fit_model.levenberg_marquardt(residual, [0.1, 1.0, 0.1, 0.7])
     return p, residual(p)
 
 

@@ -43,6 +43,11 @@ GMD_RECTANGLE = 0.2235
 # geometric mean distance of their sections
 NEIGHBOURS = 4.0
 
+# Filaments about this wide, two through the metal, are near square on
+# TopMetal2. A fixed count across overstates L on narrow tracks, whose filaments
+# then come out tall and thin (2.6% on a 2 um track at 6 by 2).
+FILAMENT_SIDE = 1.5
+
 GAUSS_POINTS = 8
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(GAUSS_POINTS)
 GAUSS_NODES = 0.5 * (GAUSS_NODES + 1.0)
@@ -885,10 +890,18 @@ def path_inductance(fil, matrix=None):
     return float(fil.share @ matrix @ fil.share)
 
 
-def coil_inductances(coil, across=6, through=2):
+def square_grid(path):
+    """Filaments across and through that are near square on the widest piece of the path."""
+    width = max(piece.width for piece in path)
+    return max(2, round(width / FILAMENT_SIDE)), 2
+
+
+def coil_inductances(coil, across=None, through=None):
     values = {}
     for name, (source, sink) in {"l_total": ("LA", "LB"), "l1": ("LA", "LC"), "l2": ("LC", "LB")}.items():
-        values[name] = path_inductance(filaments(trace(coil, source, sink), across, through))
+        path = trace(coil, source, sink)
+        grid = square_grid(path)
+        values[name] = path_inductance(filaments(path, across or grid[0], through or grid[1]))
     if not all(value > 0 for value in values.values()):
         raise CoilError("an inductance came out not positive")
     values["m"] = (values["l_total"] - values["l1"] - values["l2"]) / 2
@@ -915,8 +928,8 @@ def main(argv=None):
     parser = _Parser(description="Filament inductance of a coil GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--across", type=int, default=6)
-    parser.add_argument("--through", type=int, default=2)
+    parser.add_argument("--across", type=int, help="filaments across each piece (default: near square)")
+    parser.add_argument("--through", type=int, help="filaments through each piece (default 2)")
     parser.add_argument("--card")
     try:
         options = parser.parse_args(argv)

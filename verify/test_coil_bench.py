@@ -25,10 +25,10 @@ K1 L1 L2 0.6
 DRAWN = """* coil_t2w6r50, written by luncoil draw
 .subckt coil_t2w6r50 LA LC LB B
 XL1 LA LC LB B inductor3 w=6u s=2u d=72u
-+ nr_r=2
++ nr_r=2 l0=0.5424n
 .ends coil_t2w6r50
 .subckt coil LA LC LB B
-XL1 LA LC LB B inductor3 w=10u s=2u d=106u nr_r=2
+XL1 LA LC LB B inductor3 w=10u s=2u d=106u nr_r=2 l0=0.8121n
 .ends coil
 """
 
@@ -39,10 +39,20 @@ imag(v(a)/(-i(v1)))/omega = 1.000000e-09
 
 SOLVED = """r_dc_ohm = 1.18193
 l_dc_nh = 0.81097
+r_3.15ghz_ohm = 1.61952
+l_3.15ghz_nh = 0.78523
+q_3.15ghz = 9.59631
 r_3.60ghz_ohm = 1.67900
 l_3.60ghz_nh = 0.78162
 q_3.60ghz = 10.53004
+r_4.05ghz_ohm = 1.73572
+l_4.05ghz_nh = 0.77846
+q_4.05ghz = 11.41295
 """
+
+
+def across_band(rs, inductance, q):
+    return {ghz: {"rs": rs, "l": inductance, "q": q} for ghz in coil_bench.BAND_GHZ}
 
 
 class Worst(unittest.TestCase):
@@ -85,17 +95,30 @@ class Errors(unittest.TestCase):
 
 class ImpedanceErrors(unittest.TestCase):
     def test_signs_against_the_solve(self):
-        reference = {"rs": 2.0, "l": 1e-9, "q": 10.0}
-        model = {"rs": 1.5, "l": 1.1e-9, "q": 10.5}
+        reference = across_band(2.0, 1e-9, 10.0)
+        model = across_band(1.5, 1.1e-9, 10.5)
         found = coil_bench.impedance_errors(model, reference)
         self.assertAlmostEqual(found["rs_pct"], -25.0, places=9)
         self.assertAlmostEqual(found["l_pct"], 10.0, places=9)
         self.assertAlmostEqual(found["q_pct"], 5.0, places=9)
+        self.assertAlmostEqual(found["band_l_pct"], 10.0, places=9)
+
+    def test_worst_band_error_in_both_orders(self):
+        reference = across_band(2.0, 1e-9, 10.0)
+        for low, high in ((0.99e-9, 1.0105e-9), (1.0105e-9, 0.99e-9)):
+            model = across_band(2.0, 1e-9, 10.0)
+            model[3.15]["l"], model[4.05]["l"] = low, high
+            found = coil_bench.impedance_errors(model, reference)
+            self.assertAlmostEqual(found["band_l_pct"], 1.05, places=9)
+            self.assertAlmostEqual(found["l_pct"], 0.0, places=9)
 
 
 class Instance(unittest.TestCase):
     def test_sizes_as_written(self):
-        self.assertEqual(coil_bench.instance(DRAWN, "coil_t2w6r50"), {"w": "6u", "s": "2u", "d": "72u", "nr_r": "2"})
+        self.assertEqual(
+            coil_bench.instance(DRAWN, "coil_t2w6r50"),
+            {"w": "6u", "s": "2u", "d": "72u", "nr_r": "2", "l0": "0.5424n"},
+        )
         self.assertEqual(coil_bench.instance(DRAWN, "coil")["d"], "106u")
 
     def test_no_instance_fails(self):
@@ -105,13 +128,20 @@ class Instance(unittest.TestCase):
             coil_bench.instance(DRAWN, "coil_t9")
 
     def test_two_instances_fail(self):
-        doubled = DRAWN.replace("+ nr_r=2\n", "+ nr_r=2\nXL2 LA LC LB B inductor3 w=6u s=2u d=72u nr_r=2\n")
+        doubled = DRAWN.replace("+ nr_r=2 l0=0.5424n\n", "+ nr_r=2 l0=0.5424n\nXL2 LA LC LB B inductor3 w=6u s=2u d=72u nr_r=2\n")
         with self.assertRaises(coil_bench.BenchError):
             coil_bench.instance(doubled, "coil_t2w6r50")
 
     def test_missing_size_fails(self):
         with self.assertRaises(coil_bench.BenchError):
-            coil_bench.instance(DRAWN.replace("+ nr_r=2\n", ""), "coil_t2w6r50")
+            coil_bench.instance(DRAWN.replace("+ nr_r=2 l0=0.5424n\n", ""), "coil_t2w6r50")
+        with self.assertRaises(coil_bench.BenchError):
+            coil_bench.instance(DRAWN.replace(" l0=0.5424n", ""), "coil_t2w6r50")
+
+    def test_low_frequency_copy_sets_f0_on_every_inductor3(self):
+        low = coil_bench.at_low_frequency(DRAWN)
+        self.assertEqual(low.count(" f0=1e+07"), 2)
+        self.assertEqual(coil_bench.at_low_frequency(KNOWN), KNOWN)
 
 
 class Inputs(unittest.TestCase):
@@ -132,16 +162,19 @@ class Inputs(unittest.TestCase):
             coil_bench.solve("build/gds/no_such_coil.gds", {"coil_rsh_tm2": 0.011, "coil_rsh_tm1": 0.018})
 
     def test_impedance_figures(self):
-        found = coil_bench.impedance_figures(SOLVED)
+        found = coil_bench.impedance_figures(SOLVED)[3.6]
         self.assertEqual(found["rs"], 1.679)
         self.assertAlmostEqual(found["l"], 0.78162e-9, places=15)
         self.assertEqual(found["q"], 10.53004)
+        self.assertAlmostEqual(coil_bench.impedance_figures(SOLVED)[4.05]["l"], 0.77846e-9, places=15)
 
     def test_garbled_and_missing_impedance_fail(self):
         with self.assertRaises(coil_bench.BenchError):
             coil_bench.impedance_figures(SOLVED.replace("1.67900", "1.67.900"))
         with self.assertRaises(coil_bench.BenchError):
             coil_bench.impedance_figures(SOLVED.replace("q_3.60ghz = 10.53004\n", ""))
+        with self.assertRaises(coil_bench.BenchError):
+            coil_bench.impedance_figures(SOLVED.replace("l_4.05ghz_nh = 0.77846\n", ""))
 
     def test_failed_solve_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -267,11 +300,16 @@ class Bench(unittest.TestCase):
     def test_figures_printed(self):
         names = ["l_error_pct", "k_error", "shipped_l_error_pct"]
         names += ["rs_error_pct", "q_error_pct", "shipped_rs_error_pct", "shipped_q_error_pct"]
+        names += ["band_l_error_pct", "shipped_band_l_error_pct"]
         for name in names:
             with self.subTest(figure=name):
                 self.assertTrue(math.isfinite(self.figure(name)))
         for cell in ("coil", "coil_t2w6r50"):
-            self.assertRegex(self.bench.stdout, rf"(?m)^{cell} at 3.6 GHz: model Rs .* solve Rs .* error Rs ")
+            self.assertRegex(self.bench.stdout, rf"(?m)^{cell} at 3.6 GHz: model Rs .* solve Rs .*")
+            self.assertRegex(self.bench.stdout, rf"(?m)^{cell}: error at 3.6 GHz Rs .* worst L in the band ")
+
+    def test_shipped_card_gives_the_solve_in_the_band(self):
+        self.assertLess(self.figure("shipped_band_l_error_pct"), 0.01)
 
 
 if __name__ == "__main__":

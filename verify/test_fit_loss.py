@@ -13,6 +13,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import fit_loss  # noqa: E402
+import fit_model  # noqa: E402
 
 COILS = ROOT / "tests/cases/filament_impedance.csv"
 BARS = ROOT / "tests/cases/bar_skin.csv"
@@ -61,7 +62,7 @@ class Factors(unittest.TestCase):
         measured = 2.5 * np.exp(-0.7 * x)
         for start in ((1.0, 0.1), (10.0, -3.0)):
             with self.subTest(start=start):
-                found = fit_loss.levenberg_marquardt(lambda p: p[0] * np.exp(p[1] * x) - measured, start)
+                found = fit_model.levenberg_marquardt(lambda p: p[0] * np.exp(p[1] * x) - measured, start)
                 np.testing.assert_allclose(found, [2.5, -0.7], atol=1e-6)
 
 

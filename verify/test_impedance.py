@@ -242,6 +242,10 @@ class Drawn(unittest.TestCase):
         self.assertIsNotNone(found, lines[2])
         losses = [float(value) for value in found.groups()]
         self.assertTrue(losses[0] < losses[1] < losses[2], losses)
+        found = re.fullmatch(r"\.param card_ls1=(\d+\.\d+)n card_ls2=(\d+\.\d+)n card_ls3=(\d+\.\d+)n", lines[3])
+        self.assertIsNotNone(found, lines[3])
+        inductances = [float(value) for value in found.groups()]
+        self.assertTrue(inductances[0] > inductances[1] > inductances[2], inductances)
 
     def test_cli_names(self):
         code, out, err = self.runs[0]

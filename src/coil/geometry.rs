@@ -52,9 +52,6 @@ pub struct Drawing {
     pub deck: DeckSizes,
 }
 
-// IND and the no-fill layers reach this far past the outer winding
-pub const IND_MARGIN_NM: i64 = 2000;
-
 // IND pin rectangles, inside the IND edge
 const IND_PIN_NM: i64 = 1000;
 
@@ -418,7 +415,7 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     }
 
     // IND and the layers that go with it
-    let ind_apothem = radius + IND_MARGIN_NM;
+    let ind_apothem = radius + nm(tech.ind_margin_um);
     let ind_diagonal = round_to(builder.grid, ind_apothem as f64 * std::f64::consts::SQRT_2);
     let ind_half = ind_diagonal - ind_apothem;
     // With an odd number of turns the tap leaves at the top. The deck takes d from

@@ -3,7 +3,7 @@
 
 use std::f64::consts::{PI, SQRT_2};
 
-use super::geometry::{DeckSizes, IND_MARGIN_NM};
+use super::geometry::DeckSizes;
 use crate::tech::Tech;
 
 pub const MU0: f64 = 4e-7 * PI;
@@ -12,17 +12,18 @@ pub const EPSILON0: f64 = 8.854_187_8128e-12;
 // silicon, relative permittivity
 pub const SILICON_PERMITTIVITY: f64 = 11.9;
 
-// Current-sheet coefficients of an octagon (c1, c2, c3, c4): Mohan, Hershenson,
-// Boyd and Lee, "Simple accurate expressions for planar spiral inductances",
-// section on the current sheet approximation.
-pub const SHEET: [f64; 4] = [1.07, 2.29, 0.0, 0.19];
+// Correction of the path sum, ln of the factor over 1, (w / (w + s))^2, 1 um / R
+// and w n / (sum of ring apothems), and coupling between the halves, over 1, even
+// turns, n, (w + s) / R and sqrt(s / w). Least-squares fits to the impedance solves
+// at 0 Hz and to the filament sums of every test coil and the shipped one:
+// python3 verify/fit_model.py tests/cases/filament_sums.csv tests/cases/filament_impedance.csv
+pub const CORRECTION: [f64; 4] = [0.00563735, 0.0199782, -0.978423, -0.137548];
+pub const COUPLING: [f64; 5] = [0.51168, 0.08428, 0.07270, -0.98808, -0.07151];
 
-// Correction of the current-sheet inductance, over 1, s / w, w / R and ln(s / w),
-// and coupling between the halves, over 1, even turns, n, (w + s) / R and
-// sqrt(s / w). Both are least-squares fits to the filament sums of every test coil
-// and the shipped one: python3 verify/fit_model.py tests/cases/filament_sums.csv
-pub const CORRECTION: [f64; 4] = [0.93815, 0.01886, -0.64345, -0.03123];
-pub const COUPLING: [f64; 5] = [0.49948, 0.08528, 0.07683, -0.98476, -0.07633];
+// Fall of L with frequency as the current moves to the track edges,
+// a (w / (w + s))^b (w / d)^e n^g x^2 / (1 + c x^2) with x = f / f_crit, as
+// [a, b, c, e, g], fitted to the impedance solves in the band (same command)
+pub const BAND: [f64; 5] = [0.00872511, -0.449297, 0.0394448, 0.680429, 0.250429];
 
 // Skin effect of a strip alone, R_ac / R_dc = 1 + z^2 / (c1 + c2 z^c3 (w / t)^c4)
 // with z = w t / delta^2 = pi f mu0 w / Rsh, and crowding by the neighbouring
@@ -30,7 +31,7 @@ pub const COUPLING: [f64; 5] = [0.49948, 0.08528, 0.07683, -0.98476, -0.07633];
 // [a, b, c, e]. Least-squares fits to the filament impedance solves:
 // python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv
 pub const SKIN: [f64; 4] = [337.186, 5.99972, 1.38937, 0.396707];
-pub const CROWDING: [f64; 4] = [0.112353, 1.13542, 0.0935118, 0.770042];
+pub const CROWDING: [f64; 4] = [0.113026, 1.23798, 0.0682772, 0.88901];
 
 // Kuhn and Ibrahim, "Analysis of current crowding effects in multiturn spiral
 // inductors": crowding sets in near f_crit = 3.1 Rsh (w + s) / (2 pi mu0 w^2)
@@ -47,6 +48,9 @@ pub const COUPLING_AREA: f64 = 0.03;
 pub const COUPLING_THICKNESS: f64 = 0.83;
 pub const COUPLING_FRINGE: f64 = 0.07;
 pub const COUPLING_POWER: f64 = -1.34;
+
+// Grover's geometric mean distance of a rectangle is 0.2235 (a + b)
+pub const GMD_RECTANGLE: f64 = 0.2235;
 
 // octagon perimeter over its apothem
 pub const PERIMETER: f64 = 16.0 * 0.414_213_562_373_095_1;
@@ -92,18 +96,187 @@ impl Sizes {
     }
 }
 
-/// Whole-coil inductance by the current-sheet expression, in H.
-pub fn current_sheet(sizes: Sizes) -> f64 {
-    let [c1, c2, c3, c4] = SHEET;
-    let average = (2.0 * sizes.radius() + sizes.inner) / 2.0 * 1e-6;
-    let fill = sizes.fill();
-    MU0 * sizes.n() * sizes.n() * average * c1 / 2.0 * ((c2 / fill).ln() + c3 * fill + c4 * fill * fill)
+/// A straight piece of the centre line of the current path, in um, with the
+/// coil's centre at the origin.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Segment {
+    pub start: (f64, f64),
+    pub end: (f64, f64),
+}
+
+impl Segment {
+    fn vector(&self) -> (f64, f64) {
+        (self.end.0 - self.start.0, self.end.1 - self.start.1)
+    }
+
+    pub fn length(&self) -> f64 {
+        let (x, y) = self.vector();
+        x.hypot(y)
+    }
+}
+
+/// The centre line from LA to LB. Every ring runs clockwise, each crossing is an
+/// X of two 45 degree jogs across the pitch on its flat, and the leads run from
+/// the innermost ring's bottom flat to the IND edge.
+pub fn centre_line(sizes: Sizes, tech: &Tech) -> Vec<Segment> {
+    let (w, s, n) = (sizes.width, sizes.spacing, sizes.turns as usize);
+    let pitch = w + s;
+    let half_side = (PI / 8.0).tan();
+    let lead = lead_centre(sizes, tech);
+    let apothems: Vec<f64> = (0..sizes.turns).map(|k| sizes.ring_centre(k)).collect();
+    let on_top = |k: usize| super::geometry::crossing_on_top(n, k);
+    let line = |x0: f64, y0: f64, x1: f64, y1: f64| Segment {
+        start: (x0, y0),
+        end: (x1, y1),
+    };
+
+    let mut segments = Vec::new();
+    for (k, &a) in apothems.iter().enumerate() {
+        let h = a * half_side;
+        let crossings = [k.checked_sub(1), (k + 1 < n).then_some(k)];
+        let cut_top = crossings.iter().flatten().any(|&c| on_top(c));
+        let cut_bottom = crossings.iter().flatten().any(|&c| !on_top(c));
+
+        // top flat, left to right
+        if cut_top {
+            segments.push(line(-h, a, -pitch / 2.0, a));
+            segments.push(line(pitch / 2.0, a, h, a));
+        } else {
+            segments.push(line(-h, a, h, a));
+        }
+        segments.push(line(h, a, a, h));
+        segments.push(line(a, h, a, -h));
+        segments.push(line(a, -h, h, -a));
+
+        // bottom flat, right to left
+        let gap = if cut_bottom {
+            Some(pitch / 2.0)
+        } else if k == n - 1 {
+            Some(lead)
+        } else {
+            None
+        };
+        match gap {
+            Some(gap) => {
+                segments.push(line(h, -a, gap, -a));
+                segments.push(line(-gap, -a, -h, -a));
+            }
+            None => segments.push(line(h, -a, -h, -a)),
+        }
+        segments.push(line(-h, -a, -a, -h));
+        segments.push(line(-a, -h, -a, h));
+        segments.push(line(-a, h, -h, a));
+    }
+
+    // crossings
+    for k in 0..n - 1 {
+        let (outer, inner) = (apothems[k], apothems[k + 1]);
+        if on_top(k) {
+            segments.push(line(-pitch / 2.0, inner, pitch / 2.0, outer));
+            segments.push(line(-pitch / 2.0, outer, pitch / 2.0, inner));
+        } else {
+            segments.push(line(pitch / 2.0, -inner, -pitch / 2.0, -outer));
+            segments.push(line(pitch / 2.0, -outer, -pitch / 2.0, -inner));
+        }
+    }
+
+    // leads
+    let edge = -(sizes.radius() + tech.ind_margin_um);
+    let innermost = -apothems[n - 1];
+    segments.push(line(-lead, edge, -lead, innermost));
+    segments.push(line(lead, innermost, lead, edge));
+    segments
+}
+
+/// G(u) = u asinh(u / d) - sqrt(u^2 + d^2), whose second difference gives the
+/// mutual inductance of parallel filaments.
+fn parallel_term(u: f64, d: f64) -> f64 {
+    u * (u / d).asinh() - u.hypot(d)
+}
+
+/// Mutual inductance of two straight coplanar filaments, in H, lengths in um.
+/// Parallel filaments closer than `nearest` take that distance, which for
+/// collinear pieces of one strip is the geometric mean distance of its section.
+pub fn mutual(first: Segment, second: Segment, nearest: f64) -> f64 {
+    let (ux, uy) = first.vector();
+    let (vx, vy) = second.vector();
+    let (l, m) = (first.length(), second.length());
+    let dot = (ux * vx + uy * vy) / (l * m);
+    let cross = (ux * vy - uy * vx) / (l * m);
+    if dot.abs() < 1e-9 {
+        return 0.0;
+    }
+    let scale = MU0 / (4.0 * PI) * 1e-6;
+
+    if cross.abs() < 1e-9 {
+        let (ex, ey) = (ux / l, uy / l);
+        let (qx, qy) = (second.start.0 - first.start.0, second.start.1 - first.start.1);
+        let along0 = qx * ex + qy * ey;
+        let along1 = along0 + dot * m;
+        let (low, high) = (along0.min(along1), along0.max(along1));
+        let apart = (ex * qy - ey * qx).abs().max(nearest);
+        let g = |u: f64| parallel_term(u, apart);
+        return scale * dot.signum() * (g(high) - g(high - l) - g(low) + g(low - l));
+    }
+
+    // Lines meeting at O: first runs from mu to mu + l along its direction, second from nu to nu + m.
+    let (ex, ey, fx, fy) = (ux / l, uy / l, vx / m, vy / m);
+    let (qx, qy) = (second.start.0 - first.start.0, second.start.1 - first.start.1);
+    let det = -ex * fy + ey * fx;
+    let t = (-qx * fy + qy * fx) / det;
+    let u = (ex * qy - ey * qx) / det;
+    let (mu, nu) = (-t, -u);
+    let distance = |a: f64, b: f64| (a * ex - b * fx).hypot(a * ey - b * fy);
+    let r1 = distance(mu + l, nu + m);
+    let r2 = distance(mu + l, nu);
+    let r3 = distance(mu, nu);
+    let r4 = distance(mu, nu + m);
+    let small = 1e-9 * (l + m);
+    let term = |weight: f64, length: f64, sum: f64| {
+        if weight.abs() < small { 0.0 } else { weight * (length / sum).atanh() }
+    };
+    scale
+        * 2.0
+        * dot
+        * (term(mu + l, m, r1 + r2) + term(nu + m, l, r1 + r4) - term(mu, m, r3 + r4) - term(nu, l, r2 + r3))
+}
+
+/// Self inductance of a straight strip, in H, sizes in um (Grover).
+pub fn strip_inductance(length: f64, width: f64, thickness: f64) -> f64 {
+    let side = width + thickness;
+    MU0 / (2.0 * PI) * length * 1e-6 * ((2.0 * length / side).ln() + 0.5 + side / (3.0 * length))
+}
+
+/// Inductance from LA to LB of the centre line, each piece a strip of the
+/// TopMetal2 section, in H.
+pub fn path_sum(sizes: Sizes, tech: &Tech) -> f64 {
+    let segments = centre_line(sizes, tech);
+    let (w, t) = (sizes.width, tech.tm2_thickness_um);
+    let nearest = GMD_RECTANGLE * (w + t);
+    let mut total = 0.0;
+    for (i, &first) in segments.iter().enumerate() {
+        total += strip_inductance(first.length(), w, t);
+        for &second in &segments[i + 1..] {
+            total += 2.0 * mutual(first, second, nearest);
+        }
+    }
+    total
+}
+
+/// The regressors of the correction, from the sizes alone.
+pub fn correction_terms(sizes: Sizes) -> [f64; 4] {
+    let (w, s) = (sizes.width, sizes.spacing);
+    let apothems: f64 = (0..sizes.turns).map(|k| sizes.ring_centre(k)).sum();
+    [1.0, (w / (w + s)).powi(2), 1.0 / sizes.radius(), w * sizes.n() / apothems]
 }
 
 pub fn correction(sizes: Sizes) -> f64 {
-    let [a, b, c, d] = CORRECTION;
-    let ratio = sizes.spacing / sizes.width;
-    a + b * ratio + c * sizes.width / sizes.radius() + d * ratio.ln()
+    correction_terms(sizes)
+        .iter()
+        .zip(CORRECTION)
+        .map(|(term, weight)| term * weight)
+        .sum::<f64>()
+        .exp()
 }
 
 pub fn coupling(sizes: Sizes) -> f64 {
@@ -124,14 +297,40 @@ pub struct Inductance {
     pub coupling: f64,
 }
 
-pub fn inductance(sizes: Sizes) -> Inductance {
-    let total = correction(sizes) * current_sheet(sizes);
+impl Inductance {
+    fn scaled(self, factor: f64) -> Self {
+        Inductance {
+            total: self.total * factor,
+            half: self.half * factor,
+            coupling: self.coupling,
+        }
+    }
+}
+
+/// Low-frequency inductance: the path sum, corrected.
+pub fn inductance(sizes: Sizes, tech: &Tech) -> Inductance {
+    let total = correction(sizes) * path_sum(sizes, tech);
     let coupling = coupling(sizes);
     Inductance {
         total,
         half: total / (2.0 * (1.0 + coupling)),
         coupling,
     }
+}
+
+/// L at a frequency over L at low frequency, for a TopMetal2 sheet resistance.
+pub fn band_factor(sizes: Sizes, sheet_ohm: f64, frequency: f64) -> f64 {
+    let [a, b, c, e, g] = BAND;
+    let (w, s) = (sizes.width, sizes.spacing);
+    let x = frequency / critical_frequency(sizes, sheet_ohm);
+    1.0 - a * (w / (w + s)).powf(b) * (w / sizes.inner).powf(e) * sizes.n().powf(g) * x * x / (1.0 + c * x * x)
+}
+
+/// Inductance at a frequency and corner: the skin and crowding of the current
+/// lower it, more so at low sheet resistance. The band factor takes the corner's
+/// sheet at 27 C, as the SPICE model must (an inductor there can't follow temper).
+pub fn inductance_at(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> Inductance {
+    inductance(sizes, tech).scaled(band_factor(sizes, corner.topmetal2_sheet, frequency))
 }
 
 /// The current path from LA to LB, in squares of each metal and TopVia2 arrays.
@@ -162,7 +361,7 @@ pub fn lead_centre(sizes: Sizes, tech: &Tech) -> f64 {
 
 pub fn path(sizes: Sizes, tech: &Tech) -> Path {
     let (w, s, n) = (sizes.width, sizes.spacing, sizes.n());
-    let margin = IND_MARGIN_NM as f64 / 1000.0;
+    let margin = tech.ind_margin_um;
     let rings: f64 = (0..sizes.turns).map(|k| PERIMETER * sizes.ring_centre(k)).sum();
     let end = crossing_end(sizes);
     let diagonal = (SQRT_2 - 1.0) * (w + s);
@@ -278,7 +477,8 @@ pub fn series(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> Resi
 
 /// Series Q from LA to LB, omega L over Rs, without the shunt part.
 pub fn quality(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> f64 {
-    2.0 * PI * frequency * inductance(sizes).total / series(sizes, tech, corner, frequency).total()
+    2.0 * PI * frequency * inductance_at(sizes, tech, corner, frequency).total
+        / series(sizes, tech, corner, frequency).total()
 }
 
 /// The shunt part of Figure 4 for the whole coil: Cp across LA and LB, and Cox in

@@ -1,20 +1,23 @@
 //! The inductor3 model in SPICE, and the coil's own extracted netlist.
 
-use super::geometry::{Drawing, IND_MARGIN_NM};
+use super::geometry::Drawing;
 use super::model::{
-    self, AREA_FACTOR, CORRECTION, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
-    CROWDING, EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SHARES, SHEET, SILICON_PERMITTIVITY, SKIN, Sizes,
+    self, AREA_FACTOR, BAND, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS, CROWDING,
+    EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SHARES, SILICON_PERMITTIVITY, SKIN, Sizes,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
 
 pub const MODEL_GENERATOR: &str = "luncoil model";
 
-/// Parameters skin2, skin1 and crowd (each with the suffix) at the given sheet
-/// resistances and frequency, as SPICE expressions.
-fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, frequency: &str) -> String {
+/// Parameters skin2, skin1, crowd and band (each with the suffix) at the given
+/// sheet resistances and frequency, as SPICE expressions. The band factor takes
+/// TopMetal2 at 27 C, because ngspice drops an inductor whose value reaches
+/// temper through a .param.
+fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, frequency: &str, band_sheet: &str) -> String {
     let [c1, c2, c3, c4] = SKIN;
     let [a, b, c, e] = CROWDING;
+    let [ba, bb, bc, be, bg] = BAND;
     let pi = std::f64::consts::PI;
     let skin = |metal: u32, sheet: &str, thickness: f64| {
         format!(
@@ -25,7 +28,9 @@ fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, fre
     format!(
         "{}\n{}\n\
          .param xcrowd{suffix} = {{{frequency}*2*{pi}*{MU0:e}*wu*wu*1e-6/({ONSET}*{topmetal2}*(wu + su))}}\n\
-         .param crowd{suffix} = {{1 + {a}*pwr(n - 1, {b})*pwr(wu/r, {e})*pwr(xcrowd{suffix}, 2)/(1 + {c}*pwr(xcrowd{suffix}, 2))}}",
+         .param crowd{suffix} = {{1 + {a}*pwr(n - 1, {b})*pwr(wu/r, {e})*pwr(xcrowd{suffix}, 2)/(1 + {c}*pwr(xcrowd{suffix}, 2))}}\n\
+         .param xband{suffix} = {{{frequency}*2*{pi}*{MU0:e}*wu*wu*1e-6/({ONSET}*{band_sheet}*(wu + su))}}\n\
+         .param band{suffix} = {{1 - {ba}*pwr(wu/pitch, {bb})*pwr(wu/du, {be})*pwr(n, {bg})*pwr(xband{suffix}, 2)/(1 + {bc}*pwr(xband{suffix}, 2))}}",
         skin(2, topmetal2, tech.tm2_thickness_um),
         skin(1, topmetal1, tech.tm1_thickness_um),
     )
@@ -36,14 +41,12 @@ fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, fre
 /// Every number comes from luncoil's model and tech table, so the SPICE and the
 /// Rust model compute the same figures.
 pub fn inductor3(tech: &Tech) -> String {
-    let [c1, c2, c3, c4] = SHEET;
-    let [ca, cb, cc, cd] = CORRECTION;
     let [ka, kb, kc, kd, ke] = COUPLING;
     let oxide = tech.oxide_permittivity * EPSILON0;
     let fringe2 = model::fringe(tech.tm2_thickness_um, tech.tm2_height_um);
     let fringe1 = model::fringe(tech.tm1_thickness_um, tech.tm1_height_um);
     let enclosure = tech.tv2_tm1_enclosure.max(tech.tv2_tm2_enclosure);
-    let margin = IND_MARGIN_NM as f64 / 1000.0;
+    let margin = tech.ind_margin_um;
     let crossing = |k: u32| {
         format!(
             ".param cross{k} = {{n > {next} ? pwr(1 - ((n - {next})*a0 - pitch*(n*(n - 1) - {k}*{next})/2)/centres, 2) : 0}}",
@@ -72,9 +75,11 @@ pub fn inductor3(tech: &Tech) -> String {
         "\
 * inductor3, luncoil's own model of its centre-tapped coil, written by {MODEL_GENERATOR}
 * Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square at
-* 27 C) and the shipped coil's card (card_*). The loss follows .temp from 27 C,
-* and f0 is the frequency of its skin and crowding factors.
-.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 shunt=1 f0=3.6g
+* 27 C) and the shipped coil's card (card_*). l0 is the inductance from LA to LB
+* at low frequency, which luncoil sums over the coil's path and writes on every
+* instance. The loss follows .temp from 27 C, and f0 is the frequency of the skin,
+* crowding and band factors.
+.subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 l0=0 shunt=1 f0=3.6g
 
 * sizes in um
 .param wu = {{w*1e6}}
@@ -86,16 +91,8 @@ pub fn inductor3(tech: &Tech) -> String {
 .param a0 = {{r - wu/2}}
 .param ainner = {{a0 - (n - 1)*pitch}}
 .param centres = {{n*a0 - pitch*n*(n - 1)/2}}
-.param fill = {{(2*r - du)/(2*r + du)}}
-
-* inductance: corrected current sheet, or the shipped coil's filament card
-.param sheet = {{{MU0:e}*n*n*(2*r + du)/2*1e-6*{c1}/2*(ln({c2}/fill) + {c3}*fill + {c4}*fill*fill)}}
-.param corr = {{{ca} + {cb}*su/wu + {cc}*wu/r + {cd}*ln(su/wu)}}
 .param kfit = {{{ka} + {kb}*(floor(n/2)*2 == n) + {kc}*n + {kd}*pitch/r + {ke}*sqrt(su/wu)}}
 .param card = {{abs(w - card_w) < 1e-9 && abs(s - card_s) < 1e-9 && abs(d - card_d) < 1e-9 && abs(nr_r - card_nr) < 0.5}}
-.param l1 = {{card ? card_l1 : corr*sheet/(2*(1 + kfit))}}
-.param l2 = {{card ? card_l2 : l1}}
-.param kk = {{card ? card_k : kfit}}
 
 * path from LA to LB in um
 .param end = {{wu/sqrt(2) + su*(sqrt(2) - 0.5)}}
@@ -113,8 +110,8 @@ pub fn inductor3(tech: &Tech) -> String {
 .param rsh1 = {{coil_rsh_tm1*(1 + {tc1}*(temper - 27))}}
 {factors}
 
-* The shipped coil's card holds Rs of the filament solve at the typical corner
-* at three frequencies. Its ratio to the model's Rs there, taken linearly
+* The shipped coil's card holds Rs and L of the filament solve at the typical
+* corner at three frequencies. Their ratio to the model's there, taken linearly
 * between them and held beyond, scales the model at every corner.
 {card_factors}
 .param ratio1 = {{card_rs1/(({typical2}*tm2len*skin2t1 + {typical1}*tm1len*skin1t1)*crowdt1/wu + rvias)}}
@@ -122,6 +119,17 @@ pub fn inductor3(tech: &Tech) -> String {
 .param ratio3 = {{card_rs3/(({typical2}*tm2len*skin2t3 + {typical1}*tm1len*skin1t3)*crowdt3/wu + rvias)}}
 .param fc = {{min(max(f0, card_f1), card_f3)}}
 .param scale = {{card ? (fc < card_f2 ? ratio1 + (ratio2 - ratio1)*(fc - card_f1)/(card_f2 - card_f1) : ratio2 + (ratio3 - ratio2)*(fc - card_f2)/(card_f3 - card_f2)) : 1}}
+
+* inductance at f0: l0, or the card's filament L1, L2 and k, times the band
+* factor, and for the card scaled to the solve's L at the card's frequencies as Rs is
+.param cardl = {{card_l1 + card_l2 + 2*card_k*sqrt(card_l1*card_l2)}}
+.param lratio1 = {{card_ls1/(cardl*bandt1)}}
+.param lratio2 = {{card_ls2/(cardl*bandt2)}}
+.param lratio3 = {{card_ls3/(cardl*bandt3)}}
+.param lscale = {{fc < card_f2 ? lratio1 + (lratio2 - lratio1)*(fc - card_f1)/(card_f2 - card_f1) : lratio2 + (lratio3 - lratio2)*(fc - card_f2)/(card_f3 - card_f2)}}
+.param l1 = {{card ? card_l1*lscale*band : l0*band/(2*(1 + kfit))}}
+.param l2 = {{card ? card_l2*lscale*band : l1}}
+.param kk = {{card ? card_k : kfit}}
 
 * shunt part: metal area, fringe, crossings and the substrate under the metal
 .param area2 = {{(tm2len + taplen)*wu}}
@@ -166,14 +174,15 @@ C7 9 B {{shunt*csub*{share_b}}}
         via_space = tech.tv2_space,
         via_size = tech.tv2_size,
         tv2 = tech.tv2_ohm,
-        factors = loss_factors(tech, "", "rsh2", "rsh1", "f0"),
+        factors = loss_factors(tech, "", "rsh2", "rsh1", "f0", "coil_rsh_tm2"),
         card_factors = (1..=3)
             .map(|index| loss_factors(
                 tech,
                 &format!("t{index}"),
                 &typical2,
                 &typical1,
-                &format!("card_f{index}")
+                &format!("card_f{index}"),
+                &typical2
             ))
             .collect::<Vec<_>>()
             .join("\n"),
@@ -208,7 +217,7 @@ pub fn extracted(drawing: &Drawing, tech: &Tech, source: &str) -> String {
     let mut lines = vec![
         format!("* {}, extracted by {GENERATOR} from {source}", drawing.name),
         format!(".subckt {} LA LC LB B", drawing.name),
-        format!("{} shunt=0", views::instance(drawing)),
+        format!("{} shunt=0", views::instance(drawing, tech)),
         format!("Cp LA LB {}", value(shunt.cp)),
     ];
     for (number, (port, share)) in SHARES.iter().enumerate() {

@@ -9,6 +9,7 @@ use lef21::{
 };
 
 use super::geometry::Drawing;
+use super::model;
 use crate::tech::Tech;
 
 pub const GENERATOR: &str = "luncoil draw";
@@ -146,27 +147,35 @@ fn value(um: f64) -> String {
     format!("{text}u")
 }
 
-/// The inductor3 instance with the sizes that the kit's LVS deck measures on this drawing.
-pub fn instance(drawing: &Drawing) -> String {
+/// The inductor3 instance with the sizes that the kit's LVS deck measures on this
+/// drawing, and the model's low-frequency inductance of those sizes.
+pub fn instance(drawing: &Drawing, tech: &Tech) -> String {
     let deck = drawing.deck;
+    let inductance = model::inductance(model::Sizes::from(deck), tech).total;
     format!(
-        "XL1 LA LC LB B inductor3 w={} s={} d={} nr_r={}",
+        "XL1 LA LC LB B inductor3 w={} s={} d={} nr_r={} l0={}",
         value(deck.w_um),
         value(deck.s_um),
         value(deck.d_um),
-        deck.nr_r
+        deck.nr_r,
+        inductance_value(inductance)
     )
 }
 
+/// An inductance in nH, to 1e-6 nH.
+pub fn inductance_value(henry: f64) -> String {
+    format!("{:.6}n", henry * 1e9)
+}
+
 /// The schematic: one inductor3.
-pub fn spice(drawing: &Drawing, source: &str) -> String {
+pub fn spice(drawing: &Drawing, tech: &Tech, source: &str) -> String {
     format!(
         "* {name}, written by {GENERATOR} from {source}\n\
          .subckt {name} LA LC LB B\n\
          {instance}\n\
          .ends {name}\n",
         name = drawing.name,
-        instance = instance(drawing),
+        instance = instance(drawing, tech),
     )
 }
 

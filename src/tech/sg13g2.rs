@@ -50,6 +50,7 @@ pub struct Tech {
     pub psd_activ_enclosure: f64,
     pub psd_min_width: f64,
     pub gatpoly_nofill_max: f64,
+    pub ind_margin_um: f64,
 
     // stack
     pub tm1_thickness_um: f64,
@@ -181,6 +182,8 @@ pub static SG13G2: Tech = Tech {
     // filler exclusion
     // "SG13G2 Layout Rules", 5.9 GFil.i, the largest GatPoly:nofill is 400 um by 400 um
     gatpoly_nofill_max: 400.0,
+    // IND and the no-fill layers reach this far past the outer winding, our own choice
+    ind_margin_um: 2.0,
 
     // thickness
     // "SG13G2 Process Specification", 2.16 Layer Thickness Values, TTM1

@@ -6,30 +6,39 @@ use std::path::PathBuf;
 
 use luncoil::coil::draw;
 use luncoil::coil::geometry::{Drawing, Polygon};
-use luncoil::coil::model::Sizes;
+use luncoil::coil::model::{self, Sizes};
+use luncoil::coil::views;
 use luncoil::spec;
 use luncoil::tech::{self, Layer, Tech};
 
 /// A card for sizes that no coil has, so that inductor3 keeps to its expressions.
 pub const NO_CARD: &str = ".param card_w=1u card_s=1u card_d=1u card_nr=9 card_l1=1n card_l2=1n card_k=0.5
-.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1";
+.param card_f1=3.15e9 card_f2=3.6e9 card_f3=4.05e9 card_rs1=1 card_rs2=1 card_rs3=1 card_ls1=1n card_ls2=1n card_ls3=1n";
 
-/// The sizes of an inductor3 instance, as SPICE parameters.
+/// The sizes of an inductor3 instance and the model's inductance, as SPICE parameters.
 pub fn instance(sizes: Sizes) -> String {
     format!(
-        "w={}u s={}u d={}u nr_r={}",
-        sizes.width, sizes.spacing, sizes.inner, sizes.turns
+        "w={}u s={}u d={}u nr_r={} l0={}",
+        sizes.width,
+        sizes.spacing,
+        sizes.inner,
+        sizes.turns,
+        views::inductance_value(model::inductance(sizes, sg13g2()).total)
     )
 }
 
-/// One parameter of a model card, as `name=value`.
+/// One parameter of a model card, as `name=value`, with an `n` suffix read as 1e-9.
 pub fn card_value(card: &str, name: &str) -> f64 {
     let start = card
         .find(&format!("{name}="))
         .unwrap_or_else(|| panic!("no {name} in the card"))
         + name.len()
         + 1;
-    card[start..].split_whitespace().next().unwrap().parse().unwrap()
+    let word = card[start..].split_whitespace().next().unwrap();
+    match word.strip_suffix('n') {
+        Some(nano) => nano.parse::<f64>().unwrap() * 1e-9,
+        None => word.parse().unwrap(),
+    }
 }
 
 pub fn sg13g2() -> &'static Tech {

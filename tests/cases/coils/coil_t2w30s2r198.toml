@@ -1,0 +1,11 @@
+# Test coil: 2 turns, the widest track at the largest radius
+[tech]
+kit = "ihp-sg13g2"
+
+[coil]
+name = "coil_t2w30s2r198"
+radius = 198.0
+turns = 2
+width = 30.0
+spacing = 2.0
+lead = 20.0
