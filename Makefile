@@ -3,10 +3,12 @@
 CARGO ?= cargo
 LUNCOIL := target/release/luncoil
 COILS := designs/coil.toml $(sort $(wildcard tests/cases/coils/*.toml))
+# the cells of signoff/vco.toml: the shipped coil and the five of the inductance proof
+VCO_COILS := designs/coil.toml $(addprefix tests/cases/coils/,$(addsuffix .toml,coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: coil python-packages layout reference views test signoff deck-check luncoil bench-coil FORCE
+.PHONY: coil python-packages layout layout-vco reference views test signoff deck-check luncoil bench-coil FORCE
 
 # the default coil, with its committed views and the inductor3 model
 coil: luncoil
@@ -26,6 +28,14 @@ luncoil:
 # every coil from source: GDS, own extraction, and the LEF, schematic and model beside the committed ones
 layout: luncoil
 	@for coil in $(COILS); do \
+		$(LUNCOIL) draw $$coil --gds build/gds --lef build/lef --cells build/cells --extracted build/extracted || exit 1; \
+	done
+	$(LUNCOIL) model --out build/models/inductor3.spice
+
+# the cells of signoff/vco.toml alone, which its faults rebuild: a fault that moves the
+# windings can leave a test coil at the edge of the drawable space without room
+layout-vco: luncoil
+	@for coil in $(VCO_COILS); do \
 		$(LUNCOIL) draw $$coil --gds build/gds --lef build/lef --cells build/cells --extracted build/extracted || exit 1; \
 	done
 	$(LUNCOIL) model --out build/models/inductor3.spice

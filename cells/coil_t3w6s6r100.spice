@@ -1,4 +1,4 @@
 * coil_t3w6s6r100, written by luncoil draw from tests/cases/coils/coil_t3w6s6r100.toml
 .subckt coil_t3w6s6r100 LA LC LB B
-XL1 LA LC LB B inductor3 w=5.995u s=6u d=140.03u nr_r=3 l0=2.439865n
+XL1 LA LC LB B inductor3 w=5.995u s=6u d=140.03u nr_r=3 l0=2.439871n
 .ends coil_t3w6s6r100

@@ -365,9 +365,14 @@ second review follow the table.
      - The card carries L at the band from the solve as well, or the band
        plan counts the drop. The solve gives L at 3.15 GHz, 3.6 GHz and
        4.05 GHz for the whole coil and each half.
-     - The tune bench with the card, and the coil model page's table of Q,
-       where the model's Q runs up to 5.3% above the solve's because of L.
-     - open: the band plan and the tune bench of release 2
+     - The test
+       ``inductance_holds_within_1_percent_of_every_solve_in_the_band``,
+       which the fault ``band_dropped`` fails, the coil bench's
+       ``band_l_error_pct``, and the tune bench with the card.
+     - closed on the model side: the model's L takes a band factor fitted to
+       the solve, and the card carries the solve's L at the three
+       frequencies (third review, case 1). The tune bench of release 2 is
+       still to use it.
    * - R25
      - The stretch row cannot close in the studied core even with a perfect
        feed. With the base-bias noise and the varactor path both removed,
@@ -464,3 +469,80 @@ The figures behind each case are as follows.
    sits near 2 f0, while the model without coupling puts it at f0.
 5. With KVCO near 140 MHz/V, 11 nV/rtHz on the reference gives -115 dBc/Hz
    at 600 kHz, and 30 nV/rtHz gives about -106 dBc/Hz.
+
+Third review
+------------
+
+A review of the coil model, before the sizing loop reads it, found six cases.
+Cases 1, 3, 4, 5 and 6 are covered as their rows say. The runs are on the coil
+model page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model holds the coil's low-frequency L, while the solve's L falls
+       by up to 5.9% at 3.6 GHz, so a simulated tank runs low by a large
+       share of the margin between bands (R26).
+     - misreads a binding row
+     - A band factor fitted to the solve's L at 3.15 GHz to 4.05 GHz, in
+       the Rust model and in ``inductor3``, and the card's L from the solve
+       at the three frequencies.
+     - ``inductance_holds_within_1_percent_of_every_solve_in_the_band``
+       (worst -0.42%), the fault ``band_dropped``, and the coil bench's
+       ``band_l_error_pct``. Closed.
+   * - 2
+     - The substrate part (Rsub, Csub and their split) has no second
+       method, and a field solve outside the project put the model's
+       differential substrate conductance several times too high on
+       tight-pitch coils.
+     - misreads Q
+     - A substrate field solve in ``verify/``, and a mended network held
+       within 30% of it.
+     - See the coil model page, The substrate. Open where that page says so.
+   * - 3
+     - The fits were made on widths up to 20 um, while luncoil draws up to
+       30 um.
+     - misreads a row
+     - Ten test coils at the corners of the drawable space (the widest track
+       of each turn count at the largest radius, 2 um tracks and spacing at
+       the smallest radius of each turn count, and 2 um tracks 20 um apart),
+       and a refit on all 27 coils.
+     - The 3% test of L, the 1% test in the band and the 10% test of Rs,
+       each on every coil. No fit needed a narrower span. Closed.
+   * - 4
+     - Two rows of ``signoff/pending`` were 'tool:' rows for parts not built
+       yet.
+     - costs time
+     - The locked list's wording.
+     - ``signoff lock``. Closed.
+   * - 5
+     - ``src/spec.rs`` and ``src/coil/geometry.rs`` imported from each other.
+     - costs time
+     - The IND margin is in the technology table, which both read.
+     - The build. Closed.
+   * - 6
+     - The stretch rows phase_noise and supply_spur had no pending row.
+     - misreads a row
+     - The locked list's rows for both benches and for the bias block's
+       start rows, copied into ours.
+     - ``signoff lock``. Closed.
+
+Found while mending these:
+
+- The inductance proof's fixed grid of six filaments across a track
+  overstated L on 2 um tracks by up to 2.6%, because the filaments came out
+  tall and thin. It now takes near-square filaments (see the coil model page).
+- ngspice 45 drops an inductor whose value reaches ``temper`` through a
+  ``.param`` inside a subcircuit, with no error but a fatal one from the K
+  element that names it. So the band factor follows the corner's sheet
+  resistance at 27 C and not its temperature.
+- On coil_t4w2s20r129p2 (4 turns, 2 um tracks 20 um apart at the smallest
+  radius that fits) TopMetal2 inside IND comes within 14.068 um of itself,
+  less than the 20 um spacing. It stays in the spacing test as a listed miss.

@@ -16,7 +16,7 @@
 .param a0 = {r - wu/2}
 .param ainner = {a0 - (n - 1)*pitch}
 .param centres = {n*a0 - pitch*n*(n - 1)/2}
-.param kfit = {0.51168 + 0.08428*(floor(n/2)*2 == n) + 0.0727*n + -0.98808*pitch/r + -0.07151*sqrt(su/wu)}
+.param kfit = {0.51168 + 0.08428*(floor(n/2)*2 == n) + 0.0727*n + -0.988*pitch/r + -0.07151*sqrt(su/wu)}
 .param card = {abs(w - card_w) < 1e-9 && abs(s - card_s) < 1e-9 && abs(d - card_d) < 1e-9 && abs(nr_r - card_nr) < 0.5}
 
 * path from LA to LB in um
@@ -38,9 +38,9 @@
 .param z1 = {3.141592653589793*f0*1.2566370614359173e-6*wu*1e-6/rsh1}
 .param skin1 = {1 + pwr(z1, 2)/(337.186 + 5.99972*pwr(z1, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowd = {f0*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*rsh2*(wu + su))}
-.param crowd = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowd, 2)/(1 + 0.0682772*pwr(xcrowd, 2))}
+.param crowd = {1 + 0.112944*pwr(n - 1, 1.23797)*pwr(wu/r, 0.888725)*pwr(xcrowd, 2)/(1 + 0.0682754*pwr(xcrowd, 2))}
 .param xband = {f0*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*coil_rsh_tm2*(wu + su))}
-.param band = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xband, 2)/(1 + 0.0394448*pwr(xband, 2))}
+.param band = {1 - 0.00872156*pwr(wu/pitch, -0.448839)*pwr(wu/du, 0.680176)*pwr(n, 0.250403)*pwr(xband, 2)/(1 + 0.0394534*pwr(xband, 2))}
 
 * The shipped coil's card holds Rs and L of the filament solve at the typical
 * corner at three frequencies. Their ratio to the model's there, taken linearly
@@ -50,25 +50,25 @@
 .param z1t1 = {3.141592653589793*card_f1*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t1 = {1 + pwr(z1t1, 2)/(337.186 + 5.99972*pwr(z1t1, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt1 = {card_f1*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt1 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt1, 2)/(1 + 0.0682772*pwr(xcrowdt1, 2))}
+.param crowdt1 = {1 + 0.112944*pwr(n - 1, 1.23797)*pwr(wu/r, 0.888725)*pwr(xcrowdt1, 2)/(1 + 0.0682754*pwr(xcrowdt1, 2))}
 .param xbandt1 = {card_f1*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param bandt1 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt1, 2)/(1 + 0.0394448*pwr(xbandt1, 2))}
+.param bandt1 = {1 - 0.00872156*pwr(wu/pitch, -0.448839)*pwr(wu/du, 0.680176)*pwr(n, 0.250403)*pwr(xbandt1, 2)/(1 + 0.0394534*pwr(xbandt1, 2))}
 .param z2t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/11e-3}
 .param skin2t2 = {1 + pwr(z2t2, 2)/(337.186 + 5.99972*pwr(z2t2, 1.38937)*pwr(wu/3, 0.396707))}
 .param z1t2 = {3.141592653589793*card_f2*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t2 = {1 + pwr(z1t2, 2)/(337.186 + 5.99972*pwr(z1t2, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt2 = {card_f2*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt2 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt2, 2)/(1 + 0.0682772*pwr(xcrowdt2, 2))}
+.param crowdt2 = {1 + 0.112944*pwr(n - 1, 1.23797)*pwr(wu/r, 0.888725)*pwr(xcrowdt2, 2)/(1 + 0.0682754*pwr(xcrowdt2, 2))}
 .param xbandt2 = {card_f2*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param bandt2 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt2, 2)/(1 + 0.0394448*pwr(xbandt2, 2))}
+.param bandt2 = {1 - 0.00872156*pwr(wu/pitch, -0.448839)*pwr(wu/du, 0.680176)*pwr(n, 0.250403)*pwr(xbandt2, 2)/(1 + 0.0394534*pwr(xbandt2, 2))}
 .param z2t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/11e-3}
 .param skin2t3 = {1 + pwr(z2t3, 2)/(337.186 + 5.99972*pwr(z2t3, 1.38937)*pwr(wu/3, 0.396707))}
 .param z1t3 = {3.141592653589793*card_f3*1.2566370614359173e-6*wu*1e-6/18e-3}
 .param skin1t3 = {1 + pwr(z1t3, 2)/(337.186 + 5.99972*pwr(z1t3, 1.38937)*pwr(wu/2, 0.396707))}
 .param xcrowdt3 = {card_f3*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param crowdt3 = {1 + 0.113026*pwr(n - 1, 1.23798)*pwr(wu/r, 0.88901)*pwr(xcrowdt3, 2)/(1 + 0.0682772*pwr(xcrowdt3, 2))}
+.param crowdt3 = {1 + 0.112944*pwr(n - 1, 1.23797)*pwr(wu/r, 0.888725)*pwr(xcrowdt3, 2)/(1 + 0.0682754*pwr(xcrowdt3, 2))}
 .param xbandt3 = {card_f3*2*3.141592653589793*1.2566370614359173e-6*wu*wu*1e-6/(3.1*11e-3*(wu + su))}
-.param bandt3 = {1 - 0.00872511*pwr(wu/pitch, -0.449297)*pwr(wu/du, 0.680429)*pwr(n, 0.250429)*pwr(xbandt3, 2)/(1 + 0.0394448*pwr(xbandt3, 2))}
+.param bandt3 = {1 - 0.00872156*pwr(wu/pitch, -0.448839)*pwr(wu/du, 0.680176)*pwr(n, 0.250403)*pwr(xbandt3, 2)/(1 + 0.0394534*pwr(xbandt3, 2))}
 .param ratio1 = {card_rs1/((11e-3*tm2len*skin2t1 + 18e-3*tm1len*skin1t1)*crowdt1/wu + rvias)}
 .param ratio2 = {card_rs2/((11e-3*tm2len*skin2t2 + 18e-3*tm1len*skin1t2)*crowdt2/wu + rvias)}
 .param ratio3 = {card_rs3/((11e-3*tm2len*skin2t3 + 18e-3*tm1len*skin1t3)*crowdt3/wu + rvias)}

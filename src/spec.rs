@@ -52,11 +52,11 @@ pub struct Bound {
 
 /// The bounds of every number of the `[coil]` table on this kit.
 ///
-/// Width and spacing start at the TopMetal rules, and the width stops where
-/// the kit's slit rule would need slits in the leads outside IND. The no-fill
-/// marking reaches past the outer winding, and GFil.i caps its size, so the
-/// radius stops there. Whether the turns fit inside the radius is decided by
-/// the geometry.
+/// Width and spacing start at the TopMetal rules, and the width stops one step
+/// short of the kit's slit rule, whose deck flags metal exactly as wide as its
+/// limit. The no-fill marking reaches past the outer winding, and GFil.i caps
+/// its size, so the radius stops there. Whether the turns fit inside the radius
+/// is decided by the geometry.
 pub fn bounds(tech: &Tech) -> [Bound; 5] {
     let narrowest = tech
         .tm2_min_width
@@ -79,8 +79,8 @@ pub fn bounds(tech: &Tech) -> [Bound; 5] {
         Bound {
             key: "coil.width",
             min: narrowest,
-            max: tech.metal_slit_width,
-            source: "um; from TM2.a and the TopVia2 enclosure to Slt.c",
+            max: tech.metal_slit_width - 2.0 * tech.grid_um,
+            source: "um; from TM2.a and the TopVia2 enclosure to one step below Slt.c",
         },
         Bound {
             key: "coil.spacing",

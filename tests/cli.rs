@@ -85,6 +85,7 @@ fn a_refused_description_writes_nothing_and_names_its_key() {
 #[test]
 fn descriptions_past_the_bounds_are_refused() {
     let expected = [
+        ("coil_t2w30s2r198.toml", "coil.width"),
         ("coil_t4w15s3r198p01.toml", "coil.radius"),
         ("rand_t4w21p0s3p0r241.toml", "coil.radius"),
     ];

@@ -64,8 +64,8 @@ def main(argv=None):
     )
     bars = Bars()
 
-    print("loss: cell, f GHz, Rs model ohm, Rs solve ohm, error %, Rac/Rdc model, Rac/Rdc solve, Q model, Q solve, "
-          "error %, crowding share of the solve's loss %")
+    print("loss: cell, f GHz, Rs model ohm, Rs solve ohm, error %, Rac/Rdc model, Rac/Rdc solve, L model nH, "
+          "L solve nH, error %, Q model, Q solve, error %, crowding share of the solve's loss %")
     onsets = []
     for cell in options.cells:
         own = [row for row in rows if row["coil"] == cell]
@@ -78,11 +78,12 @@ def main(argv=None):
             if row is None:
                 raise RuntimeError(f"no solve of {cell} at {ghz} GHz")
             tag = f"{ghz:.2f}ghz"
-            rs, q = mine[f"rs_{tag}_ohm"], mine[f"q_{tag}"]
+            rs, q, inductance = mine[f"rs_{tag}_ohm"], mine[f"q_{tag}"], mine[f"l_{tag}_nh"]
             q_solve = 2 * math.pi * ghz * 1e9 * row["l_nh"] * 1e-9 / row["r_ohm"]
             crowding = 1 - bars.alone(row, ghz * 1e9) / row["r_ohm"]
             print(f"{cell}, {ghz:.2f}, {rs:.3f}, {row['r_ohm']:.3f}, {100 * (rs / row['r_ohm'] - 1):+.1f}, "
-                  f"{rs / mine['rs_dc_ohm']:.3f}, {row['r_ohm'] / direct['r_ohm']:.3f}, {q:.2f}, {q_solve:.2f}, "
+                  f"{rs / mine['rs_dc_ohm']:.3f}, {row['r_ohm'] / direct['r_ohm']:.3f}, {inductance:.4f}, "
+                  f"{row['l_nh']:.4f}, {100 * (inductance / row['l_nh'] - 1):+.2f}, {q:.2f}, {q_solve:.2f}, "
                   f"{100 * (q / q_solve - 1):+.1f}, {100 * crowding:.0f}")
         critical = fit_loss.critical_frequency(direct["w_um"], direct["s_um"], fit_loss.METALS["TopMetal2"][0])
         onsets.append((cell, direct, critical, onset(own, bars)))

@@ -17,13 +17,13 @@ pub const SILICON_PERMITTIVITY: f64 = 11.9;
 // turns, n, (w + s) / R and sqrt(s / w). Least-squares fits to the impedance solves
 // at 0 Hz and to the filament sums of every test coil and the shipped one:
 // python3 verify/fit_model.py tests/cases/filament_sums.csv tests/cases/filament_impedance.csv
-pub const CORRECTION: [f64; 4] = [0.00563735, 0.0199782, -0.978423, -0.137548];
-pub const COUPLING: [f64; 5] = [0.51168, 0.08428, 0.07270, -0.98808, -0.07151];
+pub const CORRECTION: [f64; 4] = [0.00563685, 0.0199651, -0.978627, -0.137433];
+pub const COUPLING: [f64; 5] = [0.51168, 0.08428, 0.07270, -0.98800, -0.07151];
 
 // Fall of L with frequency as the current moves to the track edges,
 // a (w / (w + s))^b (w / d)^e n^g x^2 / (1 + c x^2) with x = f / f_crit, as
 // [a, b, c, e, g], fitted to the impedance solves in the band (same command)
-pub const BAND: [f64; 5] = [0.00872511, -0.449297, 0.0394448, 0.680429, 0.250429];
+pub const BAND: [f64; 5] = [0.00872156, -0.448839, 0.0394534, 0.680176, 0.250403];
 
 // Skin effect of a strip alone, R_ac / R_dc = 1 + z^2 / (c1 + c2 z^c3 (w / t)^c4)
 // with z = w t / delta^2 = pi f mu0 w / Rsh, and crowding by the neighbouring
@@ -31,7 +31,7 @@ pub const BAND: [f64; 5] = [0.00872511, -0.449297, 0.0394448, 0.680429, 0.250429
 // [a, b, c, e]. Least-squares fits to the filament impedance solves:
 // python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv
 pub const SKIN: [f64; 4] = [337.186, 5.99972, 1.38937, 0.396707];
-pub const CROWDING: [f64; 4] = [0.113026, 1.23798, 0.0682772, 0.88901];
+pub const CROWDING: [f64; 4] = [0.112944, 1.23797, 0.0682754, 0.888725];
 
 // Kuhn and Ibrahim, "Analysis of current crowding effects in multiturn spiral
 // inductors": crowding sets in near f_crit = 3.1 Rsh (w + s) / (2 pi mu0 w^2)

@@ -1,4 +1,0 @@
-* coil_t2w30s2r198, written by luncoil draw from tests/cases/coils/coil_t2w30s2r198.toml
-.subckt coil_t2w30s2r198 LA LC LB B
-XL1 LA LC LB B inductor3 w=30u s=2u d=272u nr_r=2 l0=2.135927n
-.ends coil_t2w30s2r198

@@ -2,7 +2,7 @@
 
 luncoil sizes an LC-VCO on IHP SG13G2 together with the octagonal spiral inductor that it draws itself, following the layout-aware flow of the Cyclone paper. One typed description in TOML goes in, and the coil comes out as a GDS layout, a LEF abstract, a SPICE schematic and its own extracted netlist, all drawn from the same geometry. The spiral is symmetric with a centre tap, wound on TopMetal2 with its crossings on TopMetal1, and carries the kit's inductor marking so that the kit's LVS deck extracts it as an `inductor3`. The sizing loop and the VCO core come in later releases.
 
-The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. A filament (Neumann) sum over the GDS in `verify/` is its independent reference for the inductance, and an impedance solve over the same filaments for the loss, to which the model's skin and crowding terms are fitted. The shipped coil's card (`models/coil_card.spice`) carries that sum's inductance and the solve's series resistance into every simulation of the shipped coil.
+The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. luncoil sums the inductance over the centre line of the coil's path and writes it on every `inductor3` instance as `l0`, because a SPICE model can't sum a path. A filament (Neumann) sum over the GDS in `verify/` is its independent reference for the inductance, and an impedance solve over the same filaments for the loss and for the fall of L in the band, to which the model's correction, skin, crowding and band factors are fitted. The shipped coil's card (`models/coil_card.spice`) carries that sum's inductance and the solve's series resistance and inductance in the band into every simulation of the shipped coil.
 
 ## Commands
 
@@ -19,11 +19,11 @@ Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python 
 | `coil.name` | the cell name | letters, digits and `_` |
 | `coil.radius` | outer radius, centre to the outer edge of the flats, um | 20 to 198 (GFil.i), and room for the turns |
 | `coil.turns` | number of turns | 2 to 5 |
-| `coil.width` | track width, um | 2 to 30 (TM2.a to Slt.c) |
+| `coil.width` | track width, um | 2 to 29.99 (TM2.a to one step below Slt.c) |
 | `coil.spacing` | winding spacing, um | 2 to 20 (from TM2.b) |
 | `coil.lead` | length of each lead beyond the outer winding, um | 5 to 200 |
 
-Lengths are multiples of 0.01 um, so that every half length lies on the 5 nm grid.
+Lengths are multiples of 0.01 um, so that every half length lies on the 5 nm grid. The model's fits hold over the whole table: the test coils in `tests/cases/coils` include its corners (the widest track of each number of turns at the largest radius, 2 um tracks and spacing at the smallest radius of each number of turns, and 2 um tracks 20 um apart), so luncoil refuses no size for want of a fit.
 
 ## Tools
 
