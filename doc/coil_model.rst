@@ -67,21 +67,21 @@ pieces at the geometric mean distance of the section), pieces at 45 degrees take
 Campbell's closed form for filaments in one plane, and crossed pieces add
 nothing. A 5-turn coil has 59 pieces and sums in a few microseconds.
 
-The sum runs 0.4% below to 5.5% above the impedance solve at 0 Hz, highest on the
-smallest coils, whose short pieces the strip formula overstates. luncoil
+The sum runs 0.4% below to 5.5% above the impedance solve at 0 Hz (on bab23ed),
+highest on the smallest coils, whose short pieces the strip formula overstates. luncoil
 multiplies it by a correction fitted to the solves at 0 Hz of all 27 coils, and
 takes the coupling from a second fit to the filament sums. With R the outer
 radius in um and A the sum of the rings' apothems::
 
-    L_total = L_path exp(0.00564 + 0.01998 (w / (w + s))^2 - 0.97842 / R - 0.13755 w n / A)
-    k = 0.51168 + 0.08428 [n even] + 0.07270 n - 0.98808 (w + s)/R - 0.07151 sqrt(s/w)
+    L_total = L_path exp(0.00564 + 0.01997 (w / (w + s))^2 - 0.97863 / R - 0.13743 w n / A)
+    k = 0.51168 + 0.08428 [n even] + 0.07270 n - 0.98800 (w + s)/R - 0.07151 sqrt(s/w)
     L1 = L2 = L_total / (2 (1 + k))
 
 The fit is made by
 ``python3 verify/fit_model.py tests/cases/filament_sums.csv tests/cases/filament_impedance.csv``
 (least squares, which runs ``luncoil values`` for the path sum of each coil). On
-the run behind this page the corrected sum lies within 0.2% of every solve at
-0 Hz and within 0.8% of every filament sum, and k within 0.028 of the sums. The
+bab23ed the corrected sum lies within 0.22% of every solve at 0 Hz and within
+0.73% of every filament sum, and k within 0.029 of the sums. The
 test ``corrected_path_sum_holds_within_3_percent_of_every_filament_sum`` holds 3%
 and 0.03. The sums call for the term in even turns: at like sizes, four turns
 couple more than three or five.
@@ -113,7 +113,7 @@ The solve's L falls with frequency as the current moves to the track edges, by
 up to 5.9% at 3.6 GHz (coil_t2w30s2r198) and by 3.6% on the shipped coil (design
 review R26). The model multiplies L1 and L2 by a band factor at its ``f0``::
 
-    B = 1 - 0.0087251 (w / (w + s))^-0.449297 (w / d)^0.680429 n^0.250429 x^2 / (1 + 0.0394448 x^2)
+    B = 1 - 0.00872156 (w / (w + s))^-0.448839 (w / d)^0.680176 n^0.250403 x^2 / (1 + 0.0394534 x^2)
 
 with x = f / f_crit, the crowding ratio of the series loss, at the corner's
 TopMetal2 sheet resistance at 27 C. The fit is the same command's, to the
@@ -124,8 +124,10 @@ does the same so that the two agree.
 
 The test ``inductance_holds_within_1_percent_of_every_solve_in_the_band`` holds
 the model's L within 1% of the solve at the three frequencies on all 27 coils,
-and the fault ``band_dropped``, which drops the factor, fails it. The worst band
-error on the run behind this page is given in the table of every coil below.
+and the fault ``band_dropped``, which drops the factor, fails it. On bab23ed
+the worst band error is -0.42% (coil_t4w15s3r198 at 4.05 GHz, ``cargo test
+--release --test loss -- --nocapture inductance_holds``), and the table of every
+coil under The loss of every coil gives each.
 
 Filament grid of the inductance proof
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -148,7 +150,7 @@ from the card whenever its own ``w s d nr_r`` equal the card's, and from ``l0``
 and the fit otherwise. A ``[[rebuilt]]`` entry holds the committed card equal to
 a fresh build, and a test checks that a coil one grid step away uses ``l0``.
 The card holds L1 = 0.26186 nH, L2 = 0.26245 nH and k = 0.5547 (0.8152 nH from
-LA to LB, ``make views`` on the commit that brought the band factor).
+LA to LB, ``make views`` on bab23ed).
 
 The card also carries the solve's Rs and L from LA to LB at 3.15 GHz, 3.6 GHz
 and 4.05 GHz at the typical corner (``card_rs1`` to ``card_rs3`` and
@@ -180,7 +182,7 @@ across the width. Both are fitted to the filament impedance solve (below)::
     Rs = R_vias + (R_TM2 F(w, t2, Rsh2) + R_TM1 F(w, t1, Rsh1)) (1 + C)
 
     F = 1 + z^2 / (337.186 + 5.99972 z^1.38937 (w / t)^0.396707),  z = pi f mu0 w / Rsh
-    C = 0.112353 (n - 1)^1.13542 (w / R)^0.770042 x^2 / (1 + 0.0935118 x^2),  x = f / f_crit
+    C = 0.112944 (n - 1)^1.23797 (w / R)^0.888725 x^2 / (1 + 0.0682754 x^2),  x = f / f_crit
     f_crit = 3.1 Rsh2 (w + s) / (2 pi mu0 w^2)
 
 z is w t / delta^2, the strip's section over the square of the skin depth, and
@@ -189,12 +191,13 @@ effects in multiturn spiral inductors"). At low frequency F - 1 grows as z^2/337
 against z^2/474 for a round wire of the same section, and C as x^2, and C
 saturates once x is well above 3. The constants come from
 ``python3 verify/fit_loss.py tests/cases/filament_impedance.csv tests/cases/bar_skin.csv``
-(least squares on the relative error), whose output on 17b7251 gives the
-figures that follow. F is fitted to 264 solves of straight
-bars (2 um to 30 um wide, both metals, 0.25 GHz to 10 GHz) and holds within
-3.2% of each. C is then fitted to the solves of all 17 coils at 0 Hz and at 11
-frequencies from 0.5 GHz to 8 GHz, and holds Rs within 4.6% of every one of
-them, and within 2.4% in the band.
+(least squares on the relative error), whose output on bab23ed gives the
+figures that follow. F is fitted to 264 solves of straight bars (2 um to 30 um
+wide, both metals, 0.25 GHz to 10 GHz) and holds within 3.2% of each. C is then
+fitted to the solves of all 27 coils at 0 Hz and at 11 frequencies from 0.5 GHz
+to 8 GHz, and holds Rs within 8.4% of every one of them, and within 5.4% in the
+band. On the 17 coils before the corners of the drawable space it held 4.6% and
+2.4%, so the widest tracks are where the form of C fits least.
 Half of Rs goes into each half-coil. The centre tap takes the skin factor alone,
 because only common-mode current flows in it.
 
@@ -417,60 +420,90 @@ the share of the solve's loss that crowding adds, that is the part above the
 same strips each carrying its current alone (each metal's DC resistance times the
 solve of a bar of that width, plus the vias).
 
-.. csv-table:: Loss at the typical corner on f9b19af (``python3 -m verify.loss_report`` with the shipped coil and the 16 test coils)
-   :header: "Coil", "f, GHz", "Rs model, ohm", "Rs solve, ohm", "Error, %", "R_ac/R_dc model", "R_ac/R_dc solve", "Q model", "Q solve", "Error, %", "Crowding, %"
+.. csv-table:: Loss and L at the typical corner on bab23ed (``python3 -m verify.loss_report`` with the shipped coil and the 26 test coils)
+   :header: "Coil", "f, GHz", "Rs model, ohm", "Rs solve, ohm", "Error, %", "R_ac/R_dc model", "R_ac/R_dc solve", "L model, nH", "L solve, nH", "Error, %", "Q model", "Q solve", "Error, %", "Crowding, %"
 
-   coil (shipped), 3.15, 1.617, 1.620, -0.2, 1.364, 1.370, 9.91, 9.58, +3.5, 15
-   coil (shipped), 3.60, 1.676, 1.679, -0.2, 1.415, 1.421, 10.93, 10.53, +3.8, 15
-   coil (shipped), 4.05, 1.733, 1.736, -0.2, 1.462, 1.469, 11.89, 11.43, +4.0, 16
-   coil_t2w20r150, 3.15, 1.758, 1.744, +0.8, 1.670, 1.661, 19.16, 18.59, +3.1, 19
-   coil_t2w20r150, 3.60, 1.826, 1.813, +0.7, 1.734, 1.727, 21.09, 20.40, +3.4, 19
-   coil_t2w20r150, 4.05, 1.889, 1.879, +0.5, 1.794, 1.790, 22.93, 22.11, +3.7, 20
-   coil_t2w20s2r198, 3.15, 2.276, 2.247, +1.3, 1.622, 1.605, 23.23, 22.50, +3.3, 15
-   coil_t2w20s2r198, 3.60, 2.363, 2.332, +1.3, 1.685, 1.665, 25.56, 24.74, +3.3, 16
-   coil_t2w20s2r198, 4.05, 2.445, 2.413, +1.3, 1.743, 1.723, 27.79, 26.86, +3.5, 16
-   coil_t2w4s8r100, 3.15, 4.815, 4.810, +0.1, 1.044, 1.044, 6.18, 6.08, +1.7, 1
-   coil_t2w4s8r100, 3.60, 4.871, 4.865, +0.1, 1.057, 1.056, 6.98, 6.86, +1.7, 1
-   coil_t2w4s8r100, 4.05, 4.931, 4.925, +0.1, 1.070, 1.069, 7.76, 7.62, +1.8, 2
-   coil_t2w6r50, 3.15, 1.873, 1.881, -0.5, 1.156, 1.164, 5.84, 5.58, +4.6, 9
-   coil_t2w6r50, 3.60, 1.921, 1.932, -0.5, 1.186, 1.195, 6.50, 6.19, +5.0, 10
-   coil_t2w6r50, 4.05, 1.970, 1.982, -0.6, 1.216, 1.226, 7.14, 6.78, +5.3, 11
-   coil_t3w10r120, 3.15, 3.965, 3.965, -0.0, 1.501, 1.504, 15.39, 14.76, +4.3, 21
-   coil_t3w10r120, 3.60, 4.133, 4.137, -0.1, 1.565, 1.569, 16.88, 16.13, +4.6, 22
-   coil_t3w10r120, 4.05, 4.291, 4.300, -0.2, 1.625, 1.631, 18.29, 17.42, +5.0, 23
-   coil_t3w5s8r198, 3.15, 10.732, 10.779, -0.4, 1.083, 1.089, 12.59, 12.55, +0.3, 3
-   coil_t3w5s8r198, 3.60, 10.946, 10.991, -0.4, 1.105, 1.110, 14.10, 14.06, +0.3, 4
-   coil_t3w5s8r198, 4.05, 11.173, 11.213, -0.4, 1.127, 1.133, 15.54, 15.49, +0.3, 4
-   coil_t3w6s6p02r100, 3.15, 4.695, 4.674, +0.4, 1.162, 1.158, 10.23, 10.26, -0.3, 7
-   coil_t3w6s6p02r100, 3.60, 4.846, 4.804, +0.9, 1.199, 1.191, 11.32, 11.39, -0.6, 8
-   coil_t3w6s6p02r100, 4.05, 5.000, 4.933, +1.3, 1.237, 1.223, 12.35, 12.46, -0.9, 9
-   coil_t3w6s6r100, 3.15, 4.696, 4.675, +0.5, 1.162, 1.159, 10.23, 10.26, -0.3, 7
-   coil_t3w6s6r100, 3.60, 4.847, 4.805, +0.9, 1.199, 1.191, 11.33, 11.39, -0.6, 8
-   coil_t3w6s6r100, 4.05, 5.001, 4.935, +1.3, 1.237, 1.223, 12.35, 12.46, -0.9, 9
-   coil_t4w15s3r198, 3.15, 6.793, 6.627, +2.5, 1.910, 1.865, 23.14, 23.14, -0.0, 31
-   coil_t4w15s3r198, 3.60, 7.097, 6.946, +2.2, 1.995, 1.955, 25.31, 25.18, +0.5, 32
-   coil_t4w15s3r198, 4.05, 7.378, 7.247, +1.8, 2.074, 2.040, 27.39, 27.11, +1.0, 33
-   coil_t4w3s6r160, 3.15, 23.974, 24.034, -0.2, 1.025, 1.028, 7.52, 7.49, +0.4, 1
-   coil_t4w3s6r160, 3.60, 24.140, 24.217, -0.3, 1.032, 1.035, 8.54, 8.49, +0.5, 2
-   coil_t4w3s6r160, 4.05, 24.323, 24.418, -0.4, 1.040, 1.044, 9.53, 9.47, +0.6, 2
-   coil_t4w6r100, 3.15, 6.906, 6.966, -0.9, 1.295, 1.308, 12.66, 12.24, +3.4, 18
-   coil_t4w6r100, 3.60, 7.189, 7.273, -1.2, 1.348, 1.365, 13.90, 13.37, +4.0, 20
-   coil_t4w6r100, 4.05, 7.461, 7.571, -1.4, 1.399, 1.421, 15.06, 14.42, +4.5, 22
-   coil_t5w2s20r190, 3.15, 40.374, 40.220, +0.4, 1.010, 1.008, 5.05, 5.03, +0.5, 0
-   coil_t5w2s20r190, 3.60, 40.491, 40.318, +0.4, 1.013, 1.011, 5.76, 5.73, +0.5, 0
-   coil_t5w2s20r190, 4.05, 40.621, 40.429, +0.5, 1.016, 1.013, 6.46, 6.43, +0.5, 0
-   coil_t5w4r80, 3.15, 10.443, 10.476, -0.3, 1.145, 1.150, 9.41, 9.23, +1.9, 11
-   coil_t5w4r80, 3.60, 10.755, 10.816, -0.6, 1.179, 1.188, 10.45, 10.21, +2.3, 13
-   coil_t5w4r80, 4.05, 11.073, 11.169, -0.9, 1.214, 1.226, 11.41, 11.11, +2.8, 15
-   r03_t3, 3.15, 13.555, 13.542, +0.1, 1.014, 1.014, 3.59, 3.53, +1.8, 1
-   r03_t3, 3.60, 13.610, 13.598, +0.1, 1.018, 1.019, 4.09, 4.02, +1.8, 1
-   r03_t3, 4.05, 13.671, 13.660, +0.1, 1.023, 1.023, 4.58, 4.50, +1.8, 1
-   r04_t3, 3.15, 9.784, 9.854, -0.7, 1.097, 1.106, 12.71, 12.53, +1.4, 4
-   r04_t3, 3.60, 10.002, 10.071, -0.7, 1.122, 1.130, 14.21, 14.00, +1.4, 5
-   r04_t3, 4.05, 10.230, 10.294, -0.6, 1.147, 1.155, 15.62, 15.40, +1.4, 6
-   r06_t5, 3.15, 29.076, 29.086, -0.0, 1.017, 1.019, 6.49, 6.49, +0.0, 1
-   r06_t5, 3.60, 29.215, 29.242, -0.1, 1.021, 1.024, 7.38, 7.38, +0.1, 1
-   r06_t5, 4.05, 29.370, 29.416, -0.2, 1.027, 1.030, 8.26, 8.25, +0.2, 2
+   coil (shipped), 3.15, 1.617, 1.620, -0.1, 1.365, 1.370, 0.7837, 0.7839, -0.03, 9.59, 9.58, +0.1, 15
+   coil (shipped), 3.60, 1.681, 1.679, +0.1, 1.418, 1.421, 0.7808, 0.7816, -0.10, 10.51, 10.53, -0.2, 15
+   coil (shipped), 4.05, 1.740, 1.736, +0.3, 1.469, 1.469, 0.7784, 0.7797, -0.16, 11.38, 11.43, -0.4, 16
+   coil_t2w20r150, 3.15, 1.779, 1.744, +2.0, 1.689, 1.661, 1.6373, 1.6382, -0.06, 18.22, 18.59, -2.0, 19
+   coil_t2w20r150, 3.60, 1.849, 1.813, +2.0, 1.756, 1.727, 1.6348, 1.6352, -0.02, 20.00, 20.40, -2.0, 19
+   coil_t2w20r150, 4.05, 1.915, 1.879, +1.9, 1.818, 1.790, 1.6331, 1.6327, +0.02, 21.71, 22.11, -1.8, 20
+   coil_t2w20s2r198, 3.15, 2.285, 2.247, +1.7, 1.629, 1.605, 2.5576, 2.5543, +0.13, 22.15, 22.50, -1.5, 15
+   coil_t2w20s2r198, 3.60, 2.375, 2.332, +1.9, 1.693, 1.665, 2.5546, 2.5506, +0.16, 24.33, 24.74, -1.7, 16
+   coil_t2w20s2r198, 4.05, 2.459, 2.413, +1.9, 1.753, 1.723, 2.5525, 2.5476, +0.19, 26.41, 26.86, -1.7, 16
+   coil_t2w29p99s2r198, 3.15, 1.690, 1.687, +0.2, 1.883, 1.887, 2.0147, 2.0095, +0.26, 23.60, 23.58, +0.1, 24
+   coil_t2w29p99s2r198, 3.60, 1.753, 1.756, -0.2, 1.954, 1.965, 2.0130, 2.0064, +0.33, 25.97, 25.84, +0.5, 24
+   coil_t2w29p99s2r198, 4.05, 1.812, 1.823, -0.6, 2.019, 2.039, 2.0119, 2.0038, +0.40, 28.25, 27.97, +1.0, 25
+   coil_t2w2s20r198, 3.15, 18.640, 18.588, +0.3, 1.011, 1.008, 3.5547, 3.5511, +0.10, 3.77, 3.78, -0.2, 0
+   coil_t2w2s20r198, 3.60, 18.698, 18.633, +0.4, 1.014, 1.010, 3.5547, 3.5510, +0.11, 4.30, 4.31, -0.2, 0
+   coil_t2w2s20r198, 4.05, 18.762, 18.683, +0.4, 1.017, 1.013, 3.5547, 3.5507, +0.11, 4.82, 4.84, -0.3, 0
+   coil_t2w2s2r20p01, 3.15, 5.804, 5.806, -0.0, 1.005, 1.006, 0.1856, 0.1857, -0.07, 0.63, 0.63, -0.0, 0
+   coil_t2w2s2r20p01, 3.60, 5.813, 5.816, -0.1, 1.006, 1.007, 0.1855, 0.1857, -0.09, 0.72, 0.72, -0.0, 0
+   coil_t2w2s2r20p01, 4.05, 5.822, 5.827, -0.1, 1.008, 1.009, 0.1855, 0.1856, -0.05, 0.81, 0.81, +0.0, 1
+   coil_t2w4s8r100, 3.15, 4.806, 4.810, -0.1, 1.042, 1.044, 1.4755, 1.4769, -0.09, 6.08, 6.08, +0.0, 1
+   coil_t2w4s8r100, 3.60, 4.859, 4.865, -0.1, 1.054, 1.056, 1.4749, 1.4762, -0.09, 6.87, 6.86, +0.0, 1
+   coil_t2w4s8r100, 4.05, 4.917, 4.925, -0.2, 1.067, 1.069, 1.4744, 1.4754, -0.07, 7.63, 7.62, +0.1, 2
+   coil_t2w6r50, 3.15, 1.859, 1.881, -1.2, 1.147, 1.164, 0.5305, 0.5305, -0.00, 5.65, 5.58, +1.2, 9
+   coil_t2w6r50, 3.60, 1.909, 1.932, -1.2, 1.178, 1.195, 0.5288, 0.5291, -0.05, 6.27, 6.19, +1.2, 10
+   coil_t2w6r50, 4.05, 1.958, 1.982, -1.2, 1.209, 1.226, 0.5271, 0.5277, -0.12, 6.85, 6.78, +1.1, 11
+   coil_t3w10r120, 3.15, 3.978, 3.965, +0.3, 1.506, 1.504, 2.9575, 2.9570, +0.02, 14.71, 14.76, -0.3, 21
+   coil_t3w10r120, 3.60, 4.162, 4.137, +0.6, 1.576, 1.569, 2.9488, 2.9500, -0.04, 16.02, 16.13, -0.6, 22
+   coil_t3w10r120, 4.05, 4.334, 4.300, +0.8, 1.641, 1.631, 2.9417, 2.9442, -0.08, 17.27, 17.42, -0.9, 23
+   coil_t3w19p46s2r198, 3.15, 4.029, 3.989, +1.0, 1.948, 1.933, 4.5636, 4.5616, +0.04, 22.42, 22.63, -1.0, 30
+   coil_t3w19p46s2r198, 3.60, 4.200, 4.175, +0.6, 2.031, 2.023, 4.5569, 4.5532, +0.08, 24.54, 24.67, -0.5, 31
+   coil_t3w19p46s2r198, 4.05, 4.357, 4.352, +0.1, 2.107, 2.109, 4.5520, 4.5463, +0.13, 26.59, 26.58, +0.0, 32
+   coil_t3w2s2r31p47, 3.15, 9.800, 9.809, -0.1, 1.008, 1.010, 0.6754, 0.6744, +0.14, 1.36, 1.36, +0.2, 1
+   coil_t3w2s2r31p47, 3.60, 9.823, 9.839, -0.2, 1.010, 1.013, 0.6752, 0.6742, +0.15, 1.55, 1.55, +0.3, 1
+   coil_t3w2s2r31p47, 4.05, 9.850, 9.872, -0.2, 1.013, 1.017, 0.6750, 0.6740, +0.15, 1.74, 1.74, +0.4, 1
+   coil_t3w5s8r198, 3.15, 10.674, 10.779, -1.0, 1.077, 1.089, 6.8532, 6.8339, +0.28, 12.71, 12.55, +1.3, 3
+   coil_t3w5s8r198, 3.60, 10.874, 10.991, -1.1, 1.097, 1.110, 6.8497, 6.8298, +0.29, 14.25, 14.06, +1.4, 4
+   coil_t3w5s8r198, 4.05, 11.088, 11.213, -1.1, 1.119, 1.133, 6.8459, 6.8258, +0.30, 15.71, 15.49, +1.4, 4
+   coil_t3w6s6p02r100, 3.15, 4.642, 4.674, -0.7, 1.149, 1.158, 2.4201, 2.4219, -0.08, 10.32, 10.26, +0.6, 7
+   coil_t3w6s6p02r100, 3.60, 4.787, 4.804, -0.3, 1.185, 1.191, 2.4157, 2.4185, -0.12, 11.41, 11.39, +0.2, 8
+   coil_t3w6s6p02r100, 4.05, 4.938, 4.933, +0.1, 1.222, 1.223, 2.4111, 2.4153, -0.17, 12.43, 12.46, -0.3, 9
+   coil_t3w6s6r100, 3.15, 4.643, 4.675, -0.7, 1.149, 1.159, 2.4218, 2.4236, -0.07, 10.32, 10.26, +0.6, 7
+   coil_t3w6s6r100, 3.60, 4.789, 4.805, -0.3, 1.185, 1.191, 2.4174, 2.4201, -0.11, 11.42, 11.39, +0.2, 8
+   coil_t3w6s6r100, 4.05, 4.939, 4.935, +0.1, 1.222, 1.223, 2.4129, 2.4169, -0.17, 12.43, 12.46, -0.3, 9
+   coil_t4w15s3r198, 3.15, 6.991, 6.627, +5.5, 1.965, 1.865, 7.7196, 7.7475, -0.36, 21.86, 23.14, -5.5, 31
+   coil_t4w15s3r198, 3.60, 7.330, 6.946, +5.5, 2.061, 1.955, 7.7022, 7.7331, -0.40, 23.77, 25.18, -5.6, 32
+   coil_t4w15s3r198, 4.05, 7.640, 7.247, +5.4, 2.148, 2.040, 7.6890, 7.7212, -0.42, 25.61, 27.11, -5.5, 33
+   coil_t4w17p42s2r198, 3.15, 6.523, 6.469, +0.8, 2.172, 2.158, 7.1704, 7.1759, -0.08, 21.76, 21.96, -0.9, 39
+   coil_t4w17p42s2r198, 3.60, 6.822, 6.816, +0.1, 2.272, 2.274, 7.1568, 7.1602, -0.05, 23.73, 23.76, -0.1, 40
+   coil_t4w17p42s2r198, 4.05, 7.096, 7.144, -0.7, 2.363, 2.383, 7.1468, 7.1472, -0.01, 25.63, 25.46, +0.7, 41
+   coil_t4w2s20r129p2, 3.15, 24.693, 24.657, +0.1, 1.008, 1.007, 4.1083, 4.1155, -0.17, 3.29, 3.30, -0.3, 0
+   coil_t4w2s20r129p2, 3.60, 24.754, 24.711, +0.2, 1.011, 1.009, 4.1082, 4.1152, -0.17, 3.75, 3.77, -0.3, 0
+   coil_t4w2s20r129p2, 4.05, 24.822, 24.771, +0.2, 1.014, 1.012, 4.1082, 4.1149, -0.16, 4.21, 4.23, -0.4, 0
+   coil_t4w2s2r35p48, 3.15, 13.437, 13.471, -0.3, 1.011, 1.014, 1.1996, 1.1989, +0.06, 1.77, 1.76, +0.3, 1
+   coil_t4w2s2r35p48, 3.60, 13.479, 13.525, -0.3, 1.014, 1.018, 1.1992, 1.1985, +0.06, 2.01, 2.00, +0.4, 1
+   coil_t4w2s2r35p48, 4.05, 13.525, 13.585, -0.4, 1.017, 1.022, 1.1987, 1.1981, +0.05, 2.26, 2.24, +0.5, 2
+   coil_t4w3s6r160, 3.15, 23.934, 24.034, -0.4, 1.023, 1.028, 9.1083, 9.0923, +0.18, 7.53, 7.49, +0.6, 1
+   coil_t4w3s6r160, 3.60, 24.088, 24.217, -0.5, 1.030, 1.035, 9.1069, 9.0903, +0.18, 8.55, 8.49, +0.7, 2
+   coil_t4w3s6r160, 4.05, 24.259, 24.418, -0.7, 1.037, 1.044, 9.1054, 9.0882, +0.19, 9.55, 9.47, +0.8, 2
+   coil_t4w6r100, 3.15, 6.828, 6.966, -2.0, 1.280, 1.308, 4.3103, 4.3070, +0.08, 12.49, 12.24, +2.1, 18
+   coil_t4w6r100, 3.60, 7.125, 7.273, -2.0, 1.336, 1.365, 4.2996, 4.2976, +0.05, 13.65, 13.37, +2.1, 20
+   coil_t4w6r100, 4.05, 7.415, 7.571, -2.1, 1.390, 1.421, 4.2894, 4.2889, +0.01, 14.72, 14.42, +2.1, 22
+   coil_t5w15p74s2r198, 3.15, 9.478, 9.352, +1.3, 2.361, 2.334, 10.1244, 10.1433, -0.19, 21.14, 21.47, -1.5, 44
+   coil_t5w15p74s2r198, 3.60, 9.950, 9.910, +0.4, 2.479, 2.474, 10.1007, 10.1182, -0.17, 22.96, 23.09, -0.6, 46
+   coil_t5w15p74s2r198, 4.05, 10.378, 10.437, -0.6, 2.585, 2.605, 10.0831, 10.0973, -0.14, 24.72, 24.62, +0.4, 47
+   coil_t5w2s20r190, 3.15, 40.372, 40.220, +0.4, 1.010, 1.008, 10.2209, 10.2158, +0.05, 5.01, 5.03, -0.3, 0
+   coil_t5w2s20r190, 3.60, 40.487, 40.318, +0.4, 1.013, 1.011, 10.2208, 10.2154, +0.05, 5.71, 5.73, -0.4, 0
+   coil_t5w2s20r190, 4.05, 40.616, 40.429, +0.5, 1.016, 1.013, 10.2207, 10.2149, +0.06, 6.40, 6.43, -0.4, 0
+   coil_t5w2s2r39p48, 3.15, 17.261, 17.300, -0.2, 1.013, 1.017, 1.8931, 1.8902, +0.15, 2.17, 2.16, +0.4, 1
+   coil_t5w2s2r39p48, 3.60, 17.326, 17.384, -0.3, 1.017, 1.021, 1.8924, 1.8896, +0.15, 2.47, 2.46, +0.5, 2
+   coil_t5w2s2r39p48, 4.05, 17.398, 17.477, -0.5, 1.021, 1.027, 1.8917, 1.8890, +0.14, 2.77, 2.75, +0.6, 2
+   coil_t5w4r80, 3.15, 10.316, 10.476, -1.5, 1.131, 1.150, 4.8908, 4.8879, +0.06, 9.38, 9.23, +1.6, 11
+   coil_t5w4r80, 3.60, 10.616, 10.816, -1.8, 1.164, 1.188, 4.8837, 4.8813, +0.05, 10.41, 10.21, +1.9, 13
+   coil_t5w4r80, 4.05, 10.930, 11.169, -2.1, 1.198, 1.226, 4.8763, 4.8745, +0.04, 11.35, 11.11, +2.2, 15
+   r03_t3, 3.15, 13.545, 13.542, +0.0, 1.013, 1.014, 2.4106, 2.4145, -0.16, 3.52, 3.53, -0.2, 1
+   r03_t3, 3.60, 13.597, 13.598, -0.0, 1.017, 1.019, 2.4103, 2.4141, -0.16, 4.01, 4.02, -0.2, 1
+   r03_t3, 4.05, 13.655, 13.660, -0.0, 1.022, 1.023, 2.4099, 2.4136, -0.15, 4.49, 4.50, -0.1, 1
+   r04_t3, 3.15, 9.711, 9.854, -1.5, 1.089, 1.106, 6.2588, 6.2399, +0.30, 12.76, 12.53, +1.8, 4
+   r04_t3, 3.60, 9.915, 10.071, -1.5, 1.112, 1.130, 6.2543, 6.2352, +0.31, 14.27, 14.00, +1.9, 5
+   r04_t3, 4.05, 10.131, 10.294, -1.6, 1.136, 1.155, 6.2494, 6.2307, +0.30, 15.70, 15.40, +1.9, 6
+   r06_t5, 3.15, 29.042, 29.086, -0.2, 1.015, 1.019, 9.5470, 9.5369, +0.11, 6.51, 6.49, +0.3, 1
+   r06_t5, 3.60, 29.172, 29.242, -0.2, 1.020, 1.024, 9.5461, 9.5357, +0.11, 7.40, 7.38, +0.4, 1
+   r06_t5, 4.05, 29.316, 29.416, -0.3, 1.025, 1.030, 9.5451, 9.5343, +0.11, 8.29, 8.25, +0.5, 2
 
 .. csv-table:: Crowding onset, same run
    :header: "Coil", "w, um", "s, um", "Turns", "f_crit, GHz", "Solve, GHz"
@@ -478,38 +511,51 @@ solve of a bar of that width, plus the vias).
    coil (shipped), 10, 2, 2, 0.52, 1.50
    coil_t2w20r150, 20, 2, 2, 0.24, 0.66
    coil_t2w20s2r198, 20, 2, 2, 0.24, 0.78
+   coil_t2w29p99s2r198, 29.99, 2, 2, 0.15, below 0.50
+   coil_t2w2s20r198, 2, 20, 2, 23.75, above 8
+   coil_t2w2s2r20p01, 2, 2, 2, 4.32, above 8
    coil_t2w4s8r100, 4, 8, 2, 3.24, above 8
    coil_t2w6r50, 6, 2, 2, 0.96, 3.30
    coil_t3w10r120, 9.995, 2, 3, 0.52, 1.05
+   coil_t3w19p46s2r198, 19.455, 2, 3, 0.24, below 0.50
+   coil_t3w2s2r31p47, 1.995, 2, 3, 4.34, above 8
    coil_t3w5s8r198, 4.995, 8, 3, 2.25, above 8
    coil_t3w6s6p02r100, 5.995, 6.02, 3, 1.44, 4.16
    coil_t3w6s6r100, 5.995, 6, 3, 1.44, 4.15
    coil_t4w15s3r198, 15, 3, 4, 0.35, 0.55
+   coil_t4w17p42s2r198, 17.42, 2, 4, 0.28, below 0.50
+   coil_t4w2s20r129p2, 2, 20, 4, 23.75, above 8
+   coil_t4w2s2r35p48, 2, 2, 4, 4.32, above 8
    coil_t4w3s6r160, 3, 6, 4, 4.32, above 8
    coil_t4w6r100, 6, 2, 4, 0.96, 1.74
+   coil_t5w15p74s2r198, 15.735, 2, 5, 0.31, below 0.50
    coil_t5w2s20r190, 1.995, 20, 5, 23.87, above 8
+   coil_t5w2s2r39p48, 1.995, 2, 5, 4.34, above 8
    coil_t5w4r80, 3.995, 2, 5, 1.62, 2.81
    r03_t3, 2.625, 6.55, 3, 5.75, above 8
    r04_t3, 5.195, 6.17, 3, 1.82, above 8
    r06_t5, 2.415, 5.65, 5, 5.97, above 8
 
-The model's Rs lies within 2.5% of the solve on every coil at every frequency
-of the band, against our own target of 10%, and no coil misses it. Crowding
-adds up to a third of the loss (coil_t4w15s3r198) and about 15% on the shipped
-coil. Wide, closely spaced tracks with several turns crowd the most, and tracks
-narrower than about 5 um, or spaced wider than their width, hardly at all.
+The model's Rs lies within 5.5% of the solve on every coil at every frequency
+of the band, against our own target of 10%, and no coil misses it. The worst is
+coil_t4w15s3r198, whose crowding the fit overstates by a few per cent. Crowding
+adds up to 47% of the loss (coil_t5w15p74s2r198 at 4.05 GHz) and about 15% on
+the shipped coil. Wide, closely spaced tracks with several turns crowd the most,
+and tracks narrower than about 5 um, or spaced wider than their width, hardly at
+all.
 
-Q by the model runs up to 5.3% above the solve, and the cause is L, not Rs. The
-solve's L falls with frequency as the current moves to the edges, to 0.7816 nH
-on the shipped coil at 3.6 GHz, 3.6% below its own 0 Hz value and 4.1% below the
-card's 0.8147 nH. The model and the card hold the low-frequency L, so a simulated
-tank runs about 2% lower in frequency than the coil would (design review R26).
+The model's L, now with its band factor, lies within 0.42% of the solve's at
+every frequency of the band (coil_t4w15s3r198 at 4.05 GHz), and its Q within
+5.6% of the solve's, the error now coming from Rs. Before the band factor the
+model held the low-frequency L, and its Q ran up to 5.3% above the solve's on
+the 17 coils of that time.
 
 The onset table puts f_crit, the expression of Kuhn and Ibrahim, beside the
 frequency where the solve's loss first exceeds that of the strips alone by 10%,
 which is where their 1 + (f / f_crit)^2 / 10 reaches 1.1. The solve shows the
-onset 1.6 to 3.5 times above f_crit, and above 8 GHz on the narrow or wide-spaced
-coils, so the expression is a cautious guide, and the fit takes the frequency as
+onset 1.6 to 3.4 times above f_crit, above 8 GHz on the narrow or wide-spaced
+coils, and already below the lowest solved frequency on the widest tracks, so
+the expression is a cautious guide, and the fit takes the frequency as
 f / f_crit with constants of its own.
 
 The two halves of the shipped coil differ. The TopMetal1 bridge and two of the

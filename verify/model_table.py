@@ -83,7 +83,7 @@ def main(argv=None):
     root = Path.cwd()
     sums = {coil["coil"]: coil for coil in fit_model.read("tests/cases/filament_sums.csv")}
 
-    print("inductance: cell, current sheet nH, corrected nH, filament nH, bare error %, corrected error %, "
+    print("inductance: cell, path sum nH, corrected nH, filament nH, bare error %, corrected error %, "
           "k model, k filament")
     rows = []
     with tempfile.TemporaryDirectory() as folder:
@@ -93,8 +93,8 @@ def main(argv=None):
             rows.append((cell, mine, reference, srf(cell, root, folder), magic(cell, root, folder)))
     for cell, mine, reference, _, _ in rows:
         total = reference["l_total_nh"]
-        print(f"{cell}, {mine['l_sheet_nh']:.3f}, {mine['l_total_nh']:.3f}, {total:.3f}, "
-              f"{100 * (mine['l_sheet_nh'] / total - 1):+.1f}, {100 * (mine['l_total_nh'] / total - 1):+.1f}, "
+        print(f"{cell}, {mine['l_path_nh']:.3f}, {mine['l_total_nh']:.3f}, {total:.3f}, "
+              f"{100 * (mine['l_path_nh'] / total - 1):+.1f}, {100 * (mine['l_total_nh'] / total - 1):+.1f}, "
               f"{mine['k']:.3f}, {reference['k']:.3f}")
     print("shunt: cell, Rs dc ohm, plate fF, Cox fF, Magic fF, Cp fF, Rsub ohm, Csub fF, SRF GHz")
     for cell, mine, _, resonance, capacitance in rows:
