@@ -64,8 +64,10 @@ the innermost ring opens between the leads, and the two leads run on to the IND
 edge. Every piece is a strip of the TopMetal2 section. Its self inductance is
 Grover's, parallel pieces take the closed form of parallel filaments (collinear
 pieces at the geometric mean distance of the section), pieces at 45 degrees take
-Campbell's closed form for filaments in one plane, and crossed pieces add
-nothing. A 5-turn coil has 59 pieces and sums in a few microseconds.
+Grover's closed form for filaments in one plane inclined to each other
+("Inductance Calculations"), and crossed pieces add nothing. A 5-turn coil has
+59 pieces and sums in about 0.2 ms. Tests hold the closed forms to the textbook
+formula of parallel filaments and to a numeric integral of inclined ones.
 
 The sum runs 0.4% below to 5.5% above the impedance solve at 0 Hz (on bab23ed),
 highest on the smallest coils, whose short pieces the strip formula overstates. luncoil
@@ -751,9 +753,11 @@ Speed
 ``make bench-coil`` times the model (inductance, DC resistance, Rs at the three
 frequencies of the band and the shunt part) against the filament sum and the
 impedance solve on the six coils of the bench, one after the other in one
-process each. On 3737199 the model took 0.65 us to 1.0 us a coil, the filament
-sum 0.40 s to 1.9 s and the impedance solve (the whole coil and both halves at
-three frequencies) 2.6 s to 23 s, Python start-up included. The solve takes
-about 10 million times as long as the model. ``verify/loss_tables.py``, as
-``make reference`` runs it, solved all 17 coils and 24 bars in 38.5 s on 8 cores
-on 3737199. A 5-turn coil with its halves takes up to 1.4 GB of memory.
+process each. On 8667c73 the model took 28 us (2 turns) to 205 us (5 turns) a
+coil, almost all of it the path sum of the inductance, the filament sum 0.40 s
+to 1.1 s and the impedance solve (the whole coil and both halves at three
+frequencies) 2.5 s to 19 s, Python start-up included. The solve takes about
+90,000 times as long as the model. Before the path sum the model took 0.65 us to
+1.0 us a coil (3737199). ``verify/loss_tables.py``, as ``make reference`` runs
+it, solved 17 coils and 24 bars in 38.5 s on 8 cores on 3737199.
+A 5-turn coil with its halves takes up to 1.4 GB of memory.

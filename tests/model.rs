@@ -351,3 +351,64 @@ print fd fc
         "common mode {ratio} times the differential"
     );
 }
+
+fn numeric_mutual(first: model::Segment, second: model::Segment) -> f64 {
+    // midpoint rule on 4000 by 4000 points, lengths in um
+    let steps = 4000;
+    let (l, m) = (first.length(), second.length());
+    let unit = |segment: model::Segment, length: f64| {
+        (
+            (segment.end.0 - segment.start.0) / length,
+            (segment.end.1 - segment.start.1) / length,
+        )
+    };
+    let (u, v) = (unit(first, l), unit(second, m));
+    let mut sum = 0.0;
+    for i in 0..steps {
+        let a = (i as f64 + 0.5) / steps as f64 * l;
+        let p = (first.start.0 + a * u.0, first.start.1 + a * u.1);
+        for j in 0..steps {
+            let b = (j as f64 + 0.5) / steps as f64 * m;
+            let q = (second.start.0 + b * v.0, second.start.1 + b * v.1);
+            sum += 1.0 / (p.0 - q.0).hypot(p.1 - q.1);
+        }
+    }
+    1e-7 * 1e-6 * (u.0 * v.0 + u.1 * v.1) * sum * (l / steps as f64) * (m / steps as f64)
+}
+
+fn segment(x0: f64, y0: f64, x1: f64, y1: f64) -> model::Segment {
+    model::Segment {
+        start: (x0, y0),
+        end: (x1, y1),
+    }
+}
+
+#[test]
+fn mutual_of_parallel_filaments_against_the_textbook_formula() {
+    // two 100 um filaments side by side at 10 um: mu0 l / 2 pi (asinh(l/d) - sqrt(1 + d^2/l^2) + d/l)
+    let (l, d) = (100.0f64, 10.0f64);
+    let hand = 2e-7 * l * 1e-6 * ((l / d).asinh() - (1.0 + d * d / (l * l)).sqrt() + d / l);
+    let first = segment(0.0, 0.0, l, 0.0);
+    let second = segment(0.0, d, l, d);
+    close("parallel", model::mutual(first, second, 0.1), hand, 1e-9);
+    close("parallel, other order", model::mutual(second, first, 0.1), hand, 1e-9);
+    close("antiparallel", model::mutual(first, segment(l, d, 0.0, d), 0.1), -hand, 1e-9);
+    assert_eq!(model::mutual(first, segment(50.0, 5.0, 50.0, 60.0), 0.1), 0.0);
+}
+
+#[test]
+fn mutual_of_inclined_filaments_against_a_numeric_integral() {
+    // an octagon's flat and the next side, touching, and two apart at 45 and 135 degrees
+    let cases = [
+        (segment(-20.0, -50.0, 20.0, -50.0), segment(20.0, -50.0, 50.0, -20.0)),
+        (segment(-20.0, -50.0, 20.0, -50.0), segment(42.0, -18.0, 18.0, -42.0)),
+        (segment(0.0, 0.0, 30.0, 0.0), segment(40.0, 15.0, 60.0, 35.0)),
+    ];
+    for (first, second) in cases {
+        let numeric = numeric_mutual(first, second);
+        let closed = model::mutual(first, second, 0.1);
+        println!("{first:?} {second:?}: closed {closed:e}, numeric {numeric:e}");
+        close("inclined", closed, numeric, 2e-3);
+        close("inclined, other order", model::mutual(second, first, 0.1), closed, 1e-9);
+    }
+}
