@@ -571,31 +571,35 @@ within 3% of each other stays in as a listed miss.
 The five coils of the proof and the shipped one are cells of
 ``signoff/vco.toml``, each with its own extraction. The bench ``coil``
 (``verify/coil_bench.py``) runs ngspice on each cell of the netlist that signoff
-hands it, drives LA to LB, LA to LC and LB to LC at 10 MHz, and compares L and k
-with the filament sum over the cell's GDS. It prints ``l_error_pct``, the worst
-total-inductance error of the five test coils, for the row ``coil_inductance``
-(at most 10%), and ``k_error``, the worst error of k. The shipped coil is
-reported apart as ``shipped_l_error_pct``, because its card is the filament sum
-itself. The bench also runs the impedance solve on every cell, and ngspice on
-the cell's ``inductor3`` with ``shunt=0`` at 3.6 GHz, and prints ``rs_error_pct``
-and ``q_error_pct``, the worst errors of Rs and Q over the test coils, with
-``shipped_rs_error_pct`` and ``shipped_q_error_pct`` apart. These are figures of
-our own, and no row of the specification reads them. It refuses a header away
-from 27 C, where the solve's sheet resistances would not hold.
+hands it, with every ``inductor3`` taken at 10 MHz rather than at its default
+``f0`` in the band, drives LA to LB, LA to LC and LB to LC at 10 MHz, and
+compares L and k with the filament sum over the cell's GDS. It prints
+``l_error_pct``, the worst total-inductance error of the five test coils, for
+the row ``coil_inductance`` (at most 10%), and ``k_error``, the worst error of
+k. The shipped coil is reported apart as ``shipped_l_error_pct``, because its
+card is the filament sum itself. The bench also runs the impedance solve on
+every cell, and ngspice on the cell's ``inductor3`` with ``shunt=0`` at 3.15 GHz,
+3.6 GHz and 4.05 GHz, and prints ``rs_error_pct`` and ``q_error_pct``, the worst
+errors of Rs and Q at 3.6 GHz over the test coils, and ``band_l_error_pct``, the
+worst error of L at the three frequencies, with the shipped coil's apart. These
+are figures of our own, and no row of the specification reads them. It refuses
+a header away from 27 C, where the solve's sheet resistances would not hold.
 
-In a fresh clone's ``.ci/run`` on 1861991 the bench printed
-``l_error_pct = 1.622`` (coil_t2w6r50, the row allows 10), ``k_error = 0.0143``
-(the same coil), ``shipped_l_error_pct = 0.019``, ``rs_error_pct = 1.159``
-(coil_t4w6r100), ``q_error_pct = 4.965`` (coil_t2w6r50),
-``shipped_rs_error_pct = 0.000`` and ``shipped_q_error_pct = 4.226``, and
-``pex`` passed on all six cells. On 2d638df, before the loss terms, it had
-printed ``l_error_pct = 1.625``.
+In ``signoff run signoff/vco.toml`` on bab23ed the bench printed
+``l_error_pct = 0.509``, ``k_error = 0.0103``, ``shipped_l_error_pct = 0.461``,
+``rs_error_pct = 2.042``, ``q_error_pct = 2.132``, ``band_l_error_pct = 0.114``,
+and 0.000 for the shipped coil's Rs, Q and L in the band, which its card gives.
+The shipped coil's L at 10 MHz is the solve's L at 3.15 GHz taken back by the
+band factor, 0.46% below the filament sum. ``pex`` passed on all six cells. In a
+fresh clone's ``.ci/run`` on 1861991, before the band factor and the path sum,
+it had printed ``l_error_pct = 1.622``, ``rs_error_pct = 1.159`` and
+``q_error_pct = 4.965``.
 
-.. list-table:: Inductance on 2930ee0 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
+.. list-table:: Inductance on c5838af (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1
 
    * - Coil
-     - Current sheet, nH
+     - Path sum, nH
      - Corrected, nH
      - Filaments, nH
      - Error bare, %
@@ -603,58 +607,58 @@ printed ``l_error_pct = 1.625``.
      - k model
      - k filaments
    * - coil (shipped)
-     - 0.893
-     - 0.810
+     - 0.824
+     - 0.811
      - 0.815
-     - +9.6
-     - -0.6
-     - 0.547
+     - +1.0
+     - -0.5
+     - 0.551
      - 0.555
    * - coil_t2w6r50
-     - 0.613
-     - 0.552
-     - 0.543
-     - +12.7
-     - +1.6
-     - 0.537
      - 0.551
+     - 0.539
+     - 0.542
+     - +1.7
+     - -0.5
+     - 0.542
+     - 0.552
    * - coil_t2w20r150
-     - 1.838
-     - 1.702
-     - 1.723
-     - +6.6
-     - -1.2
-     - 0.570
-     - 0.570
+     - 1.729
+     - 1.719
+     - 1.725
+     - +0.2
+     - -0.3
+     - 0.574
+     - 0.571
    * - coil_t3w10r120
-     - 3.286
-     - 3.084
-     - 3.048
-     - +7.8
-     - +1.2
-     - 0.597
-     - 0.597
+     - 3.046
+     - 3.040
+     - 3.050
+     - -0.1
+     - -0.3
+     - 0.599
+     - 0.596
    * - coil_t4w6r100
-     - 4.698
-     - 4.417
-     - 4.378
-     - +7.3
-     - +0.9
-     - 0.769
-     - 0.773
+     - 4.376
+     - 4.365
+     - 4.372
+     - +0.1
+     - -0.2
+     - 0.766
+     - 0.774
    * - coil_t5w4r80
-     - 5.301
-     - 4.967
-     - 4.938
-     - +7.4
-     - +0.6
-     - 0.756
-     - 0.756
+     - 4.948
+     - 4.918
+     - 4.923
+     - +0.5
+     - -0.1
+     - 0.750
+     - 0.759
 
-The filament sum of coil_t3w10r120, 3.048 nH with k = 0.597, is 2.6% above
+The filament sum of coil_t3w10r120, 3.050 nH with k = 0.596, is 2.7% above
 the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
 
-.. list-table:: Loss and shunt part at the typical corner, same run (Magic: ``verify/magic_cap.tcl`` on the whole cell, leads outside IND included; SRF: differential, LC open, B grounded)
+.. list-table:: Loss and shunt part at the typical corner on 2930ee0 (``python3 -m verify.model_table`` as above; Magic: ``verify/magic_cap.tcl`` on the whole cell, leads outside IND included; SRF: differential, LC open, B grounded)
    :header-rows: 1
 
    * - Coil
