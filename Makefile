@@ -40,11 +40,11 @@ layout-vco: luncoil
 	done
 	$(LUNCOIL) model --out build/models/inductor3.spice
 
-# the filament reference: the shipped coil's card, and the sums and impedance
-# solves on every coil that the model is fitted to
+# the filament reference: the shipped coil's card, and the sums, impedance solves
+# and substrate solves on every coil that the model is fitted to
 reference: layout python-packages
 	$(MAKE) --no-print-directory build/models/coil_card.spice build/reference/filament_sums.csv \
-		build/reference/filament_impedance.csv
+		build/reference/filament_impedance.csv build/reference/substrate.csv
 
 %/coil_card.spice: FORCE
 	@mkdir -p $(dir $@)
@@ -61,6 +61,11 @@ reference: layout python-packages
 	mv $*/filament_impedance.csv.new $*/filament_impedance.csv
 	mv $*/bar_skin.csv.new $*/bar_skin.csv
 
+%/substrate.csv: FORCE
+	@mkdir -p $(dir $@)
+	$(PYTHON) verify/substrate_table.py --luncoil $(LUNCOIL) --gds build/gds --out $@.new $(COILS)
+	mv $@.new $@
+
 %/filament_sums.csv: FORCE
 	@mkdir -p $(dir $@)
 	verify/filament_sums.sh $(PYTHON) $(LUNCOIL) build/gds $(COILS) > $@.new
@@ -70,7 +75,8 @@ reference: layout python-packages
 views: layout
 	@for coil in $(COILS); do $(LUNCOIL) draw $$coil --gds build/gds --extracted build/extracted || exit 1; done
 	$(LUNCOIL) model --out models/inductor3.spice
-	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv
+	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv \
+		tests/cases/substrate.csv
 
 FORCE:
 

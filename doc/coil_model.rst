@@ -39,17 +39,21 @@ The network
      - LA to LB
      - crossings, leads under the windings and the side capacitance of
        neighbouring windings
-   * - C2, C4, C6 (Cox)
-     - LA, LC, LB to an inner node
-     - a quarter, a half and a quarter of Cox, half of each half-coil's at each
-       of its ends
-   * - R8 to R10 (Rsub), C3, C5, C7 (Csub)
-     - each inner node to B
-     - the substrate under each share of the metal
+   * - C2, C6
+     - LA, LB to an inner node
+     - the ends' share of Cox, which the opposite halves' fields leave them
+   * - R8, R10, C3, C7
+     - each end's inner node to B
+     - the short lateral path in the silicon between opposite halves
+   * - C4, R9, C5
+     - LC to an inner node, and on to B
+     - the rest of Cox, with the substrate under a disc of the metal's area
 
 With ``shunt=0`` the instance drops C1 to C7, which the coil's own extraction
 then writes as elements (below). ``f0`` (default 3.6 GHz) is the frequency of
-the skin-effect factor. The model reads the corner parameters ``coil_rsh_tm2``
+the skin-effect, crowding and band factors. ``l0`` is the inductance from LA to
+LB at low frequency, which ``luncoil draw`` writes on every instance (see
+Inductance). The model reads the corner parameters ``coil_rsh_tm2``
 and ``coil_rsh_tm1`` and the shipped coil's card, so a deck that includes the
 model must include ``models/coil_card.spice`` and define both parameters.
 
@@ -245,8 +249,164 @@ two thirds of the swing along their whole run.
 Rsub and Csub are those of a disc with the metal's area on a half-space of the
 bulk, rho / (4 a) and 4 eps_si a, whose product is the bulk's dielectric
 relaxation time. The 3.75 um epitaxial layer is thin against the disc's radius
-and is left out. Cox, Rsub and Csub are split a quarter to LA, a half to LC and a
-quarter to LB.
+and is left out.
+
+In differential drive the ends see much less of the substrate than a quarter
+of the metal each. Neighbouring windings belong to opposite halves, so their
+fields largely cancel before they reach the silicon, and what is left flows
+through a short lateral path between them. So LA and LB each take a branch of
+their own, fitted to the substrate field solve below, and LC takes the rest of
+Cox with the disc's Rsub and Csub scaled to it::
+
+    Cox_end = 0.5436 eps_ox L (w / h)^(4/3) e^(s / h) / (n + 2) R^2 / (R^2 + (1.5 h)^2),  at most Cox / 4
+    R_end = 88.84 ps sqrt((w + s) / h) / Cox_end
+    C_end = eps_si rho / R_end
+    LC: Cox (1 - 2 x), Rsub / (1 - 2 x), Csub (1 - 2 x),  x = Cox_end / Cox
+
+with L the windings' length along their centre lines, h = 11.23 um the height of
+TopMetal2 and R the outer radius. eps_ox L w / h is the windings' plate
+capacitance to the silicon. The extra (w / h)^(1/3) and e^(s / h) say that a
+winding keeps more of its field the wider it is and the wider its gap, against
+the oxide's height. Inside the stack of windings the alternating potentials
+cancel and only the innermost and outermost edges of each side escape, hence
+1 / (n + 2), and on small coils the two halves also smooth each other out in the
+silicon, hence the last factor. R_end C_end keeps the bulk's relaxation time, as
+Rsub Csub does. The two constants come from
+``python3 verify/fit_substrate.py tests/cases/substrate.csv`` (least squares on
+ln G and ln C at 3.6 GHz over all 27 coils). The exponents, n + 2 and 1.5 h were
+read off the table and are not fitted. The form has not been tried on any coil
+outside the 27, and the total Cox, which signoff's extraction check reads, is
+unchanged.
+
+The substrate field solve
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``verify/substrate.py`` reads the coil's GDS (numpy and gdstk, no luncoil code),
+cuts the TopMetal2 and TopMetal1 inside IND into the cells of a 1 um grid, and
+holds them as panels at the bottoms of their metals. Each cell takes the
+potential of its place on the path from LA (+1/2) through the point where the
+centre tap meets it (0) to LB (-1/2), along the inductive drop of the partial
+inductances of one filament per strip. Dead ends and the tap keep the potential
+of the point they leave. The stack is that of "SG13G2 Process Specification"
+(section 1.1): oxide of 4.1 up to 1.5 um over TopMetal2, 0.4 um of nitride, air
+to a grounded lid at 1 mm, and under the oxide 3.75 um of epitaxial layer at
+20 Ohm cm and 750 um of bulk at 50 Ohm cm, with the backside grounded as in the
+kit's EM set-up. A substrate tie ring 2 um wide lies 20 um outside the IND edge
+at the silicon surface, at 0 V. The silicon is a lossy dielectric,
+eps - j sigma / omega, and the problem is quasi-static. Each cosine mode of a
+box with insulating walls 30 um past the tie is a 1D problem through the stack,
+and the panel charges come from conjugate orthogonal gradients, which must
+converge within 3000 iterations or the solve fails.
+
+With V_i the panel potentials for 1 V across LA and LB and I_i their currents,
+the differential admittance is Y_d = sum V_i I_i. G is its real part, and C the
+imaginary part less that of the same box with oxide in place of the silicon and
+no tie, over omega, that is the capacitance that the silicon adds. The model's
+counterpart is half the admittance of its branch at LA, with Cp left out.
+
+The tests check a plate over the whole box against the series of the oxide, the
+epitaxial layer and the bulk (exact in 1D, to 1e-9, with the backside grounded
+or floating, and telling a stack without the epitaxial layer apart), a disc of
+8 um radius on a uniform 50 Ohm cm slab at 1 MHz against rho / (4 a) less the
+grounded backside's image term (0.993 of it), the cosine transforms against the
+dense matrix, and that a missing, garbled or markless GDS, a bad option or a
+solve cut short fails.
+
+.. list-table:: Grid of the substrate solve on the shipped coil at 3.6 GHz (``python3 verify/substrate.py build/gds/coil.gds --step N``)
+   :header-rows: 1
+
+   * - Step, um
+     - G, uS
+     - C, fF
+   * - 2
+     - 8.190
+     - 0.8914
+   * - 1 (default)
+     - 7.985
+     - 0.8700
+   * - 0.5
+     - 8.078
+     - 0.8787
+   * - 0.25
+     - 8.082
+     - 0.8792
+
+The default grid is 1.2% below the finest on the shipped coil, and on the 2 um
+coils halving the step moves G by up to 3.5%.
+
+.. list-table:: Assumptions of the solve, change of G and C against a tie 20 um out and a grounded backside, at 3.6 GHz
+   :header-rows: 1
+
+   * - Assumption
+     - Shipped coil, %
+     - coil_t2w2s20r198, %
+     - coil_t2w29p99s2r198, %
+   * - Tie 5 um outside IND
+     - -1.9 / +3.1
+     - +0.1 / +3.7
+     - -1.0 / +2.9
+   * - Tie 50 um outside IND
+     - +0.1 / -1.0
+     - -0.8 / -2.4
+     - +0.1 / -1.2
+   * - Backside floating
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+   * - Potential linear in path length
+     - -4.8 / -4.5
+     - -2.6 / -2.5
+     - -4.0 / -3.6
+
+In differential drive the tie and the backside barely matter, because the
+current flows between the halves. The common mode moves much more (its C about
+16% on the shipped coil with the tie's distance). Metal thickness, the metal's
+tops, vias and metal outside IND are left out of the solve.
+
+.. csv-table:: Differential substrate conductance and capacitance at 3.6 GHz, the quarter split before the mend and the mended network, against the solve (``cargo test --release --test substrate -- --nocapture`` on the commit that brought the mend, the solve from ``make reference``)
+   :header: "Coil", "G solve, uS", "G before, uS", "Ratio", "G mended, uS", "Ratio", "C solve, fF", "C before, fF", "Ratio", "C mended, fF", "Ratio"
+
+   coil (shipped), 7.985, 28.85, 3.61, 8.200, 1.03, 0.8700, 2.32, 2.67, 0.8543, 0.98
+   coil_t2w20r150, 41.900, 68.28, 1.63, 40.129, 0.96, 3.9050, 4.91, 1.26, 3.6406, 0.93
+   coil_t2w20s2r198, 55.430, 84.89, 1.53, 55.355, 1.00, 5.1200, 5.87, 1.15, 5.0218, 0.98
+   coil_t2w29p99s2r198, 90.100, 101.68, 1.13, 83.674, 0.93, 7.6170, 6.97, 0.91, 7.0476, 0.93
+   coil_t2w2s20r198, 14.630, 33.08, 2.26, 13.411, 0.92, 1.5800, 2.02, 1.28, 1.2167, 0.77
+   coil_t2w2s2r20p01, 0.143, 5.82, 40.67, 0.157, 1.10, 0.0199, 0.52, 25.86, 0.0223, 1.12
+   coil_t2w4s8r100, 6.197, 27.34, 4.41, 6.054, 0.98, 0.6878, 1.91, 2.77, 0.6308, 0.92
+   coil_t2w6r50, 2.460, 17.06, 6.94, 2.687, 1.09, 0.2908, 1.44, 4.95, 0.3111, 1.07
+   coil_t3w10r120, 15.360, 51.34, 3.34, 16.304, 1.06, 1.5810, 3.77, 2.38, 1.6988, 1.07
+   coil_t3w19p46s2r198, 58.500, 101.30, 1.73, 60.582, 1.04, 5.5950, 6.89, 1.23, 5.5252, 0.99
+   coil_t3w2s2r31p47, 0.486, 9.88, 20.32, 0.389, 0.80, 0.0632, 0.81, 12.87, 0.0552, 0.87
+   coil_t3w5s8r198, 17.580, 58.75, 3.34, 19.652, 1.12, 1.8950, 3.79, 2.00, 2.0080, 1.06
+   coil_t3w6s6p02r100, 8.320, 38.16, 4.59, 9.650, 1.16, 0.9082, 2.71, 2.99, 1.0051, 1.11
+   coil_t3w6s6r100, 8.297, 38.16, 4.60, 9.636, 1.16, 0.9059, 2.71, 3.00, 1.0040, 1.11
+   coil_t4w15s3r198, 45.300, 104.85, 2.31, 52.319, 1.15, 4.4440, 7.01, 1.58, 4.9565, 1.12
+   coil_t4w17p42s2r198, 54.330, 110.60, 2.04, 56.624, 1.04, 5.1980, 7.43, 1.43, 5.2756, 1.01
+   coil_t4w2s20r129p2, 8.114, 34.02, 4.19, 9.065, 1.12, 0.9180, 2.08, 2.27, 0.8223, 0.90
+   coil_t4w2s2r35p48, 0.552, 12.19, 22.09, 0.490, 0.89, 0.0684, 0.99, 14.43, 0.0695, 1.02
+   coil_t4w3s6r160, 8.147, 47.30, 5.81, 7.510, 0.92, 0.8624, 3.04, 3.52, 0.8423, 0.98
+   coil_t4w6r100, 7.120, 41.53, 5.83, 7.668, 1.08, 0.7444, 3.07, 4.13, 0.8877, 1.19
+   coil_t5w15p74s2r198, 48.820, 117.12, 2.40, 51.807, 1.06, 4.7710, 7.81, 1.64, 4.9241, 1.03
+   coil_t5w2s20r190, 13.810, 48.71, 3.53, 14.879, 1.08, 1.5760, 2.88, 1.83, 1.3499, 0.86
+   coil_t5w2s2r39p48, 0.686, 14.52, 21.15, 0.581, 0.85, 0.0840, 1.15, 13.74, 0.0824, 0.98
+   coil_t5w4r80, 3.564, 32.97, 9.25, 3.657, 1.03, 0.3901, 2.47, 6.32, 0.4592, 1.18
+   r03_t3, 3.706, 25.68, 6.93, 3.065, 0.83, 0.4256, 1.75, 4.11, 0.3420, 0.80
+   r04_t3, 15.150, 55.77, 3.68, 16.280, 1.07, 1.6340, 3.67, 2.25, 1.7193, 1.05
+   r06_t5, 5.065, 41.57, 8.21, 4.483, 0.89, 0.5506, 2.67, 4.86, 0.5178, 0.94
+
+The quarter split put G at 1.1 to 41 times the solve's and C at 0.9 to 26 times,
+worst on the smallest coils and the tight-pitch ones. The mended network holds
+G within 0.80 to 1.16 and C within 0.77 to 1.19 of the solve at 3.6 GHz on every
+coil, and within 0.74 to 1.26 at 3.15 GHz and 4.05 GHz. The test
+``differential_substrate_conductance_and_capacitance_hold_within_30_percent_of_the_solve``
+holds 30% at 3.6 GHz, and the fault ``quarter_split``, which puts the old split
+back at the ends, fails it.
+
+The common mode is not mended. There the disc's Rsub is 2 to 4 times too high
+against the solve, which puts the model's common-mode C at 0.28 to 0.71 of the
+solve's and G at 0.43 to 1.85 of it, before and after the mend alike (within 23%
+of each other). The core runs differentially, and the common mode's resonance
+is set by L and k.
 
 Sources of the numbers
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -726,7 +886,10 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 11.3
 
 The self-resonance is the model's only. The filament sum has no capacitance, so
-there is no reference for it.
+there is no reference for it beyond a hand calculation. On the shipped coil the
+model at its default f0 resonates at 56.68 GHz, and by hand, from the card's L at
+3.6 GHz, Cp, and each end's Cox in series with its C, 56.50 GHz
+(``verify/test_model_table.py``, which allows 3%).
 
 Checks against hand calculations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -105,6 +105,13 @@
 .param rsub = {0.5/(4*radius)}
 .param csub = {1.0536483497232001e-10*4*radius}
 
+* the ends' share: what the opposite-half neighbours leave of the field in the
+* silicon, through a short lateral path; LC takes the rest
+.param coxe = {min(3.630217003248e-11*1e-6*0.5436*6.627416997969521*centres*pwr(wu/11.23, 4/3)*exp(su/11.23)/(n + 2)*r*r/(r*r + pwr(1.5*11.23, 2)), cox/4)}
+.param re = {8.884e-11*sqrt(pitch/11.23)/coxe}
+.param ce = {1.0536483497232001e-10*0.5/re}
+.param share = {coxe/cox}
+
 * series branch, the halves coupled with their dots at LA and at the centre
 L1 LA 1 {l1}
 R1 1 2 {scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd} tc1=0.0038
@@ -119,13 +126,13 @@ R7 c LC {coil_rsh_tm2*taplen/wu*skin2} tc1=0.0038
 
 * shunt branch, dropped with shunt=0
 C1 LA LB {shunt*cp}
-C2 LA 7 {shunt*cox*0.25}
-R8 7 B {rsub/0.25}
-C3 7 B {shunt*csub*0.25}
-C4 LC 8 {shunt*cox*0.5}
-R9 8 B {rsub/0.5}
-C5 8 B {shunt*csub*0.5}
-C6 LB 9 {shunt*cox*0.25}
-R10 9 B {rsub/0.25}
-C7 9 B {shunt*csub*0.25}
+C2 LA 7 {shunt*coxe}
+R8 7 B {re}
+C3 7 B {shunt*ce}
+C4 LC 8 {shunt*cox*(1 - 2*share)}
+R9 8 B {rsub/(1 - 2*share)}
+C5 8 B {shunt*csub*(1 - 2*share)}
+C6 LB 9 {shunt*coxe}
+R10 9 B {re}
+C7 9 B {shunt*ce}
 .ends inductor3

@@ -123,6 +123,9 @@ fn values(description: &Path) -> Result<(), String> {
         ("cp_ff", shunt.cp * 1e15),
         ("rsub_ohm", shunt.rsub),
         ("csub_ff", shunt.csub * 1e15),
+        ("end_cox_ff", shunt.end.cox * 1e15),
+        ("end_r_ohm", shunt.end.r),
+        ("end_c_ff", shunt.end.c * 1e15),
     ];
     for (name, value) in lines {
         println!("{name} = {value:.4}");

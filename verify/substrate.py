@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Field solve of the silicon under a drawn coil: its differential conductance and capacitance at the band.
-
-The metal inside IND is rasterised on a uniform grid and held as thin panels at
-the bottom of TopMetal1 and TopMetal2, each cell at the potential of its place
-on the path from LA (+1/2) through the centre tap (0) to LB (-1/2). By default
-the potential follows the inductive drop along the path, from the partial
-inductances of one filament per strip; --potential linear takes it linear in
-path length instead. The stack is layered in z and closed by insulating side
-walls, so each cosine mode of the box is a 1D problem in z. The silicon is a
-lossy dielectric of permittivity eps - j sigma / omega, and a substrate tie ring
-at the silicon surface and the backside are grounded.
-"""
+"""Field solve of the silicon under a drawn coil: its differential substrate conductance and capacitance."""
 
 import os
 
@@ -33,8 +22,9 @@ from neumann import CoilError  # noqa: E402
 
 EPSILON0 = 8.8541878128e-12
 
-# stack, "SG13G2 Process Specification", section 1.1, Fig. 1.1.1 and 1.1.2:
-# oxide from the silicon to 1.5 um over TopMetal2, 0.4 um of nitride, then air
+# stack, "SG13G2 Process Specification", section 1.1, Fig. 1.1.1 and 1.1.2, and
+# section 2.16 (TPASS1, TPASS2): oxide from the silicon to 1.5 um over TopMetal2,
+# then 0.4 um of nitride and air
 OXIDE = 4.1
 NITRIDE = 6.6
 SILICON = 11.9
@@ -46,22 +36,25 @@ BULK_UM, BULK_OHM_CM = 750.0, 50.0
 # The grounded lid closes the box above so that the uniform mode is defined.
 LID_UM = 1000.0
 
+# tie ring and box in um
 TIE_DISTANCE = 20.0
 TIE_WIDTH = 2.0
 MARGIN = 30.0
+
+# grid step in um
 STEP = 1.0
-SAMPLES = 4
 
 FREQUENCY_GHZ = 3.6
 
-# Aliased modes above the grid's own are taken with the planes apart, which
-# holds while the grid step is under the gap between the metal planes.
-ALIASES = 8
+# Aliases of each mode on the grid are summed this many times around, with the
+# planes taken apart. That holds while the step is well under the 4.8 um between
+# the metal planes.
+ALIASES = 4
 
 TOLERANCE = 1e-7
 MAX_ITERATIONS = 3000
 
-# potential along the path from one filament per strip in pieces of at most this length
+# longest piece of path for the inductive drop, in um
 CHUNK_UM = 10.0
 
 
@@ -87,13 +80,13 @@ class Stack:
     backside: str = "grounded"
 
     def lossless(self):
-        """The same box with the oxide in place of the silicon."""
+        """The same box with oxide in place of the silicon."""
         return replace(self, silicon=[Layer(sum(layer.thickness for layer in self.silicon), OXIDE)])
 
 
 @dataclass
 class Grid:
-    """Cells of step um, the first centred at origin + step / 2."""
+    """Square cells of step um, the first one's corner at origin."""
 
     origin: tuple
     shape: tuple
@@ -114,58 +107,58 @@ class Plane:
     potential: np.ndarray
 
 
-# one dimension in z
+# one mode in z
 
 
 def _hyperbolic(k, thickness):
-    # k coth(k d) and k csch(k d), from the exponential so that large k d stays finite
+    # k coth(k d) and k csch(k d) from exp(-2 k d), so that large k d stays finite
     x = k * thickness
     small = x < 1e-8
-    e = np.exp(-2.0 * np.where(small, 1.0, x))
-    denominator = -np.expm1(-2.0 * np.where(small, 1.0, x))
-    coth = np.where(small, 1.0 / thickness, k * (1.0 + e) / denominator)
-    csch = np.where(small, 1.0 / thickness, k * 2.0 * np.sqrt(e) / denominator)
+    x = np.where(small, 1.0, x)
+    decay = np.exp(-2.0 * x)
+    denominator = -np.expm1(-2.0 * x)
+    coth = np.where(small, 1.0 / thickness, k * (1.0 + decay) / denominator)
+    csch = np.where(small, 1.0 / thickness, k * 2.0 * np.sqrt(decay) / denominator)
     return coth, csch
 
 
 def _through(admittance, layer, k, omega):
-    # looking into a layer whose far side sees admittance
+    # into a layer whose far side sees the given admittance
     eps = layer.complex_permittivity(omega)
     coth, csch = _hyperbolic(k, layer.thickness)
     return eps * coth - (eps * csch) ** 2 / (eps * coth + admittance)
 
 
-def _closed(layer, k, omega):
-    # looking into a layer whose far side is grounded
+def _grounded(layer, k, omega):
     return layer.complex_permittivity(omega) * _hyperbolic(k, layer.thickness)[0]
 
 
-def _open(layer, k, omega):
-    # looking into a layer whose far side is insulating
+def _insulated(layer, k, omega):
     eps = layer.complex_permittivity(omega)
     coth, csch = _hyperbolic(k, layer.thickness)
     return eps * (coth - csch * csch / coth)
 
 
 def below_surface(stack, k, omega):
+    """Admittance of the silicon seen from its surface, per unit area and over eps0."""
     layers = stack.silicon[::-1]
-    if stack.backside == "grounded":
-        admittance = _closed(layers[0], k, omega)
-    else:
-        admittance = _open(layers[0], k, omega)
+    admittance = (_grounded if stack.backside == "grounded" else _insulated)(layers[0], k, omega)
     for layer in layers[1:]:
         admittance = _through(admittance, layer, k, omega)
     return admittance
 
 
 def green(stack, heights, k, omega):
-    """Potential at each plane for unit charge density at each, per mode, over eps0 in um."""
+    """Potential at each plane for unit charge density on each, over 1 / eps0, at wavenumbers k in 1/um."""
     oxide = stack.dielectric[0]
     if heights[0] < 0 or heights[-1] >= oxide.thickness or any(b <= a for a, b in zip(heights, heights[1:])):
-        raise CoilError("the planes must rise inside the first dielectric layer")
+        raise CoilError("the panel planes must rise inside the first dielectric layer")
+    air = stack.lid - sum(layer.thickness for layer in stack.dielectric)
+    if air <= 0:
+        raise CoilError("the lid must be above the dielectric")
     count = len(heights)
 
-    # nodal admittance, tridiagonal
+    # nodal admittance of the planes, tridiagonal
     diagonal = np.zeros((count, *k.shape), complex)
     coupling = np.zeros((max(count - 1, 0), *k.shape), complex)
     low = below_surface(stack, k, omega)
@@ -177,33 +170,29 @@ def green(stack, heights, k, omega):
         diagonal[index] += oxide.permittivity * coth
         diagonal[index + 1] += oxide.permittivity * coth
         coupling[index] = -oxide.permittivity * csch
-    air = stack.lid - sum(layer.thickness for layer in stack.dielectric)
-    if air <= 0:
-        raise CoilError("the lid must be above the dielectric")
-    high = _closed(Layer(air, 1.0), k, omega)
+    high = _grounded(Layer(air, 1.0), k, omega)
     for layer in stack.dielectric[:0:-1]:
         high = _through(high, layer, k, omega)
-    high = _through(high, Layer(oxide.thickness - heights[-1], oxide.permittivity), k, omega)
-    diagonal[-1] += high
+    diagonal[-1] += _through(high, Layer(oxide.thickness - heights[-1], oxide.permittivity), k, omega)
 
-    # inverse by elimination down and up, one column at a time
+    # inverse, one column at a time by elimination down and back up
     inverse = np.zeros((count, count, *k.shape), complex)
     for column in range(count):
-        rhs = np.zeros((count, *k.shape), complex)
-        rhs[column] = 1.0
+        right = np.zeros((count, *k.shape), complex)
+        right[column] = 1.0
         pivot = diagonal.copy()
         for row in range(1, count):
             factor = coupling[row - 1] / pivot[row - 1]
             pivot[row] = pivot[row] - factor * coupling[row - 1]
-            rhs[row] = rhs[row] - factor * rhs[row - 1]
-        inverse[count - 1, column] = rhs[count - 1] / pivot[count - 1]
+            right[row] = right[row] - factor * right[row - 1]
+        inverse[-1, column] = right[-1] / pivot[-1]
         for row in range(count - 2, -1, -1):
-            inverse[row, column] = (rhs[row] - coupling[row] * inverse[row + 1, column]) / pivot[row]
+            inverse[row, column] = (right[row] - coupling[row] * inverse[row + 1, column]) / pivot[row]
     return inverse
 
 
 def local_permittivity(stack, height, omega):
-    """Sum of the permittivities either side of a plane, which alone set its aliased modes."""
+    """Sum of the permittivities either side of a plane, which alone set its short modes."""
     oxide = stack.dielectric[0].permittivity
     if height > 0:
         return 2 * oxide
@@ -214,7 +203,7 @@ def local_permittivity(stack, height, omega):
 
 
 def dct(values, axis):
-    """sum over i of x_i cos(pi m (2 i + 1) / 2 N), for complex x."""
+    """X_m = sum over i of x_i cos(pi m (2 i + 1) / 2 N), for complex x."""
     x = np.moveaxis(values, axis, -1)
     count = x.shape[-1]
     spectrum = np.fft.fft(np.concatenate([x[..., ::2], x[..., 1::2][..., ::-1]], axis=-1), axis=-1)
@@ -224,9 +213,9 @@ def dct(values, axis):
 
 
 def idct(values, axis):
-    """sum over m of X_m cos(pi m (2 i + 1) / 2 N), the transpose of dct."""
-    x = np.moveaxis(values, axis, -1) * (values.shape[axis] / 2)
-    count = x.shape[-1]
+    """x_i = sum over m of X_m cos(pi m (2 i + 1) / 2 N), the transpose of dct."""
+    count = values.shape[axis]
+    x = np.moveaxis(values, axis, -1) * (count / 2)
     x[..., 0] *= 2
     mirrored = np.concatenate([np.zeros_like(x[..., :1]), x[..., :0:-1]], axis=-1)
     turn = np.exp(0.5j * np.pi * np.arange(count) / count)
@@ -238,32 +227,29 @@ def idct(values, axis):
     return np.moveaxis(result, -1, axis)
 
 
-# the operator on the panels
-
-
-def _sinc(x):
-    return np.sinc(x / np.pi)
+# the panels' potential matrix
 
 
 def _mode_factors(count, length, aliases):
-    # wavenumber, weight of the cosine series and cell-average factor of each
-    # mode and its aliases 2 p N -+ m, which take the same value at every cell
+    # Each mode m of a grid of count cells takes the same values at the cell
+    # centres as its aliases 2 p N -+ m, up to a sign that squares away. Rows are
+    # the mode and its aliases, with their wavenumbers and their series weight
+    # times the square of the cell-average factor.
     m = np.arange(count, dtype=float)
     orders = [m]
     for p in range(1, aliases + 1):
         orders += [2 * p * count - m, 2 * p * count + m]
     orders = np.array(orders)
-    wavenumber = np.pi * orders / length
     weight = np.where(orders == 0, 1.0, 2.0) / length
-    average = _sinc(np.pi * orders / (2 * count))
+    average = np.sinc(orders / (2 * count))
 
     # for m = 0 the orders 2 p N - m and 2 p N + m are one mode
     weight[1::2, 0] = 0.0
-    return wavenumber, weight * average**2
+    return np.pi * orders / length, weight * average**2
 
 
 class Operator:
-    """Potential of the panels for their charges, in eps0 um units."""
+    """Cell-averaged potential of every panel for the panels' charges, over 1 / (eps0 um)."""
 
     def __init__(self, grid, stack, planes, omega, aliases=ALIASES):
         self.grid = grid
@@ -271,22 +257,18 @@ class Operator:
         heights = [plane.height for plane in planes]
         kx, fx = _mode_factors(grid.shape[0], grid.size[0], aliases)
         ky, fy = _mode_factors(grid.shape[1], grid.size[1], aliases)
+        self.weights = green(stack, heights, np.hypot(kx[0][:, None], ky[0][None, :]), omega) * (fx[0][:, None] * fy[0][None, :])
 
-        k = np.hypot(kx[0][:, None], ky[0][None, :])
-        weight = fx[0][:, None] * fy[0][None, :]
-        self.weights = green(stack, heights, k, omega) * weight
-
-        # aliased modes, planes apart: 1 / (k (eps above + eps below)) each
+        # aliases, each plane alone
         aliased = np.zeros(grid.shape)
         for a in range(len(kx)):
-            for b in range(len(ky)):
-                if a == 0 and b == 0:
-                    continue
-                aliased += fx[a][:, None] * fy[b][None, :] / np.hypot(kx[a][:, None], ky[b][None, :])
+            rows = slice(1, None) if a == 0 else slice(None)
+            terms = fx[a][None, :, None] * fy[rows, None, :] / np.hypot(kx[a][None, :, None], ky[rows, None, :])
+            aliased += terms.sum(axis=0)
         for index, height in enumerate(heights):
             self.weights[index, index] += aliased / local_permittivity(stack, height, omega)
 
-        # Jacobi: each cell's own potential, away from the walls
+        # Jacobi, from a cell's own potential away from the walls
         half = np.where(np.arange(grid.shape[0]) == 0, 1.0, 0.5)[:, None] * np.where(np.arange(grid.shape[1]) == 0, 1.0, 0.5)[None, :]
         self.diagonal = [np.sum(self.weights[index, index] * half) for index in range(len(planes))]
         self.sizes = [int(plane.cells.sum()) for plane in planes]
@@ -297,20 +279,16 @@ class Operator:
 
     def apply(self, vector):
         self.applied += 1
-        spectra = []
-        for plane, charges in zip(self.planes, self.split(vector)):
-            if len(charges) == 0:
-                spectra.append(None)
-                continue
-            sheet = np.zeros(self.grid.shape, complex)
-            sheet[plane.cells] = charges
-            spectra.append(dct(dct(sheet, 0), 1))
+        spectra = {}
+        for index, (plane, charges) in enumerate(zip(self.planes, self.split(vector))):
+            if len(charges):
+                sheet = np.zeros(self.grid.shape, complex)
+                sheet[plane.cells] = charges
+                spectra[index] = dct(dct(sheet, 0), 1)
         result = []
-        for index, plane in enumerate(self.planes):
-            if self.sizes[index] == 0:
-                continue
-            total = sum(self.weights[index, other] * spectrum for other, spectrum in enumerate(spectra) if spectrum is not None)
-            result.append(idct(idct(total, 0), 1)[plane.cells])
+        for index in spectra:
+            total = sum(self.weights[index, other] * spectrum for other, spectrum in spectra.items())
+            result.append(idct(idct(total, 0), 1)[self.planes[index].cells])
         return np.concatenate(result)
 
     def precondition(self, vector):
@@ -318,15 +296,15 @@ class Operator:
 
 
 def solve(operator, potential, tolerance=TOLERANCE, limit=MAX_ITERATIONS):
-    """Charges for the potentials, by conjugate orthogonal gradients (the matrix is complex symmetric)."""
+    """Panel charges for the panel potentials by conjugate orthogonal gradients, and the iterations taken."""
     charge = np.zeros(len(potential), complex)
     residual = potential.astype(complex)
     norm = np.linalg.norm(residual)
     if norm == 0:
         return charge, 0
-    z = operator.precondition(residual)
-    direction = z.copy()
-    rho = residual @ z
+    step = operator.precondition(residual)
+    direction = step.copy()
+    rho = residual @ step
     for iteration in range(1, limit + 1):
         image = operator.apply(direction)
         alpha = rho / (direction @ image)
@@ -334,13 +312,13 @@ def solve(operator, potential, tolerance=TOLERANCE, limit=MAX_ITERATIONS):
         residual -= alpha * image
         if np.linalg.norm(residual) < tolerance * norm:
             return charge, iteration
-        z = operator.precondition(residual)
-        rho, previous = residual @ z, rho
-        direction = z + (rho / previous) * direction
+        step = operator.precondition(residual)
+        rho, previous = residual @ step, rho
+        direction = step + (rho / previous) * direction
     raise CoilError(f"the solve did not converge in {limit} iterations")
 
 
-# the coil
+# the drawn coil
 
 
 @dataclass
@@ -351,7 +329,7 @@ class Drawn:
 
 
 def read_drawn(path, cell=None):
-    """The coil's graph, and its IND and metal polygons clipped to IND."""
+    """The coil's strips, and its IND and its metal polygons clipped to IND."""
     coil = neumann.read_coil(path, cell)
     top = neumann._top_cell(neumann._read_library(path), cell)
     ind = neumann._merged(neumann._shapes(top, neumann.IND_DRAWING))
@@ -360,11 +338,7 @@ def read_drawn(path, cell=None):
 
 
 def _drops(pieces, linear):
-    # positions along the path and the voltage drop up to each, both from LA
-    if linear:
-        lengths = np.array([piece.length for piece in pieces])
-        positions = np.concatenate([[0.0], np.cumsum(lengths)])
-        return positions, positions
+    # place along the path from LA and the drop up to it, at the ends of each chunk
     chunks = []
     for piece in pieces:
         count = max(1, math.ceil(piece.length / CHUNK_UM))
@@ -373,47 +347,40 @@ def _drops(pieces, linear):
             a = start + (end - start) * index / count
             b = start + (end - start) * (index + 1) / count
             chunks.append(neumann.Piece(piece.layer, tuple(a), tuple(b), piece.width))
+    places = np.concatenate([[0.0], np.cumsum([chunk.length for chunk in chunks])])
+    if linear:
+        return places, places
     fil = neumann.filaments(chunks, 1, 1)
-    drop = neumann.inductance_matrix(fil) @ fil.share
-    lengths = np.array([chunk.length for chunk in chunks])
-    return np.concatenate([[0.0], np.cumsum(lengths)]), np.concatenate([[0.0], np.cumsum(drop)])
+    return places, np.concatenate([[0.0], np.cumsum(neumann.inductance_matrix(fil) @ fil.share)])
 
 
 def node_potentials(coil, linear=False):
-    """Potential of every node of the graph: LA +1/2, the tap's junction 0, LB -1/2."""
+    """Potential of every node of the coil's strips for LA at +1/2 and LB at -1/2."""
     graph = coil.graph
     steps = neumann._route(coil, "LA", "LB")
     path = [steps[0][0]] + [b for _, b, _, _ in steps]
     along = [0.0]
     for a, b, index, _ in steps:
         along.append(along[-1] + (0.0 if index is None else math.dist(graph.points[a], graph.points[b])))
-    on_path = {node: place for node, place in zip(path, along)}
+    on_path = dict(zip(path, along))
 
-    junction = None
-    for a, b, _, _ in neumann._route(coil, "LC", "LA"):
-        if a in on_path:
-            junction = a
-            break
-    if junction is None or on_path[junction] <= 0 or on_path[junction] >= along[-1]:
+    junction = next((a for a, _, _, _ in neumann._route(coil, "LC", "LA") if a in on_path), None)
+    if junction is None or not 0 < on_path[junction] < along[-1]:
         raise CoilError("the centre tap meets the path from LA to LB at neither half")
 
-    positions, drops = _drops(neumann.trace(coil, "LA", "LB"), linear)
-    if abs(positions[-1] - along[-1]) > 1e-6 * along[-1]:
-        raise CoilError("the traced path and the routed path differ in length")
-    drop = np.interp(along, positions, drops)
-    middle = float(np.interp(on_path[junction], positions, drops))
-    if not (0 < middle < drops[-1]):
-        raise CoilError("the voltage drop along the path is not monotonic")
+    places, drops = _drops(neumann.trace(coil, "LA", "LB"), linear)
+    if abs(places[-1] - along[-1]) > 1e-6 * along[-1]:
+        raise CoilError("the traced and the routed path differ in length")
+    if np.any(np.diff(drops) <= 0):
+        raise CoilError("the drop along the path does not grow at every step")
+    middle, total = float(np.interp(on_path[junction], places, drops)), drops[-1]
     potential = {}
-    for node, value in zip(path, drop):
-        potential[node] = 0.5 * (1 - value / middle) if value <= middle else -0.5 * (value - middle) / (drops[-1] - middle)
+    for node, drop in zip(path, np.interp(along, places, drops)):
+        potential[node] = 0.5 * (1 - drop / middle) if drop <= middle else -0.5 * (drop - middle) / (total - middle)
 
-    # dead ends and the tap carry no current, so they hold the potential where they leave the path
+    # dead ends and the tap carry no current, so they keep the potential where they leave the path
     neighbours = {}
-    for a, b, _, _ in graph.pieces:
-        neighbours.setdefault(a, []).append(b)
-        neighbours.setdefault(b, []).append(a)
-    for a, b, _ in graph.links:
+    for a, b, *_ in [*graph.pieces, *graph.links]:
         neighbours.setdefault(a, []).append(b)
         neighbours.setdefault(b, []).append(a)
     queue = list(path)
@@ -425,8 +392,8 @@ def node_potentials(coil, linear=False):
     return potential
 
 
-def _smooth(count):
-    # next even count whose only prime factors are 2, 3 and 5, for the FFT
+def _fft_size(count):
+    # next even count with no prime factor above 5
     count += count % 2
     while True:
         rest = count
@@ -445,46 +412,42 @@ def tie_ring(ind, distance, width):
 
 
 def coil_grid(ind, reach, step):
+    """Grid over IND and reach um around it, centred on IND so that a symmetric coil stays symmetric."""
     low = np.min([polygon.points.min(axis=0) for polygon in ind], axis=0) - reach
     high = np.max([polygon.points.max(axis=0) for polygon in ind], axis=0) + reach
     centre = (low + high) / 2
-    shape = tuple(_smooth(math.ceil((high[axis] - low[axis]) / step)) for axis in range(2))
-    origin = tuple(centre[axis] - shape[axis] * step / 2 for axis in range(2))
-    return Grid(origin, shape, step)
+    shape = tuple(_fft_size(math.ceil((high[axis] - low[axis]) / step)) for axis in range(2))
+    return Grid(tuple(centre[axis] - shape[axis] * step / 2 for axis in range(2)), shape, step)
 
 
-def coverage(grid, polygons, samples=SAMPLES):
-    """Share of each cell inside the polygons, from samples by samples points in it."""
-    x, y = grid.centres(0), grid.centres(1)
+def coverage(grid, polygons):
+    """Share of each cell inside the polygons, from the polygons cut along the grid lines."""
     cover = np.zeros(grid.shape)
     if not polygons:
         return cover
-    low = np.min([polygon.points.min(axis=0) for polygon in polygons], axis=0) - grid.step
-    high = np.max([polygon.points.max(axis=0) for polygon in polygons], axis=0) + grid.step
-    columns = np.nonzero((x >= low[0]) & (x <= high[0]))[0]
-    rows = np.nonzero((y >= low[1]) & (y <= high[1]))[0]
-    if len(columns) and len(rows):
-        offsets = ((np.arange(samples) + 0.5) / samples - 0.5) * grid.step
-        xs = (x[columns][:, None] + offsets[None, :]).ravel()
-        ys = (y[rows][:, None] + offsets[None, :]).ravel()
-        points = np.stack(np.meshgrid(xs, ys, indexing="ij"), axis=-1).reshape(-1, 2)
-        inside = np.array(gdstk.inside(points, polygons), float)
-        cover[np.ix_(columns, rows)] = inside.reshape(len(columns), samples, len(rows), samples).mean(axis=(1, 3))
-    return cover
+    columns = list(grid.origin[0] + np.arange(1, grid.shape[0]) * grid.step)
+    rows = list(grid.origin[1] + np.arange(1, grid.shape[1]) * grid.step)
+    for i, column in enumerate(gdstk.slice(polygons, columns, "x")):
+        if column:
+            for j, cell in enumerate(gdstk.slice(column, rows, "y")):
+                if cell:
+                    cover[i, j] = sum(piece.area() for piece in cell)
+    return cover / grid.step**2
 
 
 def dither(cover):
     """Whole cells whose area follows the coverage, by Floyd and Steinberg's error diffusion.
 
     A strip at 45 degrees crosses every row of the grid at the same phase, so
-    cells taken by their centres or by a threshold make its width wrong by up
-    to half a cell all along it. Diffusing the error keeps the area right over
-    a few cells, which is all the silicon several um below can see.
+    cells taken by their centres make it too wide or too narrow all along. With
+    the error carried on, the area is right over a few cells, which is all that
+    the silicon several um below can see.
     """
     carried = cover.copy()
     cells = np.zeros(cover.shape, bool)
     count, length = cover.shape
-    for i in np.nonzero(cover.any(axis=1) | np.roll(cover.any(axis=1), 1))[0]:
+    covered = cover.any(axis=1)
+    for i in np.nonzero(covered | np.roll(covered, 1))[0]:
         row = carried[i]
         touched = np.nonzero(row)[0]
         if len(touched) == 0:
@@ -507,7 +470,7 @@ def dither(cover):
 
 
 def cell_potentials(grid, cells, coil, layer, potential):
-    """Potential of each cell from the nearest strip of its layer, taken linearly along the strip."""
+    """Potential of each cell, from the nearest strip of its layer and the place along it."""
     graph = coil.graph
     strips = [(a, b) for a, b, _, piece_layer in graph.pieces if piece_layer == layer]
     if not strips:
@@ -533,6 +496,9 @@ def cell_potentials(grid, cells, coil, layer, potential):
     return values
 
 
+# the solve
+
+
 @dataclass
 class Setup:
     tie_distance: float = TIE_DISTANCE
@@ -546,21 +512,23 @@ class Setup:
 
 
 def panels(drawn, setup):
-    """The grid, the tie plane and the two metal planes with their potentials."""
+    """The grid, and the tie plane and the two metal planes with their potentials."""
     grid = coil_grid(drawn.ind, setup.tie_distance + setup.tie_width + setup.margin, setup.step)
     potential = node_potentials(drawn.coil, setup.linear)
     tie = dither(coverage(grid, tie_ring(drawn.ind, setup.tie_distance, setup.tie_width)))
+    if not tie.any():
+        raise CoilError(f"the tie ring takes no cell at a {setup.step:g} um step")
     planes = [Plane(0.0, tie, np.zeros(int(tie.sum())))]
     for layer in ("TopMetal1", "TopMetal2"):
         cells = dither(coverage(grid, drawn.metals[layer]))
         if not cells.any():
-            raise CoilError(f"no {layer} cell inside IND at a {setup.step:g} um step")
+            raise CoilError(f"no {layer} inside IND takes a cell at a {setup.step:g} um step")
         planes.append(Plane(neumann.HEIGHTS[layer][0], cells, cell_potentials(grid, cells, drawn.coil, layer, potential)))
     return grid, planes
 
 
 def admittances(grid, stack, planes, omega, drives, setup):
-    """Admittance in S for each drive, the sum of v_i I_i over the panels at unit drive."""
+    """Admittance in S for each drive, sum of v_i I_i at unit drive, and the matrix products taken."""
     operator = Operator(grid, stack, planes, omega, setup.aliases)
     results = []
     for drive in drives:
@@ -570,33 +538,36 @@ def admittances(grid, stack, planes, omega, drives, setup):
 
 
 def figures(drawn, frequencies, setup=None, common=False):
-    """Differential (and common-mode) conductance and the capacitance that the silicon adds, at each frequency."""
+    """Differential, and if asked common-mode, conductance in uS and added capacitance in fF at each frequency."""
     setup = setup or Setup()
     if not frequencies or not all(math.isfinite(frequency) and frequency > 0 for frequency in frequencies):
-        raise CoilError("every frequency must be positive")
+        raise CoilError("every frequency must be a positive number")
     grid, planes = panels(drawn, setup)
     stack = Stack(backside=setup.backside)
-    differential = np.concatenate([plane.potential for plane in planes])
-    together = np.concatenate([np.zeros(len(planes[0].potential))] + [np.ones(len(plane.potential)) for plane in planes[1:]])
-    drives = {"diff": differential, "common": together} if common else {"diff": differential}
+    ties = len(planes[0].potential)
+    drives = {"diff": np.concatenate([plane.potential for plane in planes])}
+    if common:
+        drives["common"] = np.concatenate([np.zeros(ties)] + [np.ones(len(plane.potential)) for plane in planes[1:]])
 
-    # the silicon's share is measured against the same box with oxide in its place,
-    # which is lossless, so one solve at any frequency serves them all
+    # The reference box is lossless, so one solve serves every frequency.
     bare = [replace(planes[0], cells=np.zeros(grid.shape, bool), potential=np.zeros(0)), *planes[1:]]
-    reference, applied = admittances(grid, stack.lossless(), bare, 1.0, [drive[len(planes[0].potential) :] for drive in drives.values()], setup)
+    reference, products = admittances(grid, stack.lossless(), bare, 1.0, [drive[ties:] for drive in drives.values()], setup)
     values = {"c_oxide_diff_ff": reference[0].imag * 1e15}
 
     for frequency in frequencies:
         omega = 2 * math.pi * frequency
         silicon, count = admittances(grid, stack, planes, omega, drives.values(), setup)
-        applied += count
+        products += count
         tag = "" if len(frequencies) == 1 else f"_{frequency / 1e9:.2f}ghz"
-        for (name, _), total, bare_value in zip(drives.items(), silicon, reference):
-            values[f"g_{name}{tag}_us"] = total.real * 1e6
-            values[f"c_{name}{tag}_ff"] = (total.imag / omega - bare_value.imag) * 1e15
+        for name, total, oxide in zip(drives, silicon, reference):
+            conductance, added = total.real * 1e6, (total.imag / omega - oxide.imag) * 1e15
+            if not (math.isfinite(conductance) and math.isfinite(added) and conductance > 0):
+                raise CoilError(f"the {name} solve at {frequency / 1e9:g} GHz gave G {conductance:g} uS and C {added:g} fF")
+            values[f"g_{name}{tag}_us"] = conductance
+            values[f"c_{name}{tag}_ff"] = added
     values["grid"] = grid.shape
-    values["cells"] = [int(plane.cells.sum()) for plane in planes]
-    values["products"] = applied
+    values["cells"] = sum(int(plane.cells.sum()) for plane in planes)
+    values["products"] = products
     return values
 
 
@@ -608,32 +579,33 @@ class _Parser(argparse.ArgumentParser):
         raise CoilError(message)
 
 
-def _positive(name, value, allow_zero=False):
-    if not math.isfinite(value) or value < 0 or (value == 0 and not allow_zero):
-        raise CoilError(f"{name} must be a {'non-negative' if allow_zero else 'positive'} number, got {value:g}")
+def _number(name, value, least=0.0, allow_least=False):
+    if not math.isfinite(value) or value < least or (value == least and not allow_least):
+        bound = "at least" if allow_least else "more than"
+        raise CoilError(f"{name} must be {bound} {least:g}, got {value:g}")
     return value
 
 
 def main(argv=None):
-    parser = _Parser(description="Differential substrate conductance and capacitance of a coil GDS")
+    parser = _Parser(description="Differential substrate conductance and added capacitance of a coil GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--frequency", type=float, action="append", help=f"GHz, more than once for several (default {FREQUENCY_GHZ:g})")
+    parser.add_argument("--frequency", type=float, action="append", help=f"GHz, once for each (default {FREQUENCY_GHZ:g})")
     parser.add_argument("--tie-distance", type=float, default=TIE_DISTANCE, help="um from the IND edge to the tie ring")
     parser.add_argument("--tie-width", type=float, default=TIE_WIDTH, help="um")
     parser.add_argument("--margin", type=float, default=MARGIN, help="um of silicon beyond the tie ring")
     parser.add_argument("--step", type=float, default=STEP, help="grid step in um")
     parser.add_argument("--backside", choices=("grounded", "floating"), default="grounded")
     parser.add_argument("--potential", choices=("inductive", "linear"), default="inductive")
-    parser.add_argument("--common", action="store_true", help="also the common mode, every winding at 1 and the tie at 0")
+    parser.add_argument("--common", action="store_true", help="the common mode as well, all metal at 1 V")
     try:
         options = parser.parse_args(argv)
-        frequencies = [_positive("--frequency", value) * 1e9 for value in options.frequency or [FREQUENCY_GHZ]]
+        frequencies = [_number("--frequency", value) * 1e9 for value in options.frequency or [FREQUENCY_GHZ]]
         setup = Setup(
-            tie_distance=_positive("--tie-distance", options.tie_distance, allow_zero=True),
-            tie_width=_positive("--tie-width", options.tie_width),
-            margin=_positive("--margin", options.margin, allow_zero=True),
-            step=_positive("--step", options.step),
+            tie_distance=_number("--tie-distance", options.tie_distance, allow_least=True),
+            tie_width=_number("--tie-width", options.tie_width),
+            margin=_number("--margin", options.margin, allow_least=True),
+            step=_number("--step", options.step),
             backside=options.backside,
             linear=options.potential == "linear",
         )
@@ -642,7 +614,8 @@ def main(argv=None):
         print(f"substrate: {problem}", file=sys.stderr)
         return 1
     lines = [f"{name} = {value:.6g}" for name, value in values.items() if isinstance(value, float)]
-    lines += [f"grid = {values['grid'][0]} {values['grid'][1]}", f"cells = {sum(values['cells'])}", f"products = {values['products']}"]
+    lines += [f"grid_x = {values['grid'][0]}", f"grid_y = {values['grid'][1]}", f"cells = {values['cells']}"]
+    lines.append(f"products = {values['products']}")
     sys.stdout.write("\n".join(lines) + "\n")
     return 0
 

@@ -481,18 +481,61 @@ pub fn quality(sizes: Sizes, tech: &Tech, corner: Corner, frequency: f64) -> f64
         / series(sizes, tech, corner, frequency).total()
 }
 
-/// The shunt part of Figure 4 for the whole coil: Cp across LA and LB, and Cox in
-/// series with Rsub parallel to Csub, to be split over LA, LC and LB.
+/// One shunt branch from a port to B: Cox in series with R parallel to C.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Branch {
+    pub cox: f64,
+    pub r: f64,
+    pub c: f64,
+}
+
+impl Branch {
+    /// Admittance at a frequency, as (conductance, susceptance).
+    pub fn admittance(&self, frequency: f64) -> (f64, f64) {
+        let omega = 2.0 * PI * frequency;
+        // 1 / (1 / (j w Cox) + 1 / (1 / R + j w C))
+        let (g, b) = (1.0 / self.r, omega * self.c);
+        let denominator = g * g + b * b;
+        let (real, imaginary) = (g / denominator, -b / denominator - 1.0 / (omega * self.cox));
+        let magnitude = real * real + imaginary * imaginary;
+        (real / magnitude, -imaginary / magnitude)
+    }
+}
+
+/// The shunt part of Figure 4: Cp across LA and LB, the whole Cox with the
+/// substrate under a disc of the metal's area (Rsub, Csub), and the branches
+/// that LA, LC and LB take of it.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Shunt {
     pub cp: f64,
     pub cox: f64,
     pub rsub: f64,
     pub csub: f64,
+    /// LA and LB each
+    pub end: Branch,
+    pub centre: Branch,
 }
 
-/// Share of the shunt part at LA, LC and LB: half of each half-coil's at each of its ends.
-pub const SHARES: [(&str, f64); 3] = [("LA", 0.25), ("LC", 0.5), ("LB", 0.25)];
+impl Shunt {
+    /// The branches at LA, LC and LB.
+    pub fn branches(&self) -> [(&'static str, Branch); 3] {
+        [("LA", self.end), ("LC", self.centre), ("LB", self.end)]
+    }
+
+    /// Differential conductance and capacitance through the substrate, LA
+    /// against LB with LC and B grounded, Cp left out.
+    pub fn differential(&self, frequency: f64) -> (f64, f64) {
+        let (g, b) = self.end.admittance(frequency);
+        (g / 2.0, b / 2.0 / (2.0 * PI * frequency))
+    }
+}
+
+// The ends' share of the substrate, fitted to the substrate field solve at
+// 3.6 GHz on every test coil: Cox_end = a eps L (w/h)^(4/3) e^(s/h) / (n + 2)
+// R^2 / (R^2 + (b h)^2) over the windings' length L, and the lateral path's
+// time constant c sqrt((w + s) / h) in s. [a, b, c]; python3 verify/fit_substrate.py
+// tests/cases/substrate.csv
+pub const SUBSTRATE: [f64; 3] = [0.5436, 1.5, 88.84e-12];
 
 /// Parallel-plate capacitance of the metal area alone, in F.
 pub fn plate(sizes: Sizes, tech: &Tech) -> f64 {
@@ -572,10 +615,41 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
     // Rsub and Csub: a disc of the metal's area on a half-space of the bulk
     let radius = ((topmetal2 + topmetal1) / PI).sqrt() * 1e-6;
     let resistivity = tech.substrate_ohm_cm * 1e-2;
+    let rsub = resistivity / (4.0 * radius);
+    let csub = 4.0 * SILICON_PERMITTIVITY * EPSILON0 * radius;
+
+    // The ends see only what their windings' opposite-half neighbours leave of
+    // the field in the silicon, through a short lateral path; LC takes the rest.
+    let [a, b, c] = SUBSTRATE;
+    let (h, outer) = (tech.tm2_height_um, sizes.radius());
+    let length: f64 = (0..sizes.turns).map(|k| PERIMETER * sizes.ring_centre(k)).sum();
+    let end_cox = (a
+        * oxide
+        * length
+        * 1e-6
+        * (w / h).powf(4.0 / 3.0)
+        * (s / h).exp()
+        / (n + 2.0)
+        * outer
+        * outer
+        / (outer * outer + (b * h).powi(2)))
+    .min(cox / 4.0);
+    let end_r = c * ((w + s) / h).sqrt() / end_cox;
+    let share = end_cox / cox;
     Shunt {
         cp,
         cox,
-        rsub: resistivity / (4.0 * radius),
-        csub: 4.0 * SILICON_PERMITTIVITY * EPSILON0 * radius,
+        rsub,
+        csub,
+        end: Branch {
+            cox: end_cox,
+            r: end_r,
+            c: SILICON_PERMITTIVITY * EPSILON0 * resistivity / end_r,
+        },
+        centre: Branch {
+            cox: cox * (1.0 - 2.0 * share),
+            r: rsub / (1.0 - 2.0 * share),
+            c: csub * (1.0 - 2.0 * share),
+        },
     }
 }

@@ -3,7 +3,7 @@
 use super::geometry::Drawing;
 use super::model::{
     self, AREA_FACTOR, BAND, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS, CROWDING,
-    EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SHARES, SILICON_PERMITTIVITY, SKIN, Sizes,
+    EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SILICON_PERMITTIVITY, SKIN, SUBSTRATE, Sizes,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
@@ -144,6 +144,13 @@ pub fn inductor3(tech: &Tech) -> String {
 .param rsub = {{{resistivity}/(4*radius)}}
 .param csub = {{{silicon:e}*4*radius}}
 
+* the ends' share: what the opposite-half neighbours leave of the field in the
+* silicon, through a short lateral path; LC takes the rest
+.param coxe = {{min({oxide:e}*1e-6*{sub_a}*{PERIMETER}*centres*pwr(wu/{h2}, 4/3)*exp(su/{h2})/(n + 2)*r*r/(r*r + pwr({sub_b}*{h2}, 2)), cox/4)}}
+.param re = {{{sub_c:e}*sqrt(pitch/{h2})/coxe}}
+.param ce = {{{silicon:e}*{resistivity}/re}}
+.param share = {{coxe/cox}}
+
 * series branch, the halves coupled with their dots at LA and at the centre
 L1 LA 1 {{l1}}
 R1 1 2 {{scale*coil_rsh_tm2*tm2len/wu/2*skin2*crowd}} tc1={tc2}
@@ -158,15 +165,15 @@ R7 c LC {{coil_rsh_tm2*taplen/wu*skin2}} tc1={tc2}
 
 * shunt branch, dropped with shunt=0
 C1 LA LB {{shunt*cp}}
-C2 LA 7 {{shunt*cox*{share_a}}}
-R8 7 B {{rsub/{share_a}}}
-C3 7 B {{shunt*csub*{share_a}}}
-C4 LC 8 {{shunt*cox*{share_c}}}
-R9 8 B {{rsub/{share_c}}}
-C5 8 B {{shunt*csub*{share_c}}}
-C6 LB 9 {{shunt*cox*{share_b}}}
-R10 9 B {{rsub/{share_b}}}
-C7 9 B {{shunt*csub*{share_b}}}
+C2 LA 7 {{shunt*coxe}}
+R8 7 B {{re}}
+C3 7 B {{shunt*ce}}
+C4 LC 8 {{shunt*cox*(1 - 2*share)}}
+R9 8 B {{rsub/(1 - 2*share)}}
+C5 8 B {{shunt*csub*(1 - 2*share)}}
+C6 LB 9 {{shunt*coxe}}
+R10 9 B {{re}}
+C7 9 B {{shunt*ce}}
 .ends inductor3
 ",
         tm1_space = tech.tm1_min_space,
@@ -199,9 +206,9 @@ C7 9 B {{shunt*csub*{share_b}}}
         tc1 = tech.tm1_tc1_per_k,
         crossings = crossings.join("\n"),
         sides = sides.join("\n"),
-        share_a = SHARES[0].1,
-        share_c = SHARES[1].1,
-        share_b = SHARES[2].1,
+        sub_a = SUBSTRATE[0],
+        sub_b = SUBSTRATE[1],
+        sub_c = SUBSTRATE[2],
     )
 }
 
@@ -220,11 +227,11 @@ pub fn extracted(drawing: &Drawing, tech: &Tech, source: &str) -> String {
         format!("{} shunt=0", views::instance(drawing, tech)),
         format!("Cp LA LB {}", value(shunt.cp)),
     ];
-    for (number, (port, share)) in SHARES.iter().enumerate() {
+    for (number, (port, branch)) in shunt.branches().iter().enumerate() {
         let node = format!("sub{}", number + 1);
-        lines.push(format!("Cox{} {port} {node} {}", number + 1, value(shunt.cox * share)));
-        lines.push(format!("Rsub{} {node} B {}", number + 1, value(shunt.rsub / share)));
-        lines.push(format!("Csub{} {node} B {}", number + 1, value(shunt.csub * share)));
+        lines.push(format!("Cox{} {port} {node} {}", number + 1, value(branch.cox)));
+        lines.push(format!("Rsub{} {node} B {}", number + 1, value(branch.r)));
+        lines.push(format!("Csub{} {node} B {}", number + 1, value(branch.c)));
     }
     lines.push(format!(".ends {}", drawing.name));
     lines.join("\n") + "\n"
