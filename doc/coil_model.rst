@@ -363,7 +363,7 @@ current flows between the halves. The common mode moves much more (its C about
 16% on the shipped coil with the tie's distance). Metal thickness, the metal's
 tops, vias and metal outside IND are left out of the solve.
 
-.. csv-table:: Differential substrate conductance and capacitance at 3.6 GHz, the quarter split before the mend and the mended network, against the solve (``cargo test --release --test substrate -- --nocapture`` on the commit that brought the mend, the solve from ``make reference``)
+.. csv-table:: Differential substrate conductance and capacitance at 3.6 GHz, the quarter split before the mend and the mended network, against the solve (``cargo test --release --test substrate -- --nocapture`` on bc760bb, the solve from ``make reference``; before, the quarter split of the same Cox, Rsub and Csub)
    :header: "Coil", "G solve, uS", "G before, uS", "Ratio", "G mended, uS", "Ratio", "C solve, fF", "C before, fF", "Ratio", "C mended, fF", "Ratio"
 
    coil (shipped), 7.985, 28.85, 3.61, 8.200, 1.03, 0.8700, 2.32, 2.67, 0.8543, 0.98
@@ -755,7 +755,7 @@ fresh clone's ``.ci/run`` on 1861991, before the band factor and the path sum,
 it had printed ``l_error_pct = 1.622``, ``rs_error_pct = 1.159`` and
 ``q_error_pct = 4.965``.
 
-.. list-table:: Inductance on c5838af (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
+.. list-table:: Inductance on bc760bb (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1
 
    * - Coil
@@ -818,7 +818,7 @@ it had printed ``l_error_pct = 1.622``, ``rs_error_pct = 1.159`` and
 The filament sum of coil_t3w10r120, 3.050 nH with k = 0.596, is 2.7% above
 the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
 
-.. list-table:: Loss and shunt part at the typical corner on 2930ee0 (``python3 -m verify.model_table`` as above; Magic: ``verify/magic_cap.tcl`` on the whole cell, leads outside IND included; SRF: differential, LC open, B grounded)
+.. list-table:: Loss and shunt part at the typical corner, same run (Rsub and Csub are the totals under the disc; Magic: ``verify/magic_cap.tcl`` on the whole cell, leads outside IND included; SRF: differential, LC open, B grounded)
    :header-rows: 1
 
    * - Coil
@@ -838,7 +838,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 9.41
      - 2433
      - 21.7
-     - 52.2
+     - 56.7
    * - coil_t2w6r50
      - 1.620
      - 11.1
@@ -847,7 +847,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 5.69
      - 3817
      - 13.8
-     - 81.0
+     - 89.9
    * - coil_t2w20r150
      - 1.053
      - 109.0
@@ -856,7 +856,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 23.14
      - 1214
      - 43.4
-     - 23.2
+     - 24.2
    * - coil_t3w10r120
      - 2.641
      - 65.4
@@ -865,7 +865,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 31.33
      - 1569
      - 33.6
-     - 15.4
+     - 16.2
    * - coil_t4w6r100
      - 5.333
      - 43.8
@@ -874,7 +874,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 36.74
      - 1918
      - 27.5
-     - 12.0
+     - 12.5
    * - coil_t5w4r80
      - 9.123
      - 28.6
@@ -883,7 +883,7 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 37.50
      - 2377
      - 22.2
-     - 11.3
+     - 11.7
 
 The self-resonance is the model's only. The filament sum has no capacitance, so
 there is no reference for it beyond a hand calculation. On the shipped coil the

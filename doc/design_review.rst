@@ -474,8 +474,7 @@ Third review
 ------------
 
 A review of the coil model, before the sizing loop reads it, found six cases.
-Cases 1, 3, 4, 5 and 6 are covered as their rows say. The runs are on the coil
-model page.
+Each is covered as its row says, and the runs are on the coil model page.
 
 .. list-table::
    :header-rows: 1
@@ -502,10 +501,17 @@ model page.
        method, and a field solve outside the project put the model's
        differential substrate conductance several times too high on
        tight-pitch coils.
-     - misreads Q
-     - A substrate field solve in ``verify/``, and a mended network held
-       within 30% of it.
-     - See the coil model page, The substrate. Open where that page says so.
+     - misreads a row
+     - A substrate field solve in ``verify/`` (a layered box, the windings at
+       their potentials in differential drive, a tie ring 20 um out, the
+       backside grounded), and the ends of the network given their own
+       branch through the lateral path between opposite halves, with LC
+       taking the rest.
+     - ``differential_substrate_conductance_and_capacitance_hold_within_30_percent_of_the_solve``
+       on all 27 coils (G 0.80 to 1.16, C 0.77 to 1.19 of the solve at
+       3.6 GHz, against 1.1 to 41 and 0.9 to 26 before), and the fault
+       ``quarter_split``. Closed for the differential mode. The common mode
+       is not mended (see the coil model page).
    * - 3
      - The fits were made on widths up to 20 um, while luncoil draws up to
        30 um.
@@ -546,3 +552,11 @@ Found while mending these:
 - On coil_t4w2s20r129p2 (4 turns, 2 um tracks 20 um apart at the smallest
   radius that fits) TopMetal2 inside IND comes within 14.068 um of itself,
   less than the 20 um spacing. It stays in the spacing test as a listed miss.
+  The kit's deck still reads s = 20 um there, and the coil passes DRC and LVS.
+- A 30 um track, which the width bound allowed, fails Slt.c on TopMetal1 and
+  TopMetal2 in the kit's deck, which flags metal exactly as wide as the rule's
+  30.00 um. The bound is now one length step below (29.99 um), the 30 um coil
+  is a refused case, and coil_t2w29p99s2r198 passes DRC.
+- In the common mode the disc's Rsub is 2 to 4 times too high against the
+  substrate solve, so the model's common-mode substrate C is 0.28 to 0.71 of
+  the solve's. It is open, and the core's benches run differentially.

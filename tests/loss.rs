@@ -5,7 +5,7 @@ mod common;
 use std::f64::consts::PI;
 use std::process::Command;
 
-use common::{NO_CARD, card_value, coils, instance, ngspice, printed, root, sg13g2};
+use common::{NO_CARD, card_value, coils, instance, ngspice, number, printed, root, sg13g2, sizes, table};
 use luncoil::coil::model::{self, Corner, Sizes};
 use luncoil::coil::{spice, views};
 
@@ -23,24 +23,6 @@ struct Solve {
     inductance: f64,
 }
 
-fn table(name: &str, header: &str) -> Vec<Vec<String>> {
-    let text = std::fs::read_to_string(root().join("tests/cases").join(name)).unwrap();
-    let mut lines = text.lines().filter(|line| !line.starts_with('#'));
-    assert_eq!(lines.next(), Some(header));
-    let columns = header.split(',').count();
-    lines
-        .map(|line| {
-            let fields: Vec<String> = line.split(',').map(str::to_string).collect();
-            assert_eq!(fields.len(), columns, "{line}");
-            fields
-        })
-        .collect()
-}
-
-fn number(field: &str) -> f64 {
-    field.parse().unwrap_or_else(|_| panic!("not a number: {field}"))
-}
-
 fn solves() -> Vec<Solve> {
     table(
         "filament_impedance.csv",
@@ -49,12 +31,7 @@ fn solves() -> Vec<Solve> {
     .iter()
     .map(|fields| Solve {
         coil: fields[0].clone(),
-        sizes: Sizes {
-            width: number(&fields[1]),
-            spacing: number(&fields[2]),
-            inner: number(&fields[3]),
-            turns: number(&fields[4]) as u32,
-        },
+        sizes: sizes(fields),
         frequency: number(&fields[5]) * 1e9,
         resistance: number(&fields[6]),
         inductance: number(&fields[7]) * 1e-9,

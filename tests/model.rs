@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{NO_CARD, area, card_value, coils, instance, ngspice, on, printed, root, sg13g2};
+use common::{NO_CARD, area, card_value, coils, instance, ngspice, number, on, printed, root, sg13g2, sizes, table};
 use luncoil::coil::model::{self, EPSILON0, Sizes};
 use luncoil::coil::spice;
 
@@ -219,25 +219,13 @@ struct Sum {
 }
 
 fn filament_sums() -> Vec<Sum> {
-    let text = std::fs::read_to_string(root().join("tests/cases/filament_sums.csv")).unwrap();
-    let mut lines = text.lines().filter(|line| !line.starts_with('#'));
-    assert_eq!(lines.next(), Some("coil,w_um,s_um,d_um,nr_r,l_total_nh,l1_nh,l2_nh,k"));
-    lines
-        .map(|line| {
-            let fields: Vec<&str> = line.split(',').collect();
-            assert_eq!(fields.len(), 9, "{line}");
-            let number = |index: usize| -> f64 { fields[index].parse().unwrap_or_else(|_| panic!("{line}")) };
-            Sum {
-                coil: fields[0].to_string(),
-                sizes: Sizes {
-                    width: number(1),
-                    spacing: number(2),
-                    inner: number(3),
-                    turns: number(4) as u32,
-                },
-                total: number(5) * 1e-9,
-                coupling: number(8),
-            }
+    table("filament_sums.csv", "coil,w_um,s_um,d_um,nr_r,l_total_nh,l1_nh,l2_nh,k")
+        .iter()
+        .map(|fields| Sum {
+            coil: fields[0].clone(),
+            sizes: sizes(fields),
+            total: number(&fields[5]) * 1e-9,
+            coupling: number(&fields[8]),
         })
         .collect()
 }

@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{coils, root, sg13g2};
+use common::{coils, number, sg13g2, sizes, table};
 use luncoil::coil::model::{self, Sizes};
 
 struct Solve {
@@ -14,26 +14,14 @@ struct Solve {
 }
 
 fn solves() -> Vec<Solve> {
-    let text = std::fs::read_to_string(root().join("tests/cases/substrate.csv")).unwrap();
-    let mut lines = text.lines().filter(|line| !line.starts_with('#'));
-    assert_eq!(lines.next(), Some("coil,w_um,s_um,d_um,nr_r,f_ghz,g_diff_us,c_diff_ff"));
-    lines
-        .map(|line| {
-            let fields: Vec<&str> = line.split(',').collect();
-            assert_eq!(fields.len(), 8, "{line}");
-            let number = |index: usize| -> f64 { fields[index].parse().unwrap_or_else(|_| panic!("{line}")) };
-            Solve {
-                coil: fields[0].to_string(),
-                sizes: Sizes {
-                    width: number(1),
-                    spacing: number(2),
-                    inner: number(3),
-                    turns: number(4) as u32,
-                },
-                frequency: number(5) * 1e9,
-                conductance: number(6) * 1e-6,
-                capacitance: number(7) * 1e-15,
-            }
+    table("substrate.csv", "coil,w_um,s_um,d_um,nr_r,f_ghz,g_diff_us,c_diff_ff")
+        .iter()
+        .map(|fields| Solve {
+            coil: fields[0].clone(),
+            sizes: sizes(fields),
+            frequency: number(&fields[5]) * 1e9,
+            conductance: number(&fields[6]) * 1e-6,
+            capacitance: number(&fields[7]) * 1e-15,
         })
         .collect()
 }

@@ -43,6 +43,18 @@ def sizes(luncoil, description):
         raise CoilError(f"luncoil sizes {description} printed no {missing}") from None
 
 
+def coil_jobs(luncoil, folder, descriptions):
+    """(name, GDS path, sizes) of each description, its GDS drawn in the folder."""
+    jobs = []
+    for description in descriptions:
+        name = Path(description).stem
+        gds = Path(folder) / f"{name}.gds"
+        if not gds.is_file():
+            raise CoilError(f"{gds} is missing")
+        jobs.append((name, str(gds), sizes(luncoil, description)))
+    return jobs
+
+
 def coil_rows(job):
     name, gds, size = job
     coil = neumann.read_coil(gds)
@@ -77,13 +89,7 @@ def main(argv=None):
     parser.add_argument("descriptions", nargs="+")
     options = parser.parse_args(argv)
     try:
-        jobs = []
-        for description in options.descriptions:
-            name = Path(description).stem
-            gds = Path(options.gds) / f"{name}.gds"
-            if not gds.is_file():
-                raise CoilError(f"{gds} is missing")
-            jobs.append((name, str(gds), sizes(options.luncoil, description)))
+        jobs = coil_jobs(options.luncoil, options.gds, options.descriptions)
         bars = [(layer, width) for layer in impedance.SHEETS for width in BAR_WIDTHS]
         with multiprocessing.Pool(max(1, options.jobs)) as pool:
             coils = pool.map(coil_rows, jobs, chunksize=1)

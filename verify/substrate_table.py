@@ -10,7 +10,7 @@ from pathlib import Path
 # substrate sets one BLAS thread for each worker before numpy loads
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import substrate  # noqa: E402
-from loss_tables import sizes  # noqa: E402
+from loss_tables import coil_jobs  # noqa: E402
 from neumann import CoilError  # noqa: E402
 
 FREQUENCIES = (3.15e9, 3.6e9, 4.05e9)
@@ -37,13 +37,7 @@ def main(argv=None):
     parser.add_argument("descriptions", nargs="+")
     options = parser.parse_args(argv)
     try:
-        jobs = []
-        for description in options.descriptions:
-            name = Path(description).stem
-            gds = Path(options.gds) / f"{name}.gds"
-            if not gds.is_file():
-                raise CoilError(f"{gds} is missing")
-            jobs.append((name, str(gds), sizes(options.luncoil, description)))
+        jobs = coil_jobs(options.luncoil, options.gds, options.descriptions)
         with multiprocessing.Pool(max(1, options.jobs)) as pool:
             tables = pool.map(coil_rows, jobs, chunksize=1)
     except (CoilError, OSError) as problem:

@@ -17,6 +17,7 @@ ROOT = HERE.parent
 SCRIPT = HERE / "impedance.py"
 sys.path.insert(0, str(HERE))
 
+import drawing  # noqa: E402
 import impedance  # noqa: E402
 import neumann  # noqa: E402
 
@@ -120,19 +121,7 @@ class Drawn(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        subprocess.run(["cargo", "build", "--release", "--locked"], cwd=ROOT, check=True, capture_output=True)
-
-        # luncoil writes any view we don't name below its working folder
-        folders = []
-        for kind in ("gds", "lef", "cells"):
-            folders += [f"--{kind}", kind]
-        subprocess.run(
-            [str(ROOT / "target/release/luncoil"), "draw", str(ROOT / "designs/coil.toml"), *folders],
-            cwd=cls.folder.name,
-            check=True,
-            capture_output=True,
-        )
-        cls.gds = Path(cls.folder.name) / "gds" / "coil.gds"
+        cls.gds = drawing.draw("designs/coil.toml", cls.folder.name)
         cls.coil = neumann.read_coil(cls.gds)
 
         # default grid, LA to LB

@@ -14,6 +14,7 @@ ROOT = HERE.parent
 SCRIPT = HERE / "neumann.py"
 sys.path.insert(0, str(HERE))
 
+import drawing  # noqa: E402
 import neumann  # noqa: E402
 
 MU0 = 4e-7 * math.pi
@@ -218,22 +219,9 @@ class Drawn(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        subprocess.run(["cargo", "build", "--release", "--locked"], cwd=ROOT, check=True, capture_output=True)
         cls.gds = {}
         for description in ("designs/coil.toml", "tests/cases/coils/coil_t3w10r120.toml"):
-            # luncoil writes any view we don't name below its working folder,
-            # so it runs in the temporary one
-            folders = []
-            for kind in ("gds", "lef", "cells"):
-                folders += [f"--{kind}", kind]
-            subprocess.run(
-                [str(ROOT / "target/release/luncoil"), "draw", str(ROOT / description), *folders],
-                cwd=cls.folder.name,
-                check=True,
-                capture_output=True,
-            )
-            name = Path(description).stem
-            cls.gds[name] = Path(cls.folder.name) / "gds" / f"{name}.gds"
+            cls.gds[Path(description).stem] = drawing.draw(description, cls.folder.name)
         cls.values = {}
         for name, path in cls.gds.items():
             cls.values[name] = neumann.coil_inductances(neumann.read_coil(path))

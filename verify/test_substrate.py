@@ -17,6 +17,7 @@ SCRIPT = HERE / "substrate.py"
 TABLE = ROOT / "tests/cases/substrate.csv"
 sys.path.insert(0, str(HERE))
 
+import drawing  # noqa: E402
 import substrate  # noqa: E402
 import substrate_table  # noqa: E402
 from neumann import CoilError  # noqa: E402
@@ -246,13 +247,7 @@ class Shipped(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        subprocess.run(["cargo", "build", "--release", "--locked"], cwd=ROOT, check=True, capture_output=True)
-        folders = []
-        for kind in ("gds", "lef", "cells"):
-            folders += [f"--{kind}", kind]
-        luncoil = str(ROOT / "target/release/luncoil")
-        subprocess.run([luncoil, "draw", str(ROOT / "designs/coil.toml"), *folders], cwd=cls.folder.name, check=True, capture_output=True)
-        cls.drawn = substrate.read_drawn(Path(cls.folder.name) / "gds" / "coil.gds")
+        cls.drawn = substrate.read_drawn(drawing.draw("designs/coil.toml", cls.folder.name))
 
     @classmethod
     def tearDownClass(cls):

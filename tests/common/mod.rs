@@ -128,3 +128,33 @@ pub fn area(points: &[(i64, i64)]) -> f64 {
         .sum();
     twice.abs() as f64 / 2.0
 }
+
+/// The rows of a table of ours in tests/cases, after its comment lines and the header it must have.
+pub fn table(name: &str, header: &str) -> Vec<Vec<String>> {
+    let text = std::fs::read_to_string(root().join("tests/cases").join(name)).unwrap();
+    let mut lines = text.lines().filter(|line| !line.starts_with('#'));
+    assert_eq!(lines.next(), Some(header), "{name}");
+    let columns = header.split(',').count();
+    lines
+        .map(|line| {
+            let fields: Vec<String> = line.split(',').map(str::to_string).collect();
+            assert_eq!(fields.len(), columns, "{line}");
+            fields
+        })
+        .collect()
+}
+
+/// A number of such a table.
+pub fn number(field: &str) -> f64 {
+    field.parse().unwrap_or_else(|_| panic!("not a number: {field}"))
+}
+
+/// The sizes in columns 1 to 4 of such a table (w_um, s_um, d_um, nr_r).
+pub fn sizes(fields: &[String]) -> Sizes {
+    Sizes {
+        width: number(&fields[1]),
+        spacing: number(&fields[2]),
+        inner: number(&fields[3]),
+        turns: number(&fields[4]) as u32,
+    }
+}
