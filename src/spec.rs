@@ -301,14 +301,12 @@ lead = 20.0
     #[test]
     fn values_at_the_bounds_pass() {
         assert!(parse(&GOOD.replace("spacing = 2.0", "spacing = 2.00")).is_ok());
-        assert!(
-            parse(
-                &GOOD
-                    .replace("turns = 2", "turns = 5")
-                    .replace("radius = 75.0", "radius = 198.0")
-            )
-            .is_ok()
-        );
+        assert!(parse(
+            &GOOD
+                .replace("turns = 2", "turns = 5")
+                .replace("radius = 75.0", "radius = 198.0")
+        )
+        .is_ok());
     }
 
     #[test]

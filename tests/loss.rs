@@ -5,7 +5,7 @@ mod common;
 use std::f64::consts::PI;
 use std::process::Command;
 
-use common::{NO_CARD, card_value, coils, instance, ngspice, number, printed, root, sg13g2, sizes, table};
+use common::{card_value, coils, instance, ngspice, number, printed, root, sg13g2, sizes, table, NO_CARD};
 use luncoil::coil::model::{self, Corner, Sizes};
 use luncoil::coil::{spice, views};
 
@@ -87,15 +87,26 @@ fn series_resistance_holds_within_10_percent_of_every_solve_in_the_band() {
             solve.resistance
         );
         if solve.coil != "coil" {
-            worst_rs = if rs_error.abs() > worst_rs.abs() { rs_error } else { worst_rs };
-            worst_q = if q_error.abs() > worst_q.abs() { q_error } else { worst_q };
+            worst_rs = if rs_error.abs() > worst_rs.abs() {
+                rs_error
+            } else {
+                worst_rs
+            };
+            worst_q = if q_error.abs() > worst_q.abs() {
+                q_error
+            } else {
+                worst_q
+            };
         }
         if rs_error.abs() > 10.0 && !misses.contains(&solve.coil) {
             misses.push(solve.coil);
         }
     }
     println!("worst over the test coils: Rs {worst_rs:+.2} %, Q {worst_q:+.2} %");
-    let unlisted: Vec<&String> = misses.iter().filter(|coil| !LISTED_MISSES.contains(&coil.as_str())).collect();
+    let unlisted: Vec<&String> = misses
+        .iter()
+        .filter(|coil| !LISTED_MISSES.contains(&coil.as_str()))
+        .collect();
     assert!(unlisted.is_empty(), "Rs outside 10 % of the solve: {unlisted:?}");
 }
 
@@ -134,9 +145,16 @@ fn skin_factor_holds_to_every_bar_solve() {
     assert!(rows.len() > 100);
     let mut worst = 0.0f64;
     for fields in rows {
-        let (width, thickness, sheet, frequency) =
-            (number(&fields[1]), number(&fields[2]), number(&fields[3]), number(&fields[4]) * 1e9);
-        let error = percent(model::skin_factor(width, thickness, sheet, frequency), number(&fields[5]));
+        let (width, thickness, sheet, frequency) = (
+            number(&fields[1]),
+            number(&fields[2]),
+            number(&fields[3]),
+            number(&fields[4]) * 1e9,
+        );
+        let error = percent(
+            model::skin_factor(width, thickness, sheet, frequency),
+            number(&fields[5]),
+        );
         worst = worst.max(error.abs());
         assert!(error.abs() < 4.0, "{fields:?}: {error:+.2} %");
     }
@@ -171,7 +189,11 @@ fn crowding_onset_matches_the_hand_figures() {
     };
     let wide = model::critical_frequency(sizes(20.0), 0.011);
     let narrow = model::critical_frequency(sizes(5.0), 0.011);
-    println!("crowding onset {:.3} GHz at 20 um, {:.3} GHz at 5 um", wide / 1e9, narrow / 1e9);
+    println!(
+        "crowding onset {:.3} GHz at 20 um, {:.3} GHz at 5 um",
+        wide / 1e9,
+        narrow / 1e9
+    );
     assert!((wide / 1e9 - 0.2375).abs() < 0.002, "{wide}");
     assert!((narrow / 1e9 - 1.209).abs() < 0.005, "{narrow}");
 }
@@ -188,7 +210,15 @@ fn crowding_is_nil_for_one_turn_and_grows_with_turns_and_width() {
     let two = model::crowding(Sizes { turns: 2, ..sizes }, 0.011, 3.6e9);
     let four = model::crowding(Sizes { turns: 4, ..sizes }, 0.011, 3.6e9);
     assert!(two > 0.0 && four > two, "{two} {four}");
-    let narrow = model::crowding(Sizes { width: 4.0, turns: 2, ..sizes }, 0.011, 3.6e9);
+    let narrow = model::crowding(
+        Sizes {
+            width: 4.0,
+            turns: 2,
+            ..sizes
+        },
+        0.011,
+        3.6e9,
+    );
     assert!(narrow < two, "{narrow} {two}");
     assert!(model::crowding(Sizes { turns: 2, ..sizes }, 0.011, 1e3) < 1e-9);
 }
@@ -224,7 +254,10 @@ fn temperature_scales_the_sheets_by_tc1() {
     let (topmetal2, topmetal1) = hot.sheets(tech);
     assert!((topmetal2 - 0.0145 * (1.0 + 0.0038 * 98.0)).abs() < 1e-12);
     assert!((topmetal1 - 0.021 * (1.0 + 0.0037 * 98.0)).abs() < 1e-12);
-    let cold = Corner { temperature: -40.0, ..hot };
+    let cold = Corner {
+        temperature: -40.0,
+        ..hot
+    };
     assert!(cold.sheets(tech).0 < 0.0145 && topmetal2 > 0.0145);
 }
 
@@ -374,7 +407,11 @@ fn solved_at(name: &str, drawing: &luncoil::coil::geometry::Drawing, topmetal2: 
         .expect("build/venv must exist: make python-packages");
     std::fs::remove_dir_all(&folder).unwrap();
     let said = String::from_utf8_lossy(&output.stdout).to_string();
-    assert!(output.status.success(), "{said}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(
+        output.status.success(),
+        "{said}{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     (printed(&said, "r_3.60ghz_ohm"), printed(&said, "l_3.60ghz_nh") * 1e-9)
 }
 
@@ -386,14 +423,19 @@ fn model_follows_the_solve_to_the_slow_hot_and_fast_cold_corners() {
     let drawn = coils();
     let corners = locked_corners();
     for name in ["slow_hot", "fast_cold"] {
-        let locked = corners.iter().find(|locked| locked.name == name).unwrap_or_else(|| panic!("no corner {name}"));
+        let locked = corners
+            .iter()
+            .find(|locked| locked.name == name)
+            .unwrap_or_else(|| panic!("no corner {name}"));
         let (topmetal2, topmetal1) = locked.corner.sheets(tech);
         for coil_name in ["coil", "coil_t2w20r150"] {
             let (_, _, drawing) = drawn.iter().find(|(_, coil, _)| coil.name == coil_name).unwrap();
             let (solved, _) = solved_at(&format!("{name}-{coil_name}"), drawing, topmetal2, topmetal1);
             let rs = model::series(Sizes::from(drawing.deck), tech, locked.corner, 3.6e9).total();
             let error = percent(rs, solved);
-            println!("{name:10} {coil_name:16} Rs {rs:.4} ohm by the model, {solved:.4} ohm by the solve, {error:+.2} %");
+            println!(
+                "{name:10} {coil_name:16} Rs {rs:.4} ohm by the model, {solved:.4} ohm by the solve, {error:+.2} %"
+            );
             assert!(error.abs() < 10.0, "{name} {coil_name}: {error:+.2} %");
         }
     }

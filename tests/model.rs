@@ -2,8 +2,8 @@
 
 mod common;
 
-use common::{NO_CARD, area, card_value, coils, instance, ngspice, number, on, printed, root, sg13g2, sizes, table};
-use luncoil::coil::model::{self, EPSILON0, Sizes};
+use common::{area, card_value, coils, instance, ngspice, number, on, printed, root, sg13g2, sizes, table, NO_CARD};
+use luncoil::coil::model::{self, Sizes, EPSILON0};
 use luncoil::coil::spice;
 
 fn model_file(name: &str) -> std::path::PathBuf {
@@ -380,7 +380,12 @@ fn mutual_of_parallel_filaments_against_the_textbook_formula() {
     let second = segment(0.0, d, l, d);
     close("parallel", model::mutual(first, second, 0.1), hand, 1e-9);
     close("parallel, other order", model::mutual(second, first, 0.1), hand, 1e-9);
-    close("antiparallel", model::mutual(first, segment(l, d, 0.0, d), 0.1), -hand, 1e-9);
+    close(
+        "antiparallel",
+        model::mutual(first, segment(l, d, 0.0, d), 0.1),
+        -hand,
+        1e-9,
+    );
     assert_eq!(model::mutual(first, segment(50.0, 5.0, 50.0, 60.0), 0.1), 0.0);
 }
 

@@ -89,11 +89,6 @@ impl Sizes {
     pub fn ring_centre(&self, k: u32) -> f64 {
         self.radius() - k as f64 * (self.width + self.spacing) - self.width / 2.0
     }
-
-    pub fn fill(&self) -> f64 {
-        let outer = 2.0 * self.radius();
-        (outer - self.inner) / (outer + self.inner)
-    }
 }
 
 /// A straight piece of the centre line of the current path, in um, with the
@@ -233,7 +228,11 @@ pub fn mutual(first: Segment, second: Segment, nearest: f64) -> f64 {
     let r4 = distance(mu, nu + m);
     let small = 1e-9 * (l + m);
     let term = |weight: f64, length: f64, sum: f64| {
-        if weight.abs() < small { 0.0 } else { weight * (length / sum).atanh() }
+        if weight.abs() < small {
+            0.0
+        } else {
+            weight * (length / sum).atanh()
+        }
     };
     scale
         * 2.0
@@ -267,7 +266,12 @@ pub fn path_sum(sizes: Sizes, tech: &Tech) -> f64 {
 pub fn correction_terms(sizes: Sizes) -> [f64; 4] {
     let (w, s) = (sizes.width, sizes.spacing);
     let apothems: f64 = (0..sizes.turns).map(|k| sizes.ring_centre(k)).sum();
-    [1.0, (w / (w + s)).powi(2), 1.0 / sizes.radius(), w * sizes.n() / apothems]
+    [
+        1.0,
+        (w / (w + s)).powi(2),
+        1.0 / sizes.radius(),
+        w * sizes.n() / apothems,
+    ]
 }
 
 pub fn correction(sizes: Sizes) -> f64 {
@@ -623,15 +627,7 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
     let [a, b, c] = SUBSTRATE;
     let (h, outer) = (tech.tm2_height_um, sizes.radius());
     let length: f64 = (0..sizes.turns).map(|k| PERIMETER * sizes.ring_centre(k)).sum();
-    let end_cox = (a
-        * oxide
-        * length
-        * 1e-6
-        * (w / h).powf(4.0 / 3.0)
-        * (s / h).exp()
-        / (n + 2.0)
-        * outer
-        * outer
+    let end_cox = (a * oxide * length * 1e-6 * (w / h).powf(4.0 / 3.0) * (s / h).exp() / (n + 2.0) * outer * outer
         / (outer * outer + (b * h).powi(2)))
     .min(cox / 4.0);
     let end_r = c * ((w + s) / h).sqrt() / end_cox;

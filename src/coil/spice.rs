@@ -2,8 +2,8 @@
 
 use super::geometry::Drawing;
 use super::model::{
-    self, AREA_FACTOR, BAND, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS, CROWDING,
-    EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SILICON_PERMITTIVITY, SKIN, SUBSTRATE, Sizes,
+    self, Sizes, AREA_FACTOR, BAND, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
+    CROWDING, EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SILICON_PERMITTIVITY, SKIN, SUBSTRATE,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
@@ -14,7 +14,14 @@ pub const MODEL_GENERATOR: &str = "luncoil model";
 /// sheet resistances and frequency, as SPICE expressions. The band factor takes
 /// TopMetal2 at 27 C, because ngspice drops an inductor whose value reaches
 /// temper through a .param.
-fn loss_factors(tech: &Tech, suffix: &str, topmetal2: &str, topmetal1: &str, frequency: &str, band_sheet: &str) -> String {
+fn loss_factors(
+    tech: &Tech,
+    suffix: &str,
+    topmetal2: &str,
+    topmetal1: &str,
+    frequency: &str,
+    band_sheet: &str,
+) -> String {
     let [c1, c2, c3, c4] = SKIN;
     let [a, b, c, e] = CROWDING;
     let [ba, bb, bc, be, bg] = BAND;
