@@ -312,7 +312,7 @@ grounded backside's image term (0.993 of it), the cosine transforms against the
 dense matrix, and that a missing, garbled or markless GDS, a bad option or a
 solve cut short fails.
 
-.. list-table:: Grid of the substrate solve on the shipped coil at 3.6 GHz (``python3 verify/substrate.py build/gds/coil.gds --step N``)
+.. list-table:: Grid of the substrate solve on the shipped coil at 3.6 GHz (``python3 verify/substrate.py build/gds/coil.gds --step N``, the solve as committed in bc760bb)
    :header-rows: 1
 
    * - Step, um
@@ -334,7 +334,7 @@ solve cut short fails.
 The default grid is 1.2% below the finest on the shipped coil, and on the 2 um
 coils halving the step moves G by up to 3.5%.
 
-.. list-table:: Assumptions of the solve, change of G and C against a tie 20 um out and a grounded backside, at 3.6 GHz
+.. list-table:: Assumptions of the solve, change of G and C against a tie 20 um out and a grounded backside, at 3.6 GHz (``python3 verify/substrate.py`` with ``--tie-distance``, ``--backside`` and ``--potential``, the solve as committed in bc760bb)
    :header-rows: 1
 
    * - Assumption
