@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use luncoil::coil::{self, model, views};
+use luncoil::sizing::{anneal, cost, description, devices, report};
 use luncoil::{spec, tech};
 
 #[derive(Parser)]
@@ -50,10 +51,41 @@ enum Command {
     },
     /// Compare the coil's sizes with a netlist that the kit's LVS deck extracted from its GDS
     DeckCheck { description: PathBuf, netlist: PathBuf },
+    /// Size the coil and core of a VCO description on the first-order model
+    Size {
+        description: PathBuf,
+        /// the sized description; by default beside the description as NAME.sized.toml
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// parallel workers; the result does not depend on them
+        #[arg(long)]
+        workers: Option<usize>,
+        /// evaluations in all, in place of the description's
+        #[arg(long)]
+        evaluations: Option<usize>,
+    },
+    /// Print the first-order predictions of a sized description
+    Predict { description: PathBuf },
+    /// Print the terms of equations 1 to 6 for each line of a CSV of inputs
+    Equations { points: PathBuf },
+}
+
+/// The coil of a coil description, or of a sized VCO description.
+fn coil_of(path: &Path) -> Result<spec::CoilDescription, String> {
+    let text =
+        std::fs::read_to_string(path).map_err(|problem| format!("file: cannot read {}: {problem}", path.display()))?;
+    if !description::is_vco(&text) {
+        return spec::parse(&text).map_err(|problem| problem.to_string());
+    }
+    let vco = description::parse(&text).map_err(|problem| problem.to_string())?;
+    match (&vco.sized, &vco.coil_name) {
+        (Some(values), Some(name)) => Ok(vco.coil(values, name)),
+        _ => Err("coil: missing table; size the description first (luncoil size)".to_string()),
+    }
 }
 
 fn drawn(description: &Path) -> Result<(&'static tech::Tech, coil::Drawing), String> {
-    let coil = spec::read(description).map_err(|problem| problem.to_string())?;
+    let coil = coil_of(description)?;
     let tech = tech::lookup(&coil.kit).expect("kit checked when read");
     let drawing = coil::draw(&coil, tech).map_err(|problem| problem.to_string())?;
     Ok((tech, drawing))
@@ -167,6 +199,127 @@ fn deck_check(description: &Path, netlist: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn size(path: &Path, out: Option<&Path>, workers: Option<usize>, evaluations: Option<usize>) -> Result<(), String> {
+    let original =
+        std::fs::read_to_string(path).map_err(|problem| format!("file: cannot read {}: {problem}", path.display()))?;
+    let vco = description::parse(&original).map_err(|problem| problem.to_string())?;
+    let tables = devices::committed()?;
+    let context = cost::Context::new(&vco, &tables)?;
+    let stem = path
+        .file_stem()
+        .and_then(|stem| stem.to_str())
+        .unwrap_or("vco")
+        .trim_end_matches(".sized");
+    let out = out
+        .map(Path::to_path_buf)
+        .unwrap_or_else(|| path.with_file_name(format!("{stem}.sized.toml")));
+
+    let mut schedule = vco.schedule.clone();
+    if let Some(count) = evaluations {
+        schedule.evaluations = count;
+    }
+    let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |count| count.get()));
+    let progress = std::io::IsTerminal::is_terminal(&std::io::stderr());
+    let started = std::time::Instant::now();
+    let outcome = anneal::anneal(&vco.variables, &vco.start, &schedule, workers, progress, |values| {
+        cost::cost(&context, values)
+    })?;
+    let seconds = started.elapsed().as_secs_f64();
+
+    let prediction = cost::predict(&context, &outcome.best).ok_or("the best candidate can't be built")?;
+    let command = if evaluations.is_some() {
+        format!("luncoil size {} --evaluations {}", path.display(), schedule.evaluations)
+    } else {
+        format!("luncoil size {}", path.display())
+    };
+    let coil_name = format!("coil_{stem}");
+    let text = description::sized_text(&vco, &original, &command, &outcome.best, &coil_name);
+    description::parse(&text).map_err(|problem| format!("the sized description does not read back: {problem}"))?;
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder).map_err(|problem| format!("{}: {problem}", folder.display()))?;
+    }
+    std::fs::write(&out, &text).map_err(|problem| format!("{}: {problem}", out.display()))?;
+
+    println!("{}", report::rows(&prediction));
+    println!("{}", report::bands(&prediction, &vco));
+    println!(
+        "{} evaluations ({} accepted, {} re-annealings) in {seconds:.1} s on {workers} workers, {:.0} a second",
+        outcome.evaluations,
+        outcome.accepted,
+        outcome.reanneals,
+        outcome.evaluations as f64 / seconds
+    );
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn predict(path: &Path) -> Result<(), String> {
+    let vco = description::read(path).map_err(|problem| problem.to_string())?;
+    let values = vco
+        .sized
+        .clone()
+        .ok_or("coil: missing table; size the description first (luncoil size)")?;
+    let tables = devices::committed()?;
+    let context = cost::Context::new(&vco, &tables)?;
+    let prediction = cost::predict(&context, &values).ok_or("the sized design can't be built")?;
+    println!("{}", report::rows(&prediction));
+    println!("{}", report::bands(&prediction, &vco));
+    Ok(())
+}
+
+// inputs of the equations, in this order
+const EQUATION_INPUTS: &str =
+    "rs,r_diodes,r_gate,safety,frequency,inductance,vdd,coupling,celsius,noise_factor,offset,swing,c_diode";
+
+fn equations(points: &Path) -> Result<(), String> {
+    let text = std::fs::read_to_string(points).map_err(|problem| format!("{}: {problem}", points.display()))?;
+    let mut lines = text.lines();
+    if lines.next() != Some(EQUATION_INPUTS) {
+        return Err(format!("{}: the header must be {EQUATION_INPUTS}", points.display()));
+    }
+    println!("r_eff,g_m,bias,power,phase_noise,tuning");
+    let mut count = 0;
+    for (index, line) in lines.enumerate() {
+        let values: Vec<f64> = line
+            .split(',')
+            .map(|field| field.trim().parse::<f64>().ok().filter(|value| value.is_finite()))
+            .collect::<Option<Vec<f64>>>()
+            .filter(|values| values.len() == 13)
+            .ok_or_else(|| format!("{} line {}: not 13 numbers", points.display(), index + 2))?;
+        let [
+            rs,
+            r_diodes,
+            r_gate,
+            safety,
+            frequency,
+            inductance,
+            vdd,
+            coupling,
+            celsius,
+            noise_factor,
+            offset,
+            swing,
+            c_diode,
+        ] = values[..]
+        else {
+            unreachable!()
+        };
+        let omega = 2.0 * std::f64::consts::PI * frequency;
+        let r_eff = cost::effective_resistance(rs, r_diodes, r_gate);
+        let g_m = cost::transconductance(safety, r_eff, omega, inductance);
+        let bias = cost::pair_current(g_m, coupling, cost::thermal_voltage(celsius));
+        let power = cost::power(vdd, bias);
+        let noise = cost::phase_noise(celsius + 273.15, r_eff, noise_factor, frequency, offset, swing);
+        let tuning = cost::tuning(c_diode, omega, inductance);
+        println!("{r_eff:e},{g_m:e},{bias:e},{power:e},{noise:e},{tuning:e}");
+        count += 1;
+    }
+    if count == 0 {
+        return Err(format!("{}: no points", points.display()));
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
@@ -181,6 +334,14 @@ fn main() -> ExitCode {
         Command::Values { description } => values(description),
         Command::Model { out } => write_model(out),
         Command::DeckCheck { description, netlist } => deck_check(description, netlist),
+        Command::Size {
+            description,
+            out,
+            workers,
+            evaluations,
+        } => size(description, out.as_deref(), *workers, *evaluations),
+        Command::Predict { description } => predict(description),
+        Command::Equations { points } => equations(points),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -147,15 +147,7 @@ pub fn parse(text: &str) -> Result<CoilDescription, DescriptionError> {
     };
 
     let name = string(&root, "coil", "name")?;
-    if name.is_empty()
-        || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
-        || name.starts_with(|c: char| c.is_ascii_digit())
-    {
-        return Err(error(
-            "coil.name",
-            format!("'{name}' is not a cell name (letters, digits and _, not starting with a digit)"),
-        ));
-    }
+    check_name(&name)?;
 
     let turns_value = root["coil"]["turns"].clone();
     let Value::Integer(turns) = turns_value else {
@@ -173,6 +165,25 @@ pub fn parse(text: &str) -> Result<CoilDescription, DescriptionError> {
     };
     check_bounds(&description, tech)?;
     Ok(description)
+}
+
+fn check_name(name: &str) -> Result<(), DescriptionError> {
+    if name.is_empty()
+        || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        || name.starts_with(|c: char| c.is_ascii_digit())
+    {
+        return Err(error(
+            "coil.name",
+            format!("'{name}' is not a cell name (letters, digits and _, not starting with a digit)"),
+        ));
+    }
+    Ok(())
+}
+
+/// The checks of a coil's name and numbers, for a coil that comes from elsewhere than a coil description.
+pub fn check(coil: &CoilDescription, tech: &Tech) -> Result<(), DescriptionError> {
+    check_name(&coil.name)?;
+    check_bounds(coil, tech)
 }
 
 fn string(root: &toml::Table, table: &str, key: &str) -> Result<String, DescriptionError> {
@@ -301,12 +312,14 @@ lead = 20.0
     #[test]
     fn values_at_the_bounds_pass() {
         assert!(parse(&GOOD.replace("spacing = 2.0", "spacing = 2.00")).is_ok());
-        assert!(parse(
-            &GOOD
-                .replace("turns = 2", "turns = 5")
-                .replace("radius = 75.0", "radius = 198.0")
-        )
-        .is_ok());
+        assert!(
+            parse(
+                &GOOD
+                    .replace("turns = 2", "turns = 5")
+                    .replace("radius = 75.0", "radius = 198.0")
+            )
+            .is_ok()
+        );
     }
 
     #[test]
