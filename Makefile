@@ -5,10 +5,12 @@ LUNCOIL := target/release/luncoil
 COILS := designs/coil.toml $(sort $(wildcard tests/cases/coils/*.toml))
 # the cells of signoff/vco.toml: the shipped coil and the five of the inductance proof
 VCO_COILS := designs/coil.toml $(addprefix tests/cases/coils/,$(addsuffix .toml,coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80))
+# the sized VCO's coil, drawn beside the test coils but kept out of the model's reference tables
+SIZED := designs/vco36.sized.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: coil python-packages layout layout-vco reference views test signoff deck-check luncoil bench-coil FORCE
+.PHONY: coil python-packages layout layout-vco reference views test signoff deck-check luncoil bench-coil bench-sizing devices size FORCE
 
 # the default coil, with its committed views and the inductor3 model
 coil: luncoil
@@ -21,13 +23,14 @@ python-packages:
 	@test -x $(PYTHON) || python3 -m venv --system-site-packages $(VENV)
 	@$(PYTHON) -c "import numpy" || { echo "$(PYTHON) has no numpy"; exit 1; }
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk==1.0.3
+	@$(PYTHON) -c "import sympy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check sympy==1.14.0
 
 luncoil:
 	$(CARGO) build --release --locked
 
 # every coil from source: GDS, own extraction, and the LEF, schematic and model beside the committed ones
 layout: luncoil
-	@for coil in $(COILS); do \
+	@for coil in $(COILS) $(SIZED); do \
 		$(LUNCOIL) draw $$coil --gds build/gds --lef build/lef --cells build/cells --extracted build/extracted || exit 1; \
 	done
 	$(LUNCOIL) model --out build/models/inductor3.spice
@@ -73,10 +76,19 @@ reference: layout python-packages
 
 # rewrite the committed LEF, schematics and models
 views: layout
-	@for coil in $(COILS); do $(LUNCOIL) draw $$coil --gds build/gds --extracted build/extracted || exit 1; done
+	@for coil in $(COILS) $(SIZED); do $(LUNCOIL) draw $$coil --gds build/gds --extracted build/extracted || exit 1; done
 	$(LUNCOIL) model --out models/inductor3.spice
 	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv \
 		tests/cases/substrate.csv
+
+# the first-order tables of the kit's devices at every corner of the VCO's description,
+# and the sizing from them; `make views` does not copy either over the committed files
+devices: python-packages
+	$(PYTHON) verify/device_table.py designs/vco36.toml --out build/models/devices
+
+size: luncoil
+	@mkdir -p build/designs
+	$(LUNCOIL) size designs/vco36.toml --out build/designs/vco36.sized.toml
 
 FORCE:
 
@@ -87,6 +99,10 @@ test: python-packages
 # the model against the filament sum on the bench's coils, timed in one run
 bench-coil: layout python-packages
 	$(CARGO) bench --locked --bench coil_model
+
+# model-only sizing: evaluations a second and the time for 700
+bench-sizing:
+	$(CARGO) bench --locked --bench sizing
 
 signoff: reference
 	signoff run signoff/vco.toml
