@@ -3,50 +3,50 @@ VERSION 5.8 ;
 MACRO coil_vco36 ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 335.12 BY 371.12 ;
+    SIZE 386.32 BY 404.32 ;
     PIN LA 
         DIRECTION INOUT ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 131.12 0 142.7 18 ; 
+                RECT 154.405 0 166.835 18 ; 
         END 
     END LA 
     PIN LC 
         DIRECTION INOUT ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 161.77 353.12 173.35 371.12 ; 
+                RECT 186.945 0 199.375 18 ; 
         END 
     END LC 
     PIN LB 
         DIRECTION INOUT ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 192.42 0 204 18 ; 
+                RECT 219.485 0 231.915 18 ; 
         END 
     END LB 
     PIN B 
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 207 8.85 209.68 9.15 ; 
+                RECT 234.915 8.85 237.595 9.15 ; 
         END 
     END B 
     OBS 
         LAYER Metal1 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER Metal2 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER Metal3 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER Metal4 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER Metal5 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER TopMetal1 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
         LAYER TopMetal2 ;
-            RECT 0 18 335.12 353.12 ; 
+            RECT 0 18 386.32 404.32 ; 
     END 
 END coil_vco36 
 END LIBRARY 
