@@ -54,8 +54,13 @@ second review follow the table.
      - misses a row
      - The bases are biased from VDD through rppd, the coupling ratio is at
        most 0.5 and the tail is sized for 0.18 V.
-     - The start-up bench at slow_cold.
-     - open: the start-up bench of release 2
+     - The sizing's first-order model, which judges the tail's headroom at
+       every corner and band with the bases biased from VDD through rppd
+       (the sizing page's table from ``luncoil predict
+       designs/vco36.sized.toml`` on 27bc306: tail VDS 0.203 V and 94.4% of
+       the saturated current at slow_cold in the lowest band, coupling ratio
+       at most 0.407), and the start-up bench at slow_cold.
+     - open: predicted met, the start-up bench of release 2 is not built
    * - R4
      - The varactor (sg13_lv_pmos with source, drain and bulk tied) reads
        122 fF at V_GB = -1 V, 29 fF near 0 V and 97 fF at +1 V. A reference
@@ -146,9 +151,15 @@ second review follow the table.
      - misses a row
      - An amplitude loop (a peak detector from kit devices that steers the
        tail) holds the swing near 0.7 V at all corners.
-     - The start-up bench at all corners, and a datasheet table of swing and
-       current against corner.
-     - open: the start-up bench of release 2
+     - The sizing page's first-order table of swing, current, VCE and
+       headroom at each corner and in both bands, with the clamp current fed
+       straight to the band-scaled mirror and with the loop (``luncoil
+       predict designs/vco36.sized.toml`` on 27bc306: the swing spreads 2.08
+       times fixed and 1.46 times regulated, 0.663 V at slow_hot to 1.255 V
+       of VCE at fast_cold and 1.32 V, at most 1.194 mA), the start-up bench
+       at all corners, and a datasheet table of swing and current against
+       corner.
+     - open: predicted met, the start-up bench of release 2 is not built
    * - R12
      - A stand-in with no varactor and a fixed reference pushed by
        +125 MHz/V at fast_cold, because its saturated swing followed VDD.
@@ -179,12 +190,16 @@ second review follow the table.
        sums and held within 3% of them on every test coil, and the band plan
        is checked against the shipped coil's card before the sized
        description is committed.
-     - The test ``corrected_expression_holds_within_3_percent_of_every_filament_sum``
-       (within 1.64% on all 17 coils on 2930ee0, where the bare expression
-       is 4.7% to 12.7% above on all but one), and the tune bench on the
-       sized core.
-     - open: the correction is in, the band plan and the tune bench are not
-       built yet
+     - The test ``corrected_path_sum_holds_within_3_percent_of_every_filament_sum``
+       in ``tests/model.rs``. The sizing reads the same corrected sum, which
+       it holds within -0.73% to +0.17% of the filament
+       sum on all 27 test coils (each coil's error is tabled on the sizing
+       page, from ``cargo test --release --locked --test model
+       -- --nocapture`` on 27bc306), and the sized coil's 8.1954 nH lies 0.18%
+       below the 8.2105 nH that ``verify/neumann.py`` sums on its GDS. The
+       tune bench on the sized core is still to come.
+     - open: the correction and the sizing are in, the band plan and the
+       tune bench are not built yet
    * - R15
      - At one gate voltage an sg13_lv_nmos tail carries 2.4 to 3.1 times as
        much current at fast_cold as at slow_hot, so a clamp on the gate
