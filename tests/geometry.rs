@@ -320,10 +320,19 @@ fn every_test_coil_is_signed_off() {
         .iter()
         .map(|cell| cell["name"].as_str().unwrap().to_string())
         .collect();
-    let cases: BTreeSet<String> = descriptions("tests/cases/coils")
+    let mut cases: BTreeSet<String> = descriptions("tests/cases/coils")
         .iter()
         .map(|file| spec::read(file).unwrap().name)
         .collect();
+
+    // and the coil of every sized design
+    for entry in std::fs::read_dir(root().join("designs")).unwrap() {
+        let path = entry.unwrap().path();
+        if path.to_string_lossy().ends_with(".sized.toml") {
+            let sized: toml::Table = std::fs::read_to_string(&path).unwrap().parse().unwrap();
+            cases.insert(sized["coil"]["name"].as_str().unwrap().to_string());
+        }
+    }
     assert_eq!(listed, cases);
 }
 

@@ -568,15 +568,20 @@ pub fn parse(text: &str) -> Result<VcoDescription, DescriptionError> {
             core.done()?;
             values.extend(rest);
             for (variable, value) in variables.iter().zip(&values) {
+                let key = format!(
+                    "{}.{}",
+                    if is_coil(&variable.name) { "coil" } else { "core" },
+                    variable.name
+                );
                 if *value < variable.min || *value > variable.max {
                     return Err(error(
-                        &format!(
-                            "{}.{}",
-                            if is_coil(&variable.name) { "coil" } else { "core" },
-                            variable.name
-                        ),
+                        &key,
                         format!("{value} is outside its bounds {} to {}", variable.min, variable.max),
                     ));
+                }
+                let steps = (value - variable.min) / variable.step;
+                if (steps - steps.round()).abs() > 1e-6 {
+                    return Err(error(&key, format!("{value} is not on its step of {}", variable.step)));
                 }
             }
             coil_name = Some(name);
@@ -613,6 +618,7 @@ pub fn parse(text: &str) -> Result<VcoDescription, DescriptionError> {
     if let (Some(values), Some(name)) = (&description.sized, &description.coil_name) {
         let coil = description.coil(values, name);
         spec::check(&coil, tech)?;
+        crate::coil::geometry::draw(&coil, tech)?;
     }
     Ok(description)
 }
