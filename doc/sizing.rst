@@ -414,6 +414,13 @@ The loop narrows the swing's spread over corners and bands from 2.08
 (0.678 V to 1.410 V) to 1.46 (0.663 V to 0.968 V). The VCE column is the
 regulated core's, and the model does not give a VCE for the fixed tail.
 
+``cargo bench --locked --bench sizing`` on 200a1dc (``make bench-sizing``)
+timed 700 evaluations of the model alone at 2.02 s on one worker (347 a
+second) and 0.37 s on 8 workers (1898 a second), both ending at the same
+cost. A fresh clone's ``.ci/run`` on 200a1dc sized the VCO in 11.0 s (1819
+evaluations a second on 8 workers) and wrote the committed file again to the
+byte.
+
 Other seeds give other designs. Seeds 1 to 4 with this schedule ended at costs
 of 18.56, 19.70, 20.00 and 18.73, and seed 4's design sits on the headroom
 limit at slow_cold (0.900). This spread is a score of the schedule and gates
