@@ -26,10 +26,7 @@ fn main() {
     let tech = tech::lookup("ihp-sg13g2").unwrap();
     let typical = model::Corner::typical(tech);
     let (mut model_total, mut filament_total, mut solve_total) = (0.0, 0.0, 0.0);
-    println!(
-        "{:20} {:>14} {:>14} {:>14}",
-        "coil", "model us", "filaments ms", "solve ms"
-    );
+    println!("{:20} {:>14} {:>14} {:>14}", "coil", "model us", "filaments ms", "solve ms");
     for file in COILS {
         let description = spec::read(&root.join(file)).unwrap();
         let drawing = coil::draw(&description, tech).unwrap();

@@ -5,7 +5,7 @@ mod common;
 use std::f64::consts::PI;
 use std::process::Command;
 
-use common::{NO_CARD, card_value, coils, instance, ngspice, number, printed, root, sg13g2, sizes, table};
+use common::{card_value, coils, instance, ngspice, number, printed, root, sg13g2, sizes, table, NO_CARD};
 use luncoil::coil::model::{self, Corner, Sizes};
 use luncoil::coil::{spice, views};
 

@@ -2,8 +2,8 @@
 
 mod common;
 
-use common::{NO_CARD, area, card_value, coils, instance, ngspice, number, on, printed, root, sg13g2, sizes, table};
-use luncoil::coil::model::{self, EPSILON0, Sizes};
+use common::{area, card_value, coils, instance, ngspice, number, on, printed, root, sg13g2, sizes, table, NO_CARD};
+use luncoil::coil::model::{self, Sizes, EPSILON0};
 use luncoil::coil::spice;
 
 fn model_file(name: &str) -> std::path::PathBuf {

@@ -510,7 +510,7 @@ pub fn draw(coil: &CoilDescription, tech: &Tech) -> Result<Drawing, DescriptionE
     labels.push(Label {
         layer: tech.metal1_label,
         text: "B".into(),
-        at: ((tie.0.0 + tie.1.0) / 2, (tie.0.1 + tie.1.1) / 2),
+        at: ((tie.0 .0 + tie.1 .0) / 2, (tie.0 .1 + tie.1 .1) / 2),
     });
     ports.push(Port {
         name: "B",

@@ -10,9 +10,6 @@ use super::devices::{self, NpnPoint};
 use crate::coil::model::{self, Sizes};
 use crate::tech::Tech;
 
-const BOLTZMANN: f64 = 1.380_649e-23;
-const CHARGE: f64 = 1.602_176_634e-19;
-
 // passes of each fixed-point loop, a count rather than a tolerance
 const PASSES: usize = 3;
 
@@ -148,7 +145,7 @@ pub struct Conditions<'a> {
 
 impl Conditions<'_> {
     pub fn thermal_voltage(&self) -> f64 {
-        BOLTZMANN * (self.temperature + 273.15) / CHARGE
+        super::cost::thermal_voltage(self.temperature)
     }
 }
 

@@ -193,9 +193,16 @@ impl<'a> Context<'a> {
 }
 
 const CODES: u32 = 8;
-const LOWEST: u32 = CODES - 1;
-const HIGHEST: u32 = 0;
+pub const LOWEST: u32 = CODES - 1;
+pub const HIGHEST: u32 = 0;
 const PUSH_STEP: f64 = 0.05;
+
+/// The worst of a corner's figures over bands and points, by the same picker as
+/// over corners, so that a figure that is not a number stays the worst.
+fn worst_of(figures: impl Iterator<Item = f64>, sense: Sense) -> f64 {
+    let figures: Vec<f64> = figures.collect();
+    worst(&figures, sense).map_or(f64::NAN, |index| figures[index])
+}
 
 /// Everything that the first-order model predicts of a candidate, or None for one that can't be built.
 pub fn predict(context: &Context, values: &[f64]) -> Option<Prediction> {
@@ -319,79 +326,71 @@ pub fn predict(context: &Context, values: &[f64]) -> Option<Prediction> {
                 }
             })
             .collect();
-        let least = frequencies.iter().copied().fold(f64::INFINITY, |a, b| {
-            if b.is_nan() || a.is_nan() { f64::NAN } else { a.min(b) }
-        });
-        let greatest =
-            frequencies.iter().copied().fold(
-                0.0,
-                |a: f64, b| if b.is_nan() || a.is_nan() { f64::NAN } else { a.max(b) },
-            );
-        tune_low.push((name.clone(), least));
-        tune_high.push((name.clone(), greatest));
+        // the corner's reach: its least and greatest frequency
+        tune_low.push((name.clone(), worst_of(frequencies.iter().copied(), Sense::Least)));
+        tune_high.push((name.clone(), worst_of(frequencies.iter().copied(), Sense::Greatest)));
 
         // overlap of each band with the next lower one; a band that rises with VTUNE counts as its fall
-        let mut smallest = f64::INFINITY;
+        let mut gaps = Vec::new();
         for code in 0..LOWEST {
             let top = ghz(prediction.at(code, low, corner.vdd)?);
             let bottom = ghz(prediction.at(code, high, corner.vdd)?);
             let next_top = ghz(prediction.at(code + 1, low, corner.vdd)?);
-            smallest = smallest.min((next_top - bottom) * 1e3).min((top - bottom) * 1e3);
+            gaps.extend([(next_top - bottom) * 1e3, (top - bottom) * 1e3]);
         }
-        overlap.push((name.clone(), smallest));
+        overlap.push((name.clone(), worst_of(gaps.into_iter(), Sense::Least)));
 
         let pair = bench(prediction, corner.vdd);
-        current.push((name.clone(), pair.iter().map(|op| op.current * 1e3).fold(0.0, f64::max)));
-        swing.push((
+        current.push((
             name.clone(),
-            pair.iter().map(|op| op.swing).fold(f64::INFINITY, f64::min),
+            worst_of(pair.iter().map(|op| op.current * 1e3), Sense::Greatest),
         ));
-        startup.push((name.clone(), pair.iter().map(|op| op.startup * 1e9).fold(0.0, f64::max)));
+        swing.push((name.clone(), worst_of(pair.iter().map(|op| op.swing), Sense::Least)));
+        startup.push((
+            name.clone(),
+            worst_of(pair.iter().map(|op| op.startup * 1e9), Sense::Greatest),
+        ));
+        let peak = bench(prediction, spec.supply_max_v);
         vce.push((
             name.clone(),
-            bench(prediction, spec.supply_max_v)
-                .iter()
-                .map(|op| op.vce_peak)
-                .fold(0.0, f64::max),
+            worst_of(peak.iter().map(|op| op.vce_peak), Sense::Greatest),
         ));
 
-        let mut slope = 0.0f64;
+        let mut slopes = Vec::new();
         for code in [LOWEST, CODES / 2 - 1, HIGHEST] {
             let below = prediction.at(code, middle, corner.vdd - PUSH_STEP)?.tank.frequency;
             let above = prediction.at(code, middle, corner.vdd + PUSH_STEP)?.tank.frequency;
-            slope = slope.max(((above - below) / (2.0 * PUSH_STEP) / 1e6).abs());
+            slopes.push(((above - below) / (2.0 * PUSH_STEP) / 1e6).abs());
         }
-        pushing.push((name.clone(), slope));
+        pushing.push((name.clone(), worst_of(slopes.into_iter(), Sense::Greatest)));
 
         let all = || settled.iter().map(|point| point.operating);
-        coupling.push((name.clone(), all().map(|op| op.tank.coupling).fold(0.0, f64::max)));
-        headroom.push((name.clone(), all().map(|op| op.headroom).fold(f64::INFINITY, f64::min)));
-        start_margin.push((
+        coupling.push((
             name.clone(),
-            all().map(|op| op.start_margin).fold(f64::INFINITY, f64::min),
+            worst_of(all().map(|op| op.tank.coupling), Sense::Greatest),
         ));
-        trough.push((
+        headroom.push((name.clone(), worst_of(all().map(|op| op.headroom), Sense::Least)));
+        start_margin.push((name.clone(), worst_of(all().map(|op| op.start_margin), Sense::Least)));
+        trough.push((name.clone(), worst_of(all().map(|op| op.vce_trough), Sense::Least)));
+        feed_time.push((
             name.clone(),
-            all().map(|op| op.vce_trough).fold(f64::INFINITY, f64::min),
+            worst_of(all().map(|op| op.feed_time * 1e9), Sense::Greatest),
         ));
-        feed_time.push((name.clone(), all().map(|op| op.feed_time * 1e9).fold(0.0, f64::max)));
 
         let kelvin = corner.temp + 273.15;
-        let worst_noise = [LOWEST, HIGHEST]
-            .iter()
-            .filter_map(|code| prediction.at(*code, middle, corner.vdd))
-            .map(|op| {
-                phase_noise(
-                    kelvin,
-                    op.tank.r_eff,
-                    model.noise_factor,
-                    op.tank.frequency,
-                    spec.offset_khz * 1e3,
-                    op.swing,
-                )
-            })
-            .fold(f64::NEG_INFINITY, f64::max);
-        noise.push(worst_noise);
+        let mut noises = Vec::new();
+        for code in [LOWEST, HIGHEST] {
+            let op = prediction.at(code, middle, corner.vdd)?;
+            noises.push(phase_noise(
+                kelvin,
+                op.tank.r_eff,
+                model.noise_factor,
+                op.tank.frequency,
+                spec.offset_khz * 1e3,
+                op.swing,
+            ));
+        }
+        noise.push(worst_of(noises.into_iter(), Sense::Greatest));
     }
 
     let margin = |limit: f64, percent: f64, sense: Sense| match sense {
@@ -491,7 +490,7 @@ pub fn predict(context: &Context, values: &[f64]) -> Option<Prediction> {
             true,
             vec![(
                 typical_name.clone(),
-                mismatch.iter().map(|op| op.swing).fold(f64::INFINITY, f64::min),
+                worst_of(mismatch.iter().map(|op| op.swing), Sense::Least),
             )],
         ),
         row(
@@ -503,7 +502,7 @@ pub fn predict(context: &Context, values: &[f64]) -> Option<Prediction> {
             true,
             vec![(
                 typical_name,
-                mismatch.iter().map(|op| op.startup * 1e9).fold(0.0, f64::max),
+                worst_of(mismatch.iter().map(|op| op.startup * 1e9), Sense::Greatest),
             )],
         ),
         row(
@@ -555,7 +554,7 @@ pub fn predict(context: &Context, values: &[f64]) -> Option<Prediction> {
 
     // the weighted terms: phase noise at the worst corner, power at the typical
     // corner in the lowest band, and the varactor's share of the tank
-    let phase_noise_worst = noise.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let phase_noise_worst = worst_of(noise.iter().copied(), Sense::Greatest);
     let typical_lowest = corners[0].at(LOWEST, high, spec.corners[0].vdd)?;
     let power_mw = power(spec.corners[0].vdd, typical_lowest.current) * 1e3;
     let middle_band = CODES / 2 - 1;

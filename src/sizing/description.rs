@@ -447,17 +447,7 @@ pub fn parse(text: &str) -> Result<VcoDescription, DescriptionError> {
         let mut values = Vec::new();
         for variable in &variables {
             let value = reader.number(&variable.name)?;
-            let key = reader.key(&variable.name);
-            if value < variable.min || value > variable.max {
-                return Err(error(
-                    &key,
-                    format!("{value} is outside its bounds {} to {}", variable.min, variable.max),
-                ));
-            }
-            let steps = (value - variable.min) / variable.step;
-            if (steps - steps.round()).abs() > 1e-6 {
-                return Err(error(&key, format!("{value} is not on its step of {}", variable.step)));
-            }
+            inside(variable, value, &reader.key(&variable.name))?;
             values.push(value);
         }
         reader.done()?;
@@ -568,21 +558,8 @@ pub fn parse(text: &str) -> Result<VcoDescription, DescriptionError> {
             core.done()?;
             values.extend(rest);
             for (variable, value) in variables.iter().zip(&values) {
-                let key = format!(
-                    "{}.{}",
-                    if is_coil(&variable.name) { "coil" } else { "core" },
-                    variable.name
-                );
-                if *value < variable.min || *value > variable.max {
-                    return Err(error(
-                        &key,
-                        format!("{value} is outside its bounds {} to {}", variable.min, variable.max),
-                    ));
-                }
-                let steps = (value - variable.min) / variable.step;
-                if (steps - steps.round()).abs() > 1e-6 {
-                    return Err(error(&key, format!("{value} is not on its step of {}", variable.step)));
-                }
+                let table = if is_coil(&variable.name) { "coil" } else { "core" };
+                inside(variable, *value, &format!("{table}.{}", variable.name))?;
             }
             coil_name = Some(name);
             Some(values)
@@ -621,6 +598,21 @@ pub fn parse(text: &str) -> Result<VcoDescription, DescriptionError> {
         crate::coil::geometry::draw(&coil, tech)?;
     }
     Ok(description)
+}
+
+/// A start or sized value inside its variable's bounds and on its step.
+fn inside(variable: &Variable, value: f64, key: &str) -> Result<(), DescriptionError> {
+    if value < variable.min || value > variable.max {
+        return Err(error(
+            key,
+            format!("{value} is outside its bounds {} to {}", variable.min, variable.max),
+        ));
+    }
+    let steps = (value - variable.min) / variable.step;
+    if (steps - steps.round()).abs() > 1e-6 {
+        return Err(error(key, format!("{value} is not on its step of {}", variable.step)));
+    }
+    Ok(())
 }
 
 fn is_coil(name: &str) -> bool {

@@ -2,7 +2,7 @@
 
 use std::fmt::Write as _;
 
-use super::cost::Prediction;
+use super::cost::{HIGHEST, LOWEST, Prediction};
 use super::description::VcoDescription;
 
 fn figure(value: f64) -> String {
@@ -79,7 +79,7 @@ pub fn bands(prediction: &Prediction, description: &VcoDescription) -> String {
         "t90 ns"
     );
     for (corner, prediction_corner) in spec.corners.iter().zip(&prediction.corners) {
-        for (band, code, tuning) in [("lowest", 7, high), ("highest", 0, low)] {
+        for (band, code, tuning) in [("lowest", LOWEST, high), ("highest", HIGHEST, low)] {
             let Some(point) = prediction_corner.at(code, tuning, corner.vdd) else {
                 continue;
             };
