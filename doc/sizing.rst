@@ -421,9 +421,10 @@ cost. A fresh clone's ``.ci/run`` on 200a1dc sized the VCO in 11.0 s (1819
 evaluations a second on 8 workers) and wrote the committed file again to the
 byte.
 
-Other seeds give other designs. Seeds 1 to 4 with this schedule ended at costs
-of 18.56, 19.70, 20.00 and 18.73, and seed 4's design sits on the headroom
-limit at slow_cold (0.900). This spread is a score of the schedule and gates
+Other seeds give other designs. Seeds 1 to 4 with this schedule (``luncoil
+size`` on copies of ``designs/vco36.toml`` that differ only in ``seed``, with
+the sources of 27bc306) ended at costs of 18.56, 19.70, 20.00 and 18.73, and
+seed 4's design sits on the headroom limit at slow_cold (0.900). This spread is a score of the schedule and gates
 nothing.
 
 The coil's inductance
