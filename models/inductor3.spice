@@ -100,7 +100,7 @@
 .param side1 = {n > 2 ? (6.627416997969521*(a0 - 1*pitch - pitch/2))*(pwr((2*a0 - pitch*1)/centres, 2) + pwr((2*a0 - pitch*1 - pitch/2)/centres, 2))/2 : 0}
 .param side2 = {n > 3 ? (6.627416997969521*(a0 - 2*pitch - pitch/2))*(pwr((3*a0 - pitch*3)/centres, 2) + pwr((3*a0 - pitch*3 - pitch/2)/centres, 2))/2 : 0}
 .param side3 = {n > 4 ? (6.627416997969521*(a0 - 3*pitch - pitch/2))*(pwr((4*a0 - pitch*6)/centres, 2) + pwr((4*a0 - pitch*6 - pitch/2)/centres, 2))/2 : 0}
-.param cp = {1.2965060725885716e-11*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + 3.630217003248e-11*1e-6*(0.03*wu/11.23 + 0.2217275155832591 - 0.05221973368912926)*pwr(su/11.23, -1.34)*(side0 + side1 + side2 + side3)}
+.param cp = {1.2965060725885716e-11*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + 8.8541878128e-12*1e-6*(6.0484*3/su + 0.326524*ln(1 + 1324.69*wu/su))/(1 + 0.478488*pwr(su/11.23, 2))*(side0 + side1 + side2 + side3)}
 .param radius = {sqrt((area2 + area1)/3.141592653589793)*1e-6}
 .param rsub = {0.5/(4*radius)}
 .param csub = {1.0536483497232001e-10*4*radius}

@@ -12,10 +12,17 @@ fn model_file(name: &str) -> std::path::PathBuf {
     path
 }
 
-/// Inductance of each pair of ports, DC resistance and total Cox of one inductor3 by ngspice.
-fn simulated(name: &str, sizes: Sizes, card: &str) -> [f64; 5] {
+/// Inductance of each pair of ports, DC resistance, total Cox, and the capacitance
+/// from LA to LB at 1 GHz with LC and B left open, of one inductor3 by ngspice.
+/// The last instance's halves take 1 H, so that their admittance is eight orders
+/// below Cp's.
+fn simulated(name: &str, sizes: Sizes, card: &str) -> [f64; 6] {
     let model = model_file(name);
     let size = instance(sizes);
+    let open = format!(
+        "w={}u s={}u d={}u nr_r={} l0=1",
+        sizes.width, sizes.spacing, sizes.inner, sizes.turns
+    );
     let deck = format!(
         "* inductor3 figures
 .param coil_rsh_tm2=0.011 coil_rsh_tm1=0.018
@@ -29,15 +36,20 @@ V2 a2 0 dc 0 ac 1
 R2 b2 0 1e12
 X3 t t t 0 inductor3 {size}
 V3 t 0 dc 0 ac 1
-.ac lin 1 1e6 1e6
+X4 d c4 0 b4 inductor3 {open}
+V4 d 0 dc 0 ac 1
+R4 c4 0 1e12
+R5 b4 0 1e12
+.ac dec 1 1e6 1e9
 .control
 run
-let omega = 2*pi*1e6
-let total = imag(v(a1)/(-i(v1)))/omega
-let first = imag(v(a2)/(-i(v2)))/omega
-let rdc = real(v(a1)/(-i(v1)))
-let cox = imag(-i(v3))/omega
-print total first rdc cox
+let omega = 2*pi*real(frequency)
+let total = imag(v(a1)/(-i(v1)))[0]/omega[0]
+let first = imag(v(a2)/(-i(v2)))[0]/omega[0]
+let rdc = real(v(a1)/(-i(v1)))[0]
+let cox = imag(-i(v3))[0]/omega[0]
+let across = imag(-i(v4))[3]/omega[3]
+print total first rdc cox across
 .endc
 .end
 ",
@@ -54,6 +66,7 @@ print total first rdc cox
         mutual / first,
         printed(&text, "rdc"),
         printed(&text, "cox"),
+        printed(&text, "across"),
     ]
 }
 
@@ -69,7 +82,7 @@ fn spice_model_computes_what_the_rust_model_does() {
     let tech = sg13g2();
     for (_, coil, drawing) in coils() {
         let sizes = Sizes::from(drawing.deck);
-        let [total, first, coupling, rdc, cox] = simulated(&coil.name, sizes, NO_CARD);
+        let [total, first, coupling, rdc, cox, across] = simulated(&coil.name, sizes, NO_CARD);
         let inductance = model::inductance(sizes, tech);
         let name = &coil.name;
         close(&format!("{name} L"), total, inductance.total, 1e-4);
@@ -77,7 +90,9 @@ fn spice_model_computes_what_the_rust_model_does() {
         close(&format!("{name} k"), coupling, inductance.coupling, 1e-3);
         let resistance = model::resistance(sizes, tech, 0.011, 0.018);
         close(&format!("{name} Rdc"), rdc, resistance.total(), 1e-3);
-        close(&format!("{name} Cox"), cox, model::shunt(sizes, tech).cox, 1e-2);
+        let shunt = model::shunt(sizes, tech);
+        close(&format!("{name} Cox"), cox, shunt.cox, 1e-2);
+        close(&format!("{name} Cp"), across, shunt.cp + shunt.differential(1e9).1, 1e-3);
     }
 }
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Finite-difference field solve of a coil cross-section for its capacitance to the substrate.
+"""Finite-difference field solve of a coil cross-section: its capacitance to the
+substrate with every strip at 1 V, and the side capacitance between two
+neighbouring strips from a second solve with them at +1 V and -1 V.
 
-It shares no code with luncoil, so that it can check luncoil's Cox.
+It shares no code with luncoil, so that it can check luncoil's Cox and Cp.
 """
 
 import argparse
@@ -53,6 +55,8 @@ class Grid:
     x: np.ndarray
     y: np.ndarray
     metal: np.ndarray
+    # the potential of each metal node, 0 elsewhere
+    fixed: np.ndarray
     across: np.ndarray
     upward: np.ndarray
 
@@ -108,7 +112,7 @@ def _layer_integrals(top):
     return (lambda y: np.interp(y, heights, of_eps)), (lambda y: np.interp(y, heights, of_inverse))
 
 
-def build_grid(edges, step, coarsest):
+def build_grid(edges, step, coarsest, potentials=None):
     # x nodes count from the left strip edge and y nodes from the metal
     # bottom, so every level keeps the same box and the coarse nodes are a
     # subset of the fine ones. The first row sits 0.5 to 1.5 steps above
@@ -129,11 +133,15 @@ def build_grid(edges, step, coarsest):
     def index(values, value):
         return math.floor((value - values[0]) / step + 0.5)
 
+    if potentials is None:
+        potentials = [1.0] * len(edges)
     metal = np.zeros((len(y), len(x)), dtype=bool)
+    fixed = np.zeros((len(y), len(x)))
     bottom = index(rows, METAL_BOTTOM) + 1
     top = bottom + math.floor(METAL_THICKNESS / step + 0.5)
-    for left, right in edges:
+    for (left, right), volts in zip(edges, potentials, strict=True):
         metal[bottom : top + 1, index(x, left) : index(x, right) + 1] = True
+        fixed[bottom : top + 1, index(x, left) : index(x, right) + 1] = volts
 
     # Sideways faces take the layers in parallel and upward faces in series,
     # so the oxide and nitride tops need not fall on a node. Conductances
@@ -142,7 +150,7 @@ def build_grid(edges, step, coarsest):
     middle = np.concatenate(([0.0], 0.5 * (y[1:] + y[:-1]), [y[-1]]))
     across = (of_eps(middle[1:]) - of_eps(middle[:-1])) / step
     upward = step / np.diff(of_inverse(y))
-    return Grid(step, x, y, metal, across, upward)
+    return Grid(step, x, y, metal, fixed, across, upward)
 
 
 # relaxation
@@ -187,7 +195,7 @@ def relax(grid, potential, sweeps):
 
 
 def energy(grid, potential):
-    # twice the field energy per um at 1 V, in units of eps0
+    # twice the field energy per um at the strips' potentials, in units of eps0
     sideways = grid.across[:, None] * np.diff(potential, axis=1) ** 2
     vertical = grid.upward[:, None] * np.diff(potential, axis=0) ** 2
     return sideways.sum() + vertical.sum()
@@ -215,20 +223,23 @@ def resample(values, old, new):
 def _boundary(grid, potential):
     potential[0, :] = potential[-1, :] = 0.0
     potential[:, 0] = potential[:, -1] = 0.0
-    potential[grid.metal] = 1.0
+    potential[grid.metal] = grid.fixed[grid.metal]
     return potential
 
 
-def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0):
-    """Capacitance to the grounded silicon in fF per um of strip length, as (step, value) per level."""
+def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, alternate=False):
+    """Twice the field energy per um of strip length in fF per um at 1 V on every strip,
+    or with alternate strips at +1 V and -1 V, as (step, value) per level. At 1 V
+    on every strip it is the capacitance to the grounded silicon."""
     check_arguments(strips, width, gap, step)
     edges = strip_edges(strips, width, gap)
+    potentials = [(-1.0) ** k if alternate else 1.0 for k in range(strips)]
     steps = level_steps(step)
     previous = None
     potential = None
     results = []
     for level_step in steps:
-        grid = build_grid(edges, level_step, steps[0])
+        grid = build_grid(edges, level_step, steps[0], potentials)
         if previous is None:
             potential = _boundary(grid, np.zeros(grid.metal.shape))
             sweeps = FIRST_SWEEPS
@@ -248,24 +259,45 @@ def capacitance(strips, width, gap, step=DEFAULT_STEP):
     return solve(strips, width, gap, step)[-1][1]
 
 
+def side_capacitance(width, gap, step=DEFAULT_STEP):
+    """Capacitance between two neighbouring strips in fF per um. With each strip's
+    capacitance to the silicon Cg and theirs to each other Cm, twice the energy is
+    2 Cg at 1 V on both and 2 Cg + 4 Cm at +1 V and -1 V, so Cm is a quarter of
+    the difference."""
+    if gap <= 0:
+        raise LaplaceError(f"two strips need a gap, got {gap}")
+    both = capacitance(2, width, gap, step)
+    against = solve(2, width, gap, step, alternate=True)[-1][1]
+    value = (against - both) / 4
+    if value <= 0:
+        raise LaplaceError(f"side capacitance came out {value} fF/um at a {step} um grid")
+    return value
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         raise LaplaceError(message)
 
 
 def main(argv=None):
-    parser = _Parser(description="Capacitance per um of parallel TopMetal2 strips to the silicon")
+    parser = _Parser(description="Capacitance per um of parallel TopMetal2 strips to the silicon, or between two")
     parser.add_argument("--strips", type=int, required=True)
     parser.add_argument("--width", type=float, required=True)
     parser.add_argument("--gap", type=float, required=True)
     parser.add_argument("--grid", type=float, default=DEFAULT_STEP)
+    parser.add_argument("--side", action="store_true", help="the side capacitance of two strips instead")
     try:
         options = parser.parse_args(argv)
-        value = capacitance(options.strips, options.width, options.gap, options.grid)
+        if options.side:
+            if options.strips != 2:
+                raise LaplaceError(f"the side capacitance needs --strips 2, got {options.strips}")
+            value = side_capacitance(options.width, options.gap, options.grid)
+        else:
+            value = capacitance(options.strips, options.width, options.gap, options.grid)
     except LaplaceError as problem:
         print(f"laplace: {problem}", file=sys.stderr)
         return 1
-    print(f"c_per_um_ff = {value:#.5g}")
+    print(f"{'side' if options.side else 'c'}_per_um_ff = {value:#.5g}")
     return 0
 
 

@@ -131,7 +131,82 @@ class FieldTest(unittest.TestCase):
                 laplace.capacitance(*case)
 
 
+def elliptic(k):
+    """Complete elliptic integral of the first kind, by the arithmetic-geometric mean."""
+    a, b = 1.0, math.sqrt(1 - k * k)
+    while abs(a - b) > 1e-15 * a:
+        a, b = (a + b) / 2, math.sqrt(a * b)
+    return math.pi / (2 * a)
+
+
+_sides = {}
+
+
+def side(width, gap, step):
+    key = (width, gap, step)
+    if key not in _sides:
+        _sides[key] = laplace.side_capacitance(width, gap, step)
+    return _sides[key]
+
+
+class SideTest(unittest.TestCase):
+    def test_ten_micron_tracks_two_apart_against_a_hand_calculation(self):
+        # the walls as a parallel plate in oxide, plus two thin coplanar strips
+        # with oxide below and air above, eps0 (4.1 + 1) / 2 K(k') / K(k) with
+        # k = s / (s + 2 w); the silicon's pull on the far field is left out
+        width, gap = 10.0, 2.0
+        k = gap / (gap + 2 * width)
+        walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / gap
+        strips = laplace.EPS0_FF_PER_UM * (4.1 + 1) / 2 * elliptic(math.sqrt(1 - k * k)) / elliptic(k)
+        value = side(width, gap, 0.5)
+        self.assertTrue(within(value, walls + strips, 15), f"{value:.5f} against {walls + strips:.5f} fF/um")
+
+    def test_falls_with_the_gap_and_rises_with_the_width(self):
+        self.assertGreater(side(4.0, 2.0, 1.0), side(4.0, 4.0, 1.0))
+        self.assertGreater(side(4.0, 4.0, 1.0), side(4.0, 8.0, 1.0))
+        self.assertLess(side(4.0, 4.0, 1.0), side(8.0, 4.0, 1.0))
+
+    def test_more_than_the_walls_alone(self):
+        walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / 2.0
+        self.assertGreater(side(4.0, 2.0, 1.0), walls)
+
+    def test_alternate_drive_stores_more_energy_than_common(self):
+        common = laplace.solve(2, 4.0, 2.0, 1.0)[-1][1]
+        against = laplace.solve(2, 4.0, 2.0, 1.0, alternate=True)[-1][1]
+        self.assertGreater(against, common)
+
+    def test_touching_tracks_are_refused(self):
+        with self.assertRaises(laplace.LaplaceError):
+            laplace.side_capacitance(10.0, 0.0, 0.5)
+
+    def test_a_row_of_the_committed_table_is_the_solve(self):
+        # one row of tests/cases/side_capacitance.csv solved again, about two minutes
+        table = (HERE.parent / "tests/cases/side_capacitance.csv").read_text().splitlines()
+        self.assertTrue(table[0].startswith("# written by verify/side_table.py"), table[0])
+        header = table[1].split(",")
+        rows = [dict(zip(header, map(float, line.split(",")))) for line in table[2:]]
+        row = next(row for row in rows if row["w_um"] == 12.5 and row["s_um"] == 4.0)
+        self.assertEqual(row["grid_um"], 0.25)
+        ground = laplace.capacitance(2, 12.5, 4.0, 0.25) / 2
+        self.assertTrue(math.isclose(ground, row["ground_ff_per_um"], rel_tol=1e-4), ground)
+        value = laplace.side_capacitance(12.5, 4.0, 0.25)
+        self.assertTrue(math.isclose(value, row["side_ff_per_um"], rel_tol=1e-4), value)
+
+
 class CliTest(unittest.TestCase):
+    def test_side_prints_one_line(self):
+        run = run_cli("--strips", 2, "--width", 4, "--gap", 2, "--grid", 1, "--side")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertEqual(run.stdout, f"side_per_um_ff = {side(4.0, 2.0, 1.0):#.5g}\n")
+
+    def test_side_needs_two_strips(self):
+        for strips in (1, 3):
+            with self.subTest(strips=strips):
+                run = run_cli("--strips", strips, "--width", 4, "--gap", 2, "--grid", 1, "--side")
+                self.assertEqual(run.returncode, 1, run.stderr)
+                self.assertEqual(run.stdout, "")
+                self.assertIn("--strips 2", run.stderr)
+
     def test_prints_one_line(self):
         run = run_cli("--strips", 2, "--width", 10, "--gap", 2, "--grid", 1)
         self.assertEqual(run.returncode, 0, run.stderr)

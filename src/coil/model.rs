@@ -42,12 +42,12 @@ pub const AREA_FACTOR: f64 = 1.15;
 pub const FRINGE_FACTOR: f64 = 2.80;
 pub const FRINGE_POWER: f64 = 0.222;
 
-// and for two such lines at spacing s:
-// C / length = eps (0.03 w / h + 0.83 t / h - 0.07 (t / h)^0.222) (s / h)^-1.34
-pub const COUPLING_AREA: f64 = 0.03;
-pub const COUPLING_THICKNESS: f64 = 0.83;
-pub const COUPLING_FRINGE: f64 = 0.07;
-pub const COUPLING_POWER: f64 = -1.34;
+// Side capacitance of two neighbouring windings at width w and spacing s, per
+// length, eps0 (a t / s + b ln(1 + c w / s)) / (1 + d (s / h)^2) as [a, b, c, d]:
+// a least-squares fit to the field solve of two TopMetal2 tracks driven against
+// each other over the drawable widths and spacings, within 3.1% of every section:
+// python3 verify/fit_side.py tests/cases/side_capacitance.csv
+pub const SIDE: [f64; 4] = [6.0484, 0.326524, 1324.69, 0.478488];
 
 // Grover's geometric mean distance of a rectangle is 0.2235 (a + b)
 pub const GMD_RECTANGLE: f64 = 0.2235;
@@ -541,6 +541,13 @@ impl Shunt {
 // tests/cases/substrate.csv
 pub const SUBSTRATE: [f64; 3] = [0.5436, 1.5, 88.84e-12];
 
+/// Side capacitance between two neighbouring windings, in F per um of their run.
+pub fn side(width: f64, spacing: f64, tech: &Tech) -> f64 {
+    let [a, b, c, d] = SIDE;
+    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
+    EPSILON0 * 1e-6 * (a * t / spacing + b * (1.0 + c * width / spacing).ln()) / (1.0 + d * (spacing / h).powi(2))
+}
+
 /// Parallel-plate capacitance of the metal area alone, in F.
 pub fn plate(sizes: Sizes, tech: &Tech) -> f64 {
     let (topmetal2, topmetal1) = areas(sizes, tech);
@@ -599,13 +606,8 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
         .sum();
 
     // Neighbouring windings belong to opposite halves, so they differ by a third to
-    // two thirds of the swing along their whole run. Sakurai and Tamaru's coupling
-    // term gives their side capacitance per length.
-    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
-    let side = oxide
-        * 1e-6
-        * (COUPLING_AREA * w / h + COUPLING_THICKNESS * t / h - COUPLING_FRINGE * (t / h).powf(FRINGE_POWER))
-        * (s / h).powf(COUPLING_POWER);
+    // two thirds of the swing along their whole run.
+    let side = side(w, s, tech);
     let sides: f64 = (0..sizes.turns as usize - 1)
         .map(|k| {
             let before: f64 = centres[..=k].iter().sum();

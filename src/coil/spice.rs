@@ -2,8 +2,8 @@
 
 use super::geometry::Drawing;
 use super::model::{
-    self, Sizes, AREA_FACTOR, BAND, COUPLING, COUPLING_AREA, COUPLING_FRINGE, COUPLING_POWER, COUPLING_THICKNESS,
-    CROWDING, EPSILON0, FRINGE_POWER, MU0, ONSET, PERIMETER, SILICON_PERMITTIVITY, SKIN, SUBSTRATE,
+    self, Sizes, AREA_FACTOR, BAND, COUPLING, CROWDING, EPSILON0, MU0, ONSET, PERIMETER, SIDE,
+    SILICON_PERMITTIVITY, SKIN, SUBSTRATE,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
@@ -72,11 +72,8 @@ pub fn inductor3(tech: &Tech) -> String {
     let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
     let typical2 = format!("{}e-3", tech.tm2_sheet_mohm);
     let typical1 = format!("{}e-3", tech.tm1_sheet_mohm);
-    let coupling_bracket = format!(
-        "({COUPLING_AREA}*wu/{h} + {thickness} - {fringe})*pwr(su/{h}, {COUPLING_POWER})",
-        thickness = COUPLING_THICKNESS * t / h,
-        fringe = COUPLING_FRINGE * (t / h).powf(FRINGE_POWER)
-    );
+    let [sa, sb, sc, sd] = SIDE;
+    let side_per_um = format!("({sa}*{t}/su + {sb}*ln(1 + {sc}*wu/su))/(1 + {sd}*pwr(su/{h}, 2))");
 
     format!(
         "\
@@ -146,7 +143,7 @@ pub fn inductor3(tech: &Tech) -> String {
 .param cox = {{{oxide:e}*1e-6*({area_factor}*(area2/{h2} + area1/{h1}) + {fringe2}*(edges + facing*su/(su + {h2})) + {fringe1}*2*area1/wu)}}
 {crossings}
 {sides}
-.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + {oxide:e}*1e-6*{coupling_bracket}*(side0 + side1 + side2 + side3)}}
+.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + {eps0:e}*1e-6*{side_per_um}*(side0 + side1 + side2 + side3)}}
 .param radius = {{sqrt((area2 + area1)/{pi})*1e-6}}
 .param rsub = {{{resistivity}/(4*radius)}}
 .param csub = {{{silicon:e}*4*radius}}
@@ -203,6 +200,7 @@ C7 9 B {{shunt*ce}}
         typical2 = typical2,
         typical1 = typical1,
         pi = std::f64::consts::PI,
+        eps0 = EPSILON0,
         area_factor = AREA_FACTOR,
         h2 = tech.tm2_height_um,
         h1 = tech.tm1_height_um,

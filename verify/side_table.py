@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Writes the side-capacitance table: verify/laplace.py's solve of two TopMetal2
+tracks driven against each other, over the drawable widths and spacings."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import laplace  # noqa: E402
+
+# um; the widths run from TM2.a to one grid step below the slit rule's 30 um, the
+# spacings from TM2.b to the coil's widest spacing, all on the solve's grid
+WIDTHS = (2.0, 4.0, 8.0, 12.5, 20.0, 29.75)
+SPACINGS = (2.0, 3.0, 4.0, 6.0, 10.0, 20.0)
+GRID = 0.25
+
+
+def row(section):
+    width, gap = section
+    ground = laplace.capacitance(2, width, gap, GRID) / 2
+    side = laplace.side_capacitance(width, gap, GRID)
+    return f"{width:g},{gap:g},{GRID:g},{ground:.6g},{side:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+    sections = [(width, gap) for width in WIDTHS for gap in SPACINGS]
+    with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+        rows = list(pool.map(row, sections))
+    lines = [
+        f"# written by verify/side_table.py: verify/laplace.py on two TopMetal2 tracks at a {GRID:g} um grid, "
+        "each track's capacitance to the silicon with both at 1 V, and the side capacitance between them "
+        "from a second solve at +1 V and -1 V",
+        "w_um,s_um,grid_um,ground_ff_per_um,side_ff_per_um",
+        *rows,
+    ]
+    Path(options.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
