@@ -10,7 +10,7 @@ SIZED := designs/vco36.sized.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: coil python-packages layout layout-vco reference views test signoff deck-check luncoil bench-coil bench-sizing devices size FORCE
+.PHONY: coil python-packages layout layout-vco reference views side-table test signoff deck-check luncoil bench-coil bench-sizing devices size FORCE
 
 # the default coil, with its committed views and the inductor3 model
 coil: luncoil
@@ -80,6 +80,12 @@ views: layout
 	$(LUNCOIL) model --out models/inductor3.spice
 	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv \
 		tests/cases/substrate.csv
+
+# the side capacitance of two TopMetal2 tracks driven against each other, which
+# Cp's side term is fitted to: about 48 minutes on 7 workers, so neither CI nor
+# `make views` runs it, and verify/test_laplace.py solves one of its rows again
+side-table: python-packages
+	$(PYTHON) verify/side_table.py --out tests/cases/side_capacitance.csv
 
 # the first-order tables of the kit's devices at every corner of the VCO's description,
 # and the sizing from them; `make views` does not copy either over the committed files

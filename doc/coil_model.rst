@@ -241,10 +241,17 @@ Cp is the capacitance seen across LA and LB. The TopMetal1 bridge of each
 crossing passes under the TopMetal2 bridge (w by w over TILTM2), weighted by the
 square of the potential difference of their places on the path. Each lead passes
 under n - 1 windings at about half the swing. The largest part is the side
-capacitance of neighbouring windings, from Sakurai and Tamaru's coupling term,
-eps (0.03 w / h + 0.83 t / h - 0.07 (t / h)^0.222) (s / h)^-1.34 per length,
-because neighbouring windings belong to opposite halves and differ by a third to
-two thirds of the swing along their whole run.
+capacitance of neighbouring windings, because neighbouring windings belong to
+opposite halves and differ by a third to two thirds of the swing along their
+whole run. Per length it is::
+
+    C_side = eps0 (6.0484 t / s + 0.326524 ln(1 + 1324.69 w / s)) / (1 + 0.478488 (s / h)^2)
+
+a wall-to-wall term and a fringe term over the top and bottom faces, both cut
+down as the spacing nears the height over the silicon, which then takes the
+field. ``verify/fit_side.py`` fits it to the field solve of two TopMetal2
+tracks driven against each other (see Side capacitance under Proof of the
+model).
 
 Rsub and Csub are those of a disc with the metal's area on a half-space of the
 bulk, rho / (4 a) and 4 eps_si a, whose product is the bulk's dielectric
@@ -407,6 +414,77 @@ against the solve, which puts the model's common-mode C at 0.28 to 0.71 of the
 solve's and G at 0.43 to 1.85 of it, before and after the mend alike (within 23%
 of each other). The core runs differentially, and the common mode's resonance
 is set by L and k.
+
+The side capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+``verify/laplace.py``, the finite-difference solve that checks Cox, also
+solves two TopMetal2 tracks with one at +1 V and the other at -1 V. With each
+track's capacitance to the silicon Cg and theirs to each other Cm, twice the
+field energy is 2 Cg with both tracks at 1 V and 2 Cg + 4 Cm driven against
+each other, so Cm is a quarter of the difference. On 10 um tracks 2 um apart
+it gives 0.10596, 0.10412 and 0.10339 fF/um at grids of 0.5, 0.25 and
+0.125 um, so the 0.25 um grid of the table reads about 1% high. A hand
+calculation for that section, the walls as a parallel plate in oxide
+(0.05445 fF/um) plus two thin coplanar strips with oxide below and air above
+(0.05436 fF/um), gives 0.1088 fF/um, and the solve at 0.5 um is 0.974 times
+that (``verify/test_laplace.py`` allows 15%; the hand figure leaves out the
+silicon's pull on the far field).
+
+``verify/side_table.py`` solves 36 sections, widths of 2 um to 29.75 um and
+spacings of 2 um to 20 um at a 0.25 um grid, into
+``tests/cases/side_capacitance.csv`` (48 minutes on 7 workers), and
+``verify/fit_side.py`` fits the side term above to them. The test
+``side_capacitance_holds_within_5_percent_of_the_field_solve_on_every_section``
+in ``tests/cp.rs`` holds the model to every section, and
+``spice_model_computes_what_the_rust_model_does`` holds the ``inductor3`` that
+luncoil writes to the Rust model's Cp within 0.1% on every coil. Sakurai and
+Tamaru's coupling term, which the model took before, gave 0.31 to 0.86 of
+the solve on the same sections. Cp on the shipped coil is 13.17 fF.
+
+No solve of a whole coil holds Cp yet. The side term is held per length on
+sections of two tracks, and the weights of the windings' potentials along the
+path are the model's own.
+
+.. csv-table:: Side capacitance per length, the model against the solve (``cargo test --release --test cp -- --nocapture`` on b28f958)
+   :header: "w, um", "s, um", "Solve, fF/um", "Model, fF/um", "Model over solve"
+
+   2.00, 2.00, 0.09665, 0.09960, 1.031
+   2.00, 3.00, 0.06999, 0.07075, 1.011
+   2.00, 4.00, 0.05526, 0.05558, 1.006
+   2.00, 6.00, 0.03877, 0.03906, 1.008
+   2.00, 10.00, 0.02317, 0.02335, 1.008
+   2.00, 20.00, 0.00894, 0.00881, 0.985
+   4.00, 2.00, 0.10051, 0.10158, 1.011
+   4.00, 3.00, 0.07325, 0.07269, 0.992
+   4.00, 4.00, 0.05808, 0.05746, 0.989
+   4.00, 6.00, 0.04096, 0.04082, 0.996
+   4.00, 10.00, 0.02464, 0.02480, 1.006
+   4.00, 20.00, 0.00962, 0.00960, 0.998
+   8.00, 2.00, 0.10342, 0.10355, 1.001
+   8.00, 3.00, 0.07584, 0.07463, 0.984
+   8.00, 4.00, 0.06041, 0.05935, 0.982
+   8.00, 6.00, 0.04289, 0.04258, 0.993
+   8.00, 10.00, 0.02605, 0.02625, 1.008
+   8.00, 20.00, 0.01037, 0.01040, 1.003
+   12.50, 2.00, 0.10473, 0.10482, 1.001
+   12.50, 3.00, 0.07706, 0.07587, 0.985
+   12.50, 4.00, 0.06155, 0.06057, 0.984
+   12.50, 6.00, 0.04390, 0.04371, 0.996
+   12.50, 10.00, 0.02686, 0.02718, 1.012
+   12.50, 20.00, 0.01089, 0.01091, 1.002
+   20.00, 2.00, 0.10581, 0.10616, 1.003
+   20.00, 3.00, 0.07810, 0.07719, 0.988
+   20.00, 4.00, 0.06255, 0.06185, 0.989
+   20.00, 6.00, 0.04483, 0.04491, 1.002
+   20.00, 10.00, 0.02768, 0.02817, 1.018
+   20.00, 20.00, 0.01149, 0.01145, 0.996
+   29.75, 2.00, 0.10664, 0.10729, 1.006
+   29.75, 3.00, 0.07891, 0.07830, 0.992
+   29.75, 4.00, 0.06334, 0.06293, 0.993
+   29.75, 6.00, 0.04559, 0.04592, 1.007
+   29.75, 10.00, 0.02838, 0.02900, 1.022
+   29.75, 20.00, 0.01205, 0.01190, 0.988
 
 Sources of the numbers
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -755,7 +833,7 @@ fresh clone's ``.ci/run`` on 1861991, before the band factor and the path sum,
 it had printed ``l_error_pct = 1.622``, ``rs_error_pct = 1.159`` and
 ``q_error_pct = 4.965``.
 
-.. list-table:: Inductance on bc760bb (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
+.. list-table:: Inductance on b28f958 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1
 
    * - Coil
@@ -835,61 +913,61 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 27.3
      - 70.1
      - 36.4
-     - 9.41
+     - 13.17
      - 2433
      - 21.7
-     - 56.7
+     - 48.2
    * - coil_t2w6r50
      - 1.620
      - 11.1
      - 39.1
      - 17.6
-     - 5.69
+     - 8.40
      - 3817
      - 13.8
-     - 89.9
+     - 74.5
    * - coil_t2w20r150
      - 1.053
      - 109.0
      - 202.2
      - 127.3
-     - 23.14
+     - 28.83
      - 1214
      - 43.4
-     - 24.2
+     - 22.0
    * - coil_t3w10r120
      - 2.641
      - 65.4
      - 145.6
      - 75.9
-     - 31.33
+     - 44.45
      - 1569
      - 33.6
-     - 16.2
+     - 13.7
    * - coil_t4w6r100
      - 5.333
      - 43.8
      - 115.9
      - 51.3
-     - 36.74
+     - 54.91
      - 1918
      - 27.5
-     - 12.5
+     - 10.3
    * - coil_t5w4r80
      - 9.123
      - 28.6
      - 90.1
      - 34.7
-     - 37.50
+     - 57.30
      - 2377
      - 22.2
-     - 11.7
+     - 9.5
 
 The self-resonance is the model's only. The filament sum has no capacitance, so
 there is no reference for it beyond a hand calculation. On the shipped coil the
-model at its default f0 resonates at 56.68 GHz, and by hand, from the card's L at
-3.6 GHz, Cp, and each end's Cox in series with its C, 56.50 GHz
-(``verify/test_model_table.py``, which allows 3%).
+model at its default f0 resonates at 48.21 GHz, and by hand, from the card's L at
+3.6 GHz, Cp, and each end's Cox in series with its C, 48.27 GHz
+(``verify/test_model_table.py``, which allows 3%, on b28f958).
 
 Checks against hand calculations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

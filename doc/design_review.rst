@@ -57,9 +57,9 @@ second review follow the table.
      - The sizing's first-order model, which judges the tail's headroom at
        every corner and band with the bases biased from VDD through rppd
        (the sizing page's table from ``luncoil predict
-       designs/vco36.sized.toml`` on 27bc306: tail VDS 0.203 V and 94.4% of
+       designs/vco36.sized.toml`` on b28f958: tail VDS 0.212 V and 93.9% of
        the saturated current at slow_cold in the lowest band, coupling ratio
-       at most 0.407), and the start-up bench at slow_cold.
+       at most 0.430), and the start-up bench at slow_cold.
      - open: predicted met, the start-up bench of release 2 is not built
    * - R4
      - The varactor (sg13_lv_pmos with source, drain and bulk tied) reads
@@ -154,9 +154,9 @@ second review follow the table.
      - The sizing page's first-order table of swing, current, VCE and
        headroom at each corner and in both bands, with the clamp current fed
        straight to the band-scaled mirror and with the loop (``luncoil
-       predict designs/vco36.sized.toml`` on 27bc306: the swing spreads 2.08
-       times fixed and 1.46 times regulated, 0.663 V at slow_hot to 1.255 V
-       of VCE at fast_cold and 1.32 V, at most 1.194 mA), the start-up bench
+       predict designs/vco36.sized.toml`` on b28f958: the swing spreads 1.94
+       times fixed and 1.41 times regulated, 0.650 V at slow_hot to 1.226 V
+       of VCE at fast_cold and 1.32 V, at most 1.600 mA), the start-up bench
        at all corners, and a datasheet table of swing and current against
        corner.
      - open: predicted met, the start-up bench of release 2 is not built
@@ -195,8 +195,9 @@ second review follow the table.
        it holds within -0.73% to +0.17% of the filament
        sum on all 27 test coils (each coil's error is tabled on the sizing
        page, from ``cargo test --release --locked --test model
-       -- --nocapture`` on 27bc306), and the sized coil's 8.1954 nH lies 0.18%
-       below the 8.2105 nH that ``verify/neumann.py`` sums on its GDS. The
+       -- --nocapture`` on 27bc306), and the sized coil's 6.4589 nH lies 0.19%
+       below the 6.4713 nH that ``verify/neumann.py`` sums on its GDS (on
+       b28f958). The
        tune bench on the sized core is still to come.
      - open: the correction and the sizing are in, the band plan and the
        tune bench are not built yet
@@ -488,7 +489,8 @@ The figures behind each case are as follows.
 Third review
 ------------
 
-A review of the coil model, before the sizing loop reads it, found six cases.
+A review of the coil model, before the sizing loop reads it, found cases 1 to
+6, and a field solve of the windings driven against each other found case 7.
 Each is covered as its row says, and the runs are on the coil model page.
 
 .. list-table::
@@ -554,6 +556,12 @@ Each is covered as its row says, and the runs are on the coil model page.
      - The locked list's rows for both benches and for the bias block's
        start rows, copied into ours.
      - ``signoff lock``. Closed.
+   * - 7
+     - Cp's side term gave about half of a field solve of neighbouring
+       windings driven against each other, so the sized tank ran high.
+     - misreads a binding row
+     - Refitted to the solve.
+     - ``tests/cp.rs``, within 5% of 36 sections. Closed.
 
 Found while mending these:
 

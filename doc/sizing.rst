@@ -176,13 +176,13 @@ The assumptions
 The sized VCO
 -------------
 
-``luncoil size designs/vco36.toml`` on 27bc306 ran 20000 evaluations (38
-accepted, one re-annealing) in 10.8 s on 8 workers, 1850 evaluations a second,
-and chose a 4-turn coil of 191.16 um radius, 12.43 um track and 3.79 um
-spacing (8.20 nH by the corrected path sum, 0.18% below the filament sum of
-its GDS, and Q 23 at 3.6 GHz in luncoil's model), one pair of three emitters
-and 84.2 uA of clamp. ``luncoil predict designs/vco36.sized.toml`` on 27bc306
-gives every row met:
+``luncoil size designs/vco36.toml`` on b28f958 ran 20000 evaluations (39
+accepted, one re-annealing) in 19.5 s on 8 workers, 1026 evaluations a second,
+and chose a 4-turn coil of 159.27 um radius, 8.09 um track and 7.65 um
+spacing (6.459 nH by the corrected path sum, 0.19% below the 6.471 nH that
+``verify/neumann.py`` sums on its GDS, Q 18.5 at 3.6 GHz and Cp 30.4 fF in
+luncoil's model), one pair of five emitters and 115.8 uA of clamp.
+``luncoil predict designs/vco36.sized.toml`` on b28f958 gives every row met:
 
 .. list-table::
    :header-rows: 1
@@ -197,71 +197,71 @@ gives every row met:
      - Worst
    * - tune_low (GHz)
      - 3.15
-     - 2.962
-     - 2.901
-     - 2.850
-     - 3.030
-     - 3.080
+     - 2.996
+     - 2.941
+     - 2.884
+     - 3.058
+     - 3.117
      - fast_cold
    * - tune_high (GHz)
      - 4.05
-     - 4.196
-     - 4.158
-     - 4.117
-     - 4.163
-     - 4.258
+     - 4.186
+     - 4.134
+     - 4.087
+     - 4.154
+     - 4.273
      - slow_hot
    * - tune_overlap (MHz)
      - 0
-     - 165.3
-     - 132.0
-     - 172.0
-     - 164.8
-     - 154.8
+     - 208.4
+     - 166.3
+     - 208.6
+     - 209.4
+     - 204.9
      - slow_cold
    * - core_current (mA)
      - 4
-     - 1.077
-     - 1.048
-     - 1.194
-     - 1.120
-     - 1.013
+     - 1.440
+     - 1.388
+     - 1.600
+     - 1.496
+     - 1.360
      - slow_hot
    * - swing (V)
      - 0.6
-     - 0.785
-     - 0.709
-     - 0.663
+     - 0.779
+     - 0.720
+     - 0.650
+     - 0.824
      - 0.851
-     - 0.888
      - slow_hot
    * - pushing (MHz/V)
      - 30
-     - 20.5
-     - 22.2
-     - 22.3
-     - 9.7
-     - 13.1
-     - slow_hot
+     - 19.8
+     - 23.5
+     - 22.9
+     - 11.1
+     - 16.0
+     - slow_cold
    * - startup (ns)
      - 20
-     - 12.77
-     - 13.22
-     - 14.81
-     - 12.63
-     - 12.03
+     - 12.40
+     - 12.70
+     - 14.22
+     - 12.36
+     - 11.77
      - slow_hot
    * - vce_peak (V)
      - 1.5
-     - 1.175
-     - 1.230
-     - 1.098
-     - 1.088
-     - 1.255
+     - 1.153
+     - 1.211
+     - 1.065
+     - 1.061
+     - 1.226
      - fast_cold
    * - mismatch_swing (V)
      - 0.6
-     - 0.751
+     - 0.746
      -
      -
      -
@@ -269,18 +269,18 @@ gives every row met:
      - tt
    * - mismatch_startup (ns)
      - 20
-     - 13.10
+     - 12.70
      -
      -
      -
      -
      - tt
 
-Phase noise by equation 5 is -97.3 dBc/Hz at 600 kHz at the worst corner and
+Phase noise by equation 5 is -97.2 dBc/Hz at 600 kHz at the worst corner and
 band, far from the cost's target of -115 dBc/Hz (a stretch row). The rows of
-our own were met too: coupling ratio at most 0.407, tail headroom at least 0.944
-(slow_cold), start margin at least 3.08 (slow_hot), VCE at the trough at least
-0.104 V (fast_hot) and the gate feed's settling at most 4.19 ns.
+our own were met too: coupling ratio at most 0.430, tail headroom at least 0.939
+(slow_cold), start margin at least 3.16 (slow_hot), VCE at the trough at least
+0.106 V (fast_hot) and the gate feed's settling at most 4.10 ns.
 
 Each corner and band, with the loop (swing, current) and with the clamp
 current fed straight to the band-scaled mirror (fixed), from the same run:
@@ -301,117 +301,117 @@ current fed straight to the band-scaled mirror (fixed), from the same run:
      - Headroom
    * - tt
      - lowest
-     - 2.962
-     - 1804
-     - 0.796
-     - 0.997
-     - 1.077
-     - 1.252
-     - 1.175
-     - 0.387
+     - 2.996
+     - 1208
+     - 0.788
+     - 0.949
+     - 1.440
+     - 1.650
+     - 1.153
+     - 0.397
      - 0.986
    * - tt
      - highest
-     - 4.196
-     - 2872
-     - 0.785
-     - 0.971
-     - 0.813
-     - 0.915
-     - 1.149
-     - 0.406
+     - 4.186
+     - 1731
+     - 0.779
+     - 0.927
+     - 1.122
+     - 1.257
+     - 1.135
+     - 0.410
      - 0.988
    * - slow_cold
      - lowest
-     - 2.901
-     - 1679
-     - 0.709
-     - 0.789
-     - 1.048
-     - 1.122
-     - 1.230
-     - 0.203
-     - 0.944
+     - 2.941
+     - 1164
+     - 0.720
+     - 0.787
+     - 1.388
+     - 1.478
+     - 1.211
+     - 0.212
+     - 0.939
    * - slow_cold
      - highest
-     - 4.158
-     - 2928
-     - 0.732
-     - 0.844
-     - 0.777
-     - 0.837
-     - 1.211
-     - 0.219
-     - 0.949
+     - 4.134
+     - 1781
+     - 0.735
+     - 0.823
+     - 1.065
+     - 1.142
+     - 1.199
+     - 0.223
+     - 0.944
    * - slow_hot
      - lowest
-     - 2.850
-     - 1286
-     - 0.663
-     - 0.678
-     - 1.194
-     - 1.213
-     - 1.098
-     - 0.327
+     - 2.884
+     - 862
+     - 0.650
+     - 0.650
+     - 1.600
+     - 1.600
+     - 1.065
+     - 0.350
      - 0.972
    * - slow_hot
      - highest
-     - 4.117
-     - 2358
-     - 0.700
-     - 0.768
-     - 0.851
-     - 0.896
-     - 1.065
-     - 0.361
-     - 0.978
+     - 4.087
+     - 1443
+     - 0.703
+     - 0.746
+     - 1.181
+     - 1.228
+     - 1.047
+     - 0.372
+     - 0.976
    * - fast_hot
      - lowest
-     - 3.030
-     - 1888
-     - 0.884
-     - 1.209
-     - 1.120
-     - 1.390
-     - 1.088
-     - 0.608
+     - 3.058
+     - 1243
+     - 0.855
+     - 1.109
+     - 1.496
+     - 1.817
+     - 1.061
+     - 0.620
      - 1.000
    * - fast_hot
      - highest
-     - 4.163
-     - 2893
-     - 0.851
-     - 1.131
-     - 0.847
-     - 0.998
-     - 1.057
-     - 0.631
+     - 4.154
+     - 1704
+     - 0.824
+     - 1.035
+     - 1.175
+     - 1.370
+     - 1.036
+     - 0.637
      - 1.000
    * - fast_cold
      - lowest
-     - 3.080
-     - 2419
-     - 0.968
-     - 1.410
-     - 1.013
-     - 1.300
-     - 1.255
-     - 0.459
+     - 3.117
+     - 1525
+     - 0.917
+     - 1.259
+     - 1.360
+     - 1.712
+     - 1.226
+     - 0.464
      - 0.996
    * - fast_cold
      - highest
-     - 4.258
-     - 3434
-     - 0.888
-     - 1.220
-     - 0.791
-     - 0.942
-     - 1.220
-     - 0.472
+     - 4.273
+     - 1961
+     - 0.851
+     - 1.100
+     - 1.097
+     - 1.297
+     - 1.199
+     - 0.474
      - 0.997
 
-The loop narrows the swing's spread over corners and bands from 2.08
-(0.678 V to 1.410 V) to 1.46 (0.663 V to 0.968 V). The VCE column is the
+The loop narrows the swing's spread over corners and bands from 1.94
+(0.650 V to 1.259 V) to 1.41 (0.650 V to 0.917 V). The VCE column is the
 regulated core's, and the model does not give a VCE for the fixed tail.
 
 ``cargo bench --locked --bench sizing`` on 200a1dc (``make bench-sizing``)
@@ -423,9 +423,9 @@ byte.
 
 Other seeds give other designs. Seeds 1 to 4 with this schedule (``luncoil
 size`` on copies of ``designs/vco36.toml`` that differ only in ``seed``, with
-the sources of 27bc306) ended at costs of 18.56, 19.70, 20.00 and 18.73, and
-seed 4's design sits on the headroom limit at slow_cold (0.900). This spread is a score of the schedule and gates
-nothing.
+the sources of b28f958) ended at costs of 19.90, 20.74, 17.76 and 19.74, and
+seed 2's design sits on the limit of VCE at the trough at fast_hot (0.100 V).
+This spread is a score of the schedule and gates nothing.
 
 The coil's inductance
 ----------------------
