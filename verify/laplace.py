@@ -227,13 +227,16 @@ def _boundary(grid, potential):
     return potential
 
 
-def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, alternate=False):
-    """Twice the field energy per um of strip length in fF per um at 1 V on every strip,
-    or with alternate strips at +1 V and -1 V, as (step, value) per level. At 1 V
-    on every strip it is the capacitance to the grounded silicon."""
+def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, potentials=None):
+    """Twice the field energy per um of strip length in fF per um, with the strips
+    at the given potentials in V (1 V on every strip if none), as (step, value) per
+    level. At 1 V on every strip it is the capacitance to the grounded silicon."""
     check_arguments(strips, width, gap, step)
     edges = strip_edges(strips, width, gap)
-    potentials = [(-1.0) ** k if alternate else 1.0 for k in range(strips)]
+    if potentials is None:
+        potentials = [1.0] * strips
+    if len(potentials) != strips or not all(math.isfinite(volts) for volts in potentials):
+        raise LaplaceError(f"need one finite potential for each of {strips} strips, got {potentials}")
     steps = level_steps(step)
     previous = None
     potential = None
@@ -248,7 +251,7 @@ def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, alternate=False):
             sweeps = REFINE_SWEEPS
         relax(grid, potential, max(1, round(effort * sweeps * max(potential.shape))))
         value = EPS0_FF_PER_UM * energy(grid, potential)
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or value < 0 or (value == 0 and any(potentials)):
             raise LaplaceError(f"field solve gave {value} fF/um at a {level_step} um grid")
         results.append((level_step, value))
         previous = grid
@@ -267,7 +270,7 @@ def side_capacitance(width, gap, step=DEFAULT_STEP):
     if gap <= 0:
         raise LaplaceError(f"two strips need a gap, got {gap}")
     both = capacitance(2, width, gap, step)
-    against = solve(2, width, gap, step, alternate=True)[-1][1]
+    against = solve(2, width, gap, step, potentials=[1.0, -1.0])[-1][1]
     value = (against - both) / 4
     if value <= 0:
         raise LaplaceError(f"side capacitance came out {value} fF/um at a {step} um grid")

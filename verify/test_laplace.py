@@ -172,8 +172,13 @@ class SideTest(unittest.TestCase):
 
     def test_alternate_drive_stores_more_energy_than_common(self):
         common = laplace.solve(2, 4.0, 2.0, 1.0)[-1][1]
-        against = laplace.solve(2, 4.0, 2.0, 1.0, alternate=True)[-1][1]
+        against = laplace.solve(2, 4.0, 2.0, 1.0, potentials=[1.0, -1.0])[-1][1]
         self.assertGreater(against, common)
+
+    def test_one_finite_potential_for_each_strip(self):
+        for potentials in ([1.0], [1.0, -1.0, 0.0], [1.0, math.nan]):
+            with self.subTest(potentials=potentials), self.assertRaises(laplace.LaplaceError):
+                laplace.solve(2, 4.0, 2.0, 1.0, potentials=potentials)
 
     def test_touching_tracks_are_refused(self):
         with self.assertRaises(laplace.LaplaceError):
