@@ -116,9 +116,9 @@ extracted during sign-off, and CI runs it on every coil.
 Test coils
 ----------
 
-The default coil and 16 test coils under ``tests/cases/coils/`` span 2 to 5
-turns, widths of 2 um to 20 um, spacings of 2 um to 20 um and radii of 50 um to
-the largest, 198 um. Each number of turns has coils with the spacing below and
+The default coil and 26 test coils under ``tests/cases/coils/`` span 2 to 5
+turns, widths of 2 um to 29.99 um, spacings of 2 um to 20 um and radii of
+20.01 um to the largest, 198 um. Each number of turns has coils with the spacing below and
 above the width, so that DRC and LVS see the notch at LC in both cases and the
 no-fill marking at its largest. Three of them (``r03_t3``, ``r04_t3`` and
 ``r06_t5``) are random coils that failed LVS on 22cbdfd, kept as they were
@@ -126,9 +126,10 @@ drawn. Two descriptions under ``tests/cases/coils/refused/`` must be refused
 with ``coil.radius`` named: a random coil of 241 um that failed GFil.i on
 22cbdfd, and one 0.01 um past the largest radius.
 
-All 17 passed DRC, LVS and LEF, and ``luncoil deck-check`` found luncoil's
-sizes equal to the deck's on every one. The sizes below are the deck's, from
-``bash .ci/run`` on a fresh clone of commit 07ac04d with an empty HOME.
+On 07ac04d the default coil and the 16 test coils of then all passed DRC, LVS
+and LEF, and ``luncoil deck-check`` found luncoil's sizes equal to the deck's on
+every one. The sizes below are the deck's, from ``bash .ci/run`` on a fresh
+clone of that commit with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -247,21 +248,16 @@ of DRC and 10 s of LVS together, and the whole of ``.ci/run`` took 43 s on
 8 cores.
 
 The test coils are judged by ``signoff/coils.toml`` for DRC, LVS and LEF only,
-and a test holds that file's list of cells to the folder. Their extraction
-needs the coil's own netlist with the substrate network, which is not built
-yet, so they join the cells of ``signoff/vco.toml`` with it.
+and a test holds that file's list of cells to the folder and the sized coils.
+The five coils of the inductance proof are also cells of
+``signoff/vco.toml`` beside the shipped coil, where the coil's own extracted
+netlist with the substrate network stands as their extraction.
 
 Model
 -----
 
-``models/inductor3.spice`` is a first model, so that netlists holding the coil
-can be read and simulated. Each half is the current-sheet inductance of an
-octagon in series with the TopMetal2 squares, with a parallel-plate oxide
-capacitance to B. The halves are not coupled, and there is no skin effect,
-current crowding or substrate loss yet. For the default coil it gives 0.447 nH
-from LA to LC, half of the 0.893 nH that the expression gives for the whole coil
-by hand (``cargo test --release --test model`` on commit 5bc7bd2). The
-coil model of the plan replaces it.
+The coil model page describes the ``inductor3`` model in
+``models/inductor3.spice`` and its proof.
 
 Faults
 ------

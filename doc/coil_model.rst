@@ -53,7 +53,9 @@ With ``shunt=0`` the instance drops C1 to C7, which the coil's own extraction
 then writes as elements (below). ``f0`` (default 3.6 GHz) is the frequency of
 the skin-effect, crowding and band factors. ``l0`` is the inductance from LA to
 LB at low frequency, which ``luncoil draw`` writes on every instance (see
-Inductance). The model reads the corner parameters ``coil_rsh_tm2``
+Inductance). l0, the series loss and the shunt part end at the IND edge. The
+leads from there to the cell's pins are in neither the schematic nor the coil's
+extraction, so a bench adds them as wiring. The model reads the corner parameters ``coil_rsh_tm2``
 and ``coil_rsh_tm1`` and the shipped coil's card, so a deck that includes the
 model must include ``models/coil_card.spice`` and define both parameters.
 
@@ -444,7 +446,11 @@ the solve on the same sections. Cp on the shipped coil is 13.17 fF.
 
 No solve of a whole coil holds Cp yet. The side term is held per length on
 sections of two tracks, and the weights of the windings' potentials along the
-path are the model's own.
+path are the model's own. The model runs the side term along the mid-gap
+perimeter of each pair of neighbouring windings, the innermost ring's gap
+between the leads and the crossing zones included, where no parallel windings
+face each other, and it leaves out windings two apart. How far these move Cp
+is not measured.
 
 .. csv-table:: Side capacitance per length, the model against the solve (``cargo test --release --test cp -- --nocapture`` on b28f958)
    :header: "w, um", "s, um", "Solve, fF/um", "Model, fF/um", "Model over solve"

@@ -2,8 +2,9 @@
 * Needs the global parameters coil_rsh_tm2 and coil_rsh_tm1 (ohm per square at
 * 27 C) and the shipped coil's card (card_*). l0 is the inductance from LA to LB
 * at low frequency, which luncoil sums over the coil's path and writes on every
-* instance. The loss follows .temp from 27 C, and f0 is the frequency of the skin,
-* crowding and band factors.
+* instance. l0, the loss and the shunt part end at the IND edge; the leads from
+* there to the cell's pins are not in the model. The loss follows .temp from 27 C,
+* and f0 is the frequency of the skin, crowding and band factors.
 .subckt inductor3 LA LC LB B w=10u s=2u d=106u nr_r=2 l0=0 shunt=1 f0=3.6g
 
 * sizes in um

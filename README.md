@@ -21,7 +21,7 @@ Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python 
 | `coil.turns` | number of turns | 2 to 5 |
 | `coil.width` | track width, um | 2 to 29.99 (TM2.a to one step below Slt.c) |
 | `coil.spacing` | winding spacing, um | 2 to 20 (from TM2.b) |
-| `coil.lead` | length of each lead beyond the outer winding, um | 5 to 200 |
+| `coil.lead` | length of each lead beyond the outer winding, um; outside IND not in the cell's netlists | 5 to 200 |
 
 Lengths are multiples of 0.01 um, so that every half length lies on the 5 nm grid. The model's fits hold over the whole table: the test coils in `tests/cases/coils` include its corners (the widest track of each number of turns at the largest radius, 2 um tracks and spacing at the smallest radius of each number of turns, and 2 um tracks 20 um apart), so luncoil refuses no size for want of a fit.
 
