@@ -252,8 +252,7 @@ whole run. Per length it is::
 a wall-to-wall term and a fringe term over the top and bottom faces, both cut
 down as the spacing nears the height over the silicon, which then takes the
 field. ``verify/fit_side.py`` fits it to the field solve of two TopMetal2
-tracks driven against each other (see Side capacitance under Proof of the
-model).
+tracks driven against each other (see The side capacitance, below).
 
 Rsub and Csub are those of a disc with the metal's area on a half-space of the
 bulk, rho / (4 a) and 4 eps_si a, whose product is the bulk's dielectric

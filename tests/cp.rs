@@ -15,14 +15,17 @@ struct Section {
 
 /// tests/cases/side_capacitance.csv, written by verify/side_table.py, in um and F per um.
 fn sections() -> Vec<Section> {
-    table("side_capacitance.csv", "w_um,s_um,grid_um,ground_ff_per_um,side_ff_per_um")
-        .iter()
-        .map(|fields| Section {
-            width: number(&fields[0]),
-            spacing: number(&fields[1]),
-            side: number(&fields[4]) * 1e-15,
-        })
-        .collect()
+    table(
+        "side_capacitance.csv",
+        "w_um,s_um,grid_um,ground_ff_per_um,side_ff_per_um",
+    )
+    .iter()
+    .map(|fields| Section {
+        width: number(&fields[0]),
+        spacing: number(&fields[1]),
+        side: number(&fields[4]) * 1e-15,
+    })
+    .collect()
 }
 
 /// Whether the model lies within a fraction of the solve, either way.
@@ -52,7 +55,11 @@ fn sections_span_the_drawable_widths_and_spacings() {
     assert_eq!(least(|s| s.spacing), spacing.min);
     assert_eq!(most(|s| s.spacing), spacing.max);
     // the solve's grid is 0.25 um, so the widest section is the widest width on it
-    assert!(width.max - most(|s| s.width) < 0.25, "widest section {}", most(|s| s.width));
+    assert!(
+        width.max - most(|s| s.width) < 0.25,
+        "widest section {}",
+        most(|s| s.width)
+    );
     assert!(sections.len() >= 25, "{} sections", sections.len());
 }
 

@@ -14,7 +14,7 @@ fn model_file(name: &str) -> std::path::PathBuf {
 
 /// Inductance of each pair of ports, DC resistance, total Cox, and the capacitance
 /// from LA to LB at 1 GHz with LC and B left open, of one inductor3 by ngspice.
-/// The last instance's halves take 1 H, so that their admittance is eight orders
+/// The last instance's halves take 1 H, so that their admittance is more than five orders
 /// below Cp's.
 fn simulated(name: &str, sizes: Sizes, card: &str) -> [f64; 6] {
     let model = model_file(name);
@@ -92,7 +92,12 @@ fn spice_model_computes_what_the_rust_model_does() {
         close(&format!("{name} Rdc"), rdc, resistance.total(), 1e-3);
         let shunt = model::shunt(sizes, tech);
         close(&format!("{name} Cox"), cox, shunt.cox, 1e-2);
-        close(&format!("{name} Cp"), across, shunt.cp + shunt.differential(1e9).1, 1e-3);
+        close(
+            &format!("{name} Cp"),
+            across,
+            shunt.cp + shunt.differential(1e9).1,
+            1e-3,
+        );
     }
 }
 

@@ -2,8 +2,8 @@
 
 use super::geometry::Drawing;
 use super::model::{
-    self, Sizes, AREA_FACTOR, BAND, COUPLING, CROWDING, EPSILON0, MU0, ONSET, PERIMETER, SIDE,
-    SILICON_PERMITTIVITY, SKIN, SUBSTRATE,
+    self, Sizes, AREA_FACTOR, BAND, COUPLING, CROWDING, EPSILON0, MU0, ONSET, PERIMETER, SIDE, SILICON_PERMITTIVITY,
+    SKIN, SUBSTRATE,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
