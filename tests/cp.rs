@@ -3,7 +3,7 @@
 
 mod common;
 
-use common::{number, sg13g2, table};
+use common::{number, sg13g2, table, within};
 use luncoil::coil::model;
 use luncoil::spec;
 
@@ -26,11 +26,6 @@ fn sections() -> Vec<Section> {
         side: number(&fields[4]) * 1e-15,
     })
     .collect()
-}
-
-/// Whether the model lies within a fraction of the solve, either way.
-fn within(model: f64, solve: f64, fraction: f64) -> bool {
-    (model / solve - 1.0).abs() <= fraction
 }
 
 #[test]

@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{coils, number, sg13g2, sizes, table};
+use common::{coils, number, sg13g2, sizes, table, within};
 use luncoil::coil::model::{self, Sizes};
 
 struct Solve {
@@ -24,11 +24,6 @@ fn solves() -> Vec<Solve> {
             capacitance: number(&fields[7]) * 1e-15,
         })
         .collect()
-}
-
-/// Whether a model figure lies within a fraction of the solve's, either way.
-fn within(model: f64, solve: f64, fraction: f64) -> bool {
-    (model / solve - 1.0).abs() <= fraction
 }
 
 #[test]

@@ -262,11 +262,10 @@ def capacitance(strips, width, gap, step=DEFAULT_STEP):
     return solve(strips, width, gap, step)[-1][1]
 
 
-def side_capacitance(width, gap, step=DEFAULT_STEP):
-    """Capacitance between two neighbouring strips in fF per um. With each strip's
-    capacitance to the silicon Cg and theirs to each other Cm, twice the energy is
-    2 Cg at 1 V on both and 2 Cg + 4 Cm at +1 V and -1 V, so Cm is a quarter of
-    the difference."""
+def pair(width, gap, step=DEFAULT_STEP):
+    """Each of two neighbouring strips' capacitance to the silicon, Cg, and theirs
+    to each other, Cm, in fF per um. Twice the energy is 2 Cg at 1 V on both and
+    2 Cg + 4 Cm at +1 V and -1 V, so Cm is a quarter of the difference."""
     if gap <= 0:
         raise LaplaceError(f"two strips need a gap, got {gap}")
     both = capacitance(2, width, gap, step)
@@ -274,7 +273,12 @@ def side_capacitance(width, gap, step=DEFAULT_STEP):
     value = (against - both) / 4
     if value <= 0:
         raise LaplaceError(f"side capacitance came out {value} fF/um at a {step} um grid")
-    return value
+    return both / 2, value
+
+
+def side_capacitance(width, gap, step=DEFAULT_STEP):
+    """Capacitance between two neighbouring strips in fF per um (see pair)."""
+    return pair(width, gap, step)[1]
 
 
 class _Parser(argparse.ArgumentParser):

@@ -20,8 +20,7 @@ GRID = 0.25
 
 def row(section):
     width, gap = section
-    ground = laplace.capacitance(2, width, gap, GRID) / 2
-    side = laplace.side_capacitance(width, gap, GRID)
+    ground, side = laplace.pair(width, gap, GRID)
     return f"{width:g},{gap:g},{GRID:g},{ground:.6g},{side:.6g}"
 
 

@@ -170,7 +170,7 @@ class SideTest(unittest.TestCase):
         walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / 2.0
         self.assertGreater(side(4.0, 2.0, 1.0), walls)
 
-    def test_alternate_drive_stores_more_energy_than_common(self):
+    def test_tracks_driven_against_each_other_store_more_energy_than_at_one_potential(self):
         common = laplace.solve(2, 4.0, 2.0, 1.0)[-1][1]
         against = laplace.solve(2, 4.0, 2.0, 1.0, potentials=[1.0, -1.0])[-1][1]
         self.assertGreater(against, common)
@@ -185,16 +185,15 @@ class SideTest(unittest.TestCase):
             laplace.side_capacitance(10.0, 0.0, 0.5)
 
     def test_a_row_of_the_committed_table_is_the_solve(self):
-        # one row of tests/cases/side_capacitance.csv solved again, about two minutes
+        # one row of tests/cases/side_capacitance.csv solved again: two solves at 0.25 um
         table = (HERE.parent / "tests/cases/side_capacitance.csv").read_text().splitlines()
         self.assertTrue(table[0].startswith("# written by verify/side_table.py"), table[0])
         header = table[1].split(",")
         rows = [dict(zip(header, map(float, line.split(",")))) for line in table[2:]]
         row = next(row for row in rows if row["w_um"] == 12.5 and row["s_um"] == 4.0)
         self.assertEqual(row["grid_um"], 0.25)
-        ground = laplace.capacitance(2, 12.5, 4.0, 0.25) / 2
+        ground, value = laplace.pair(12.5, 4.0, 0.25)
         self.assertTrue(math.isclose(ground, row["ground_ff_per_um"], rel_tol=1e-4), ground)
-        value = laplace.side_capacitance(12.5, 4.0, 0.25)
         self.assertTrue(math.isclose(value, row["side_ff_per_um"], rel_tol=1e-4), value)
 
 

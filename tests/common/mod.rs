@@ -158,3 +158,8 @@ pub fn sizes(fields: &[String]) -> Sizes {
         turns: number(&fields[4]) as u32,
     }
 }
+
+/// Whether a model figure lies within a fraction of the reference's, either way.
+pub fn within(model: f64, reference: f64, fraction: f64) -> bool {
+    (model / reference - 1.0).abs() <= fraction
+}
