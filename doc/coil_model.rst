@@ -425,7 +425,9 @@ track's capacitance to the silicon Cg and theirs to each other Cm, twice the
 field energy is 2 Cg with both tracks at 1 V and 2 Cg + 4 Cm driven against
 each other, so Cm is a quarter of the difference. On 10 um tracks 2 um apart
 it gives 0.10596, 0.10412 and 0.10339 fF/um at grids of 0.5, 0.25 and
-0.125 um, so the 0.25 um grid of the table reads about 1% high. A hand
+0.125 um (``python3 verify/laplace.py --strips 2 --width 10 --gap 2 --side
+--grid G`` with the sources of b28f958), so the 0.25 um grid of the table
+reads about 1% high. A hand
 calculation for that section, the walls as a parallel plate in oxide
 (0.05445 fF/um) plus two thin coplanar strips with oxide below and air above
 (0.05436 fF/um), gives 0.1088 fF/um, and the solve at 0.5 um is 0.974 times
@@ -434,14 +436,14 @@ silicon's pull on the far field).
 
 ``verify/side_table.py`` solves 36 sections, widths of 2 um to 29.75 um and
 spacings of 2 um to 20 um at a 0.25 um grid, into
-``tests/cases/side_capacitance.csv`` (48 minutes on 7 workers), and
+``tests/cases/side_capacitance.csv`` (48 minutes on 7 workers, ``python3
+verify/side_table.py --jobs 7`` with the sources of b28f958), and
 ``verify/fit_side.py`` fits the side term above to them. The test
 ``side_capacitance_holds_within_5_percent_of_the_field_solve_on_every_section``
 in ``tests/cp.rs`` holds the model to every section, and
 ``spice_model_computes_what_the_rust_model_does`` holds the ``inductor3`` that
-luncoil writes to the Rust model's Cp within 0.1% on every coil. Sakurai and
-Tamaru's coupling term, which the model took before, gave 0.31 to 0.86 of
-the solve on the same sections. Cp on the shipped coil is 13.17 fF.
+luncoil writes to the Rust model's Cp within 0.1% on every coil. Cp on the
+shipped coil is 13.17 fF (the table of the shunt part below).
 
 No solve of a whole coil holds Cp yet. The side term is held per length on
 sections of two tracks, and the weights of the windings' potentials along the

@@ -181,7 +181,7 @@ accepted, one re-annealing) in 19.5 s on 8 workers, 1026 evaluations a second,
 and chose a 4-turn coil of 159.27 um radius, 8.09 um track and 7.65 um
 spacing (6.459 nH by the corrected path sum, 0.19% below the 6.471 nH that
 ``verify/neumann.py`` sums on its GDS, Q 18.5 at 3.6 GHz and Cp 30.4 fF in
-luncoil's model), one pair of five emitters and 115.8 uA of clamp.
+luncoil's model, from ``luncoil values`` and ``verify/neumann.py`` on b28f958), one pair of five emitters and 115.8 uA of clamp.
 ``luncoil predict designs/vco36.sized.toml`` on b28f958 gives every row met:
 
 .. list-table::
