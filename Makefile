@@ -10,7 +10,7 @@ SIZED := designs/vco36.sized.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: coil python-packages layout layout-vco reference views side-table test signoff deck-check luncoil bench-coil bench-sizing devices size FORCE
+.PHONY: coil python-packages layout layout-vco reference views side-table capacitance-table test signoff deck-check luncoil bench-coil bench-sizing devices size FORCE
 
 # the default coil, with its committed views and the inductor3 model
 coil: luncoil
@@ -81,11 +81,18 @@ views: layout
 	$(MAKE) --no-print-directory models/coil_card.spice tests/cases/filament_sums.csv tests/cases/filament_impedance.csv \
 		tests/cases/substrate.csv
 
-# the side capacitance of two TopMetal2 tracks driven against each other, which
-# Cp's side term is fitted to: about 48 minutes on 7 workers, so neither CI nor
+# the side capacitance of TopMetal2 tracks driven against each other over oxide,
+# which Cp's side terms are fitted to: about 5 minutes on 6 workers; neither CI nor
 # `make views` runs it, and verify/test_laplace.py solves one of its rows again
 side-table: python-packages
 	$(PYTHON) verify/side_table.py --out tests/cases/side_capacitance.csv
+
+# the whole differential capacitance of every coil and of the sized VCO's, which Cp
+# and the ends' branches are held to: about 25 minutes on 7 workers, so neither CI
+# nor `make views` runs it, and verify/test_substrate.py solves the shipped coil's row again
+capacitance-table: layout python-packages
+	$(PYTHON) verify/substrate_table.py --whole --luncoil $(LUNCOIL) --gds build/gds \
+		--out tests/cases/coil_capacitance.csv $(COILS) $(SIZED)
 
 # the first-order tables of the kit's devices at every corner of the VCO's description,
 # and the sizing from them; `make views` does not copy either over the committed files

@@ -101,7 +101,22 @@
 .param side1 = {n > 2 ? (6.627416997969521*(a0 - 1*pitch - pitch/2))*(pwr((2*a0 - pitch*1)/centres, 2) + pwr((2*a0 - pitch*1 - pitch/2)/centres, 2))/2 : 0}
 .param side2 = {n > 3 ? (6.627416997969521*(a0 - 2*pitch - pitch/2))*(pwr((3*a0 - pitch*3)/centres, 2) + pwr((3*a0 - pitch*3 - pitch/2)/centres, 2))/2 : 0}
 .param side3 = {n > 4 ? (6.627416997969521*(a0 - 3*pitch - pitch/2))*(pwr((4*a0 - pitch*6)/centres, 2) + pwr((4*a0 - pitch*6 - pitch/2)/centres, 2))/2 : 0}
-.param cp = {1.2965060725885716e-11*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + 8.8541878128e-12*1e-6*(6.0484*3/su + 0.326524*ln(1 + 1324.69*wu/su))/(1 + 0.478488*pwr(su/11.23, 2))*(side0 + side1 + side2 + side3)}
+
+* side capacitance per um of run over oxide in place of the silicon: two windings
+* alone (K(k')/K(k)) and an inner gap of a row (K(k)/K(k')), by Hilberg's forms
+.param kpair = {su/(su + 2*(wu + 1.25122*3))}
+.param qpair = {pwr(1 - kpair*kpair, 0.25)}
+.param rpair = {kpair <= sqrt(0.5) ? ln(2*(1 + qpair)/(1 - qpair))/3.141592653589793 : 3.141592653589793/ln(2*(1 + sqrt(kpair))/(1 - sqrt(kpair)))}
+.param kinner = {sin(3.141592653589793*(wu + 0.69059*3)/(2*(wu + 0.69059*3 + su)))}
+.param qinner = {pwr(1 - kinner*kinner, 0.25)}
+.param rinner = {kinner <= sqrt(0.5) ? 3.141592653589793/ln(2*(1 + qinner)/(1 - qinner)) : ln(2*(1 + sqrt(kinner))/(1 - sqrt(kinner)))/3.141592653589793}
+.param cpair = {4.76208*3/su + (3.01363 + -0.0877596*ln(su/3))*rpair}
+.param cinner = {4.52103*3/su + (3.19626 + -0.151602*ln(su/3))*rinner}
+.param cside = {8.8541878128e-12*1e-6*(cinner + (cpair - cinner)/max(n - 1, 1))}
+
+* each lead at the full half swing among windings that average the tap's, a pitch away
+.param leads = {2*(r + 2 - ainner)*0.25*2*3.141592653589793*3.630217003248e-11*1e-6/ln(4*pitch/(wu + 3))}
+.param cp = {1.2965060725885716e-11*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + cside*(side0 + side1 + side2 + side3) + leads}
 .param radius = {sqrt((area2 + area1)/3.141592653589793)*1e-6}
 .param rsub = {0.5/(4*radius)}
 .param csub = {1.0536483497232001e-10*4*radius}

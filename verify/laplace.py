@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Finite-difference field solve of a coil cross-section: its capacitance to the
-substrate with every strip at 1 V, and the side capacitance between two
-neighbouring strips from a second solve with them at +1 V and -1 V.
+substrate with every strip at 1 V, or that of strips driven against each other
+in turn. Below the oxide lies either the silicon, taken as a grounded plane, or
+more oxide in its place down to the box's grounded floor, which is the
+reference of the coil model's substrate branches and so of its Cp.
 
 It shares no code with luncoil, so that it can check luncoil's Cox and Cp.
 """
@@ -36,6 +38,9 @@ EPS0_FF_PER_UM = 8.8541878128e-3
 BOX_WIDTH = 400.0
 BOX_MARGIN = 100.0
 BOX_HEIGHT = 200.0
+# with oxide in place of the silicon, the floor lies this far below the surface
+BOX_DEPTH = 200.0
+BELOW = ("silicon", "oxide")
 
 COARSEST_STEP = 2.0
 DEFAULT_STEP = 0.5
@@ -101,10 +106,16 @@ def level_steps(step):
 # layered dielectric
 
 
-def _layer_integrals(top):
-    # running integrals of eps and of 1/eps from the silicon up, exact
+def floor_height(below):
+    if below not in BELOW:
+        raise LaplaceError(f"below the oxide lies silicon or oxide, got {below!r}")
+    return 0.0 if below == "silicon" else -BOX_DEPTH
+
+
+def _layer_integrals(top, floor=0.0):
+    # running integrals of eps and of 1/eps from the floor up, exact
     # between the breakpoints
-    heights = np.array([0.0, OXIDE_TOP, NITRIDE_TOP, max(top, NITRIDE_TOP) + 1.0])
+    heights = np.array([floor, OXIDE_TOP, NITRIDE_TOP, max(top, NITRIDE_TOP) + 1.0])
     eps = np.array([OXIDE_EPS, NITRIDE_EPS, AIR_EPS])
     thickness = np.diff(heights)
     of_eps = np.concatenate(([0.0], np.cumsum(eps * thickness)))
@@ -112,21 +123,22 @@ def _layer_integrals(top):
     return (lambda y: np.interp(y, heights, of_eps)), (lambda y: np.interp(y, heights, of_inverse))
 
 
-def build_grid(edges, step, coarsest, potentials=None):
+def build_grid(edges, step, coarsest, potentials=None, below="silicon"):
     # x nodes count from the left strip edge and y nodes from the metal
     # bottom, so every level keeps the same box and the coarse nodes are a
     # subset of the fine ones. The first row sits 0.5 to 1.5 steps above
-    # the silicon.
+    # the grounded floor: the silicon, or the box's floor under oxide.
     total = edges[-1][1] - edges[0][0]
     width = max(BOX_WIDTH, total + 2 * BOX_MARGIN)
     margin = math.ceil((width - total) / 2 / coarsest) * coarsest
     span = math.ceil((total + 2 * margin) / coarsest) * coarsest
     x = edges[0][0] - margin + np.arange(round(span / step) + 1) * step
 
-    below = math.floor(METAL_BOTTOM / step - 0.5)
+    floor = floor_height(below)
+    under = math.floor((METAL_BOTTOM - floor) / step - 0.5)
     rise = math.ceil((BOX_HEIGHT - METAL_BOTTOM) / coarsest) * coarsest
-    rows = np.arange(-below, round(rise / step) + 1) * step + METAL_BOTTOM
-    y = np.concatenate(([0.0], rows))
+    rows = np.arange(-under, round(rise / step) + 1) * step + METAL_BOTTOM
+    y = np.concatenate(([floor], rows))
 
     # snap the metal to the nearest nodes, which moves it only on the
     # coarse levels
@@ -146,7 +158,7 @@ def build_grid(edges, step, coarsest, potentials=None):
     # Sideways faces take the layers in parallel and upward faces in series,
     # so the oxide and nitride tops need not fall on a node. Conductances
     # are in units of eps0.
-    of_eps, of_inverse = _layer_integrals(y[-1])
+    of_eps, of_inverse = _layer_integrals(y[-1], floor)
     middle = np.concatenate(([0.0], 0.5 * (y[1:] + y[:-1]), [y[-1]]))
     across = (of_eps(middle[1:]) - of_eps(middle[:-1])) / step
     upward = step / np.diff(of_inverse(y))
@@ -227,11 +239,13 @@ def _boundary(grid, potential):
     return potential
 
 
-def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, potentials=None):
+def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, potentials=None, below="silicon"):
     """Twice the field energy per um of strip length in fF per um, with the strips
     at the given potentials in V (1 V on every strip if none), as (step, value) per
-    level. At 1 V on every strip it is the capacitance to the grounded silicon."""
+    level. At 1 V on every strip over the silicon it is the capacitance to the
+    grounded silicon."""
     check_arguments(strips, width, gap, step)
+    floor_height(below)
     edges = strip_edges(strips, width, gap)
     if potentials is None:
         potentials = [1.0] * strips
@@ -242,7 +256,7 @@ def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, potentials=None):
     potential = None
     results = []
     for level_step in steps:
-        grid = build_grid(edges, level_step, steps[0], potentials)
+        grid = build_grid(edges, level_step, steps[0], potentials, below)
         if previous is None:
             potential = _boundary(grid, np.zeros(grid.metal.shape))
             sweeps = FIRST_SWEEPS
@@ -258,27 +272,37 @@ def solve(strips, width, gap, step=DEFAULT_STEP, effort=1.0, potentials=None):
     return results
 
 
-def capacitance(strips, width, gap, step=DEFAULT_STEP):
-    return solve(strips, width, gap, step)[-1][1]
+def capacitance(strips, width, gap, step=DEFAULT_STEP, below="silicon"):
+    return solve(strips, width, gap, step, below=below)[-1][1]
 
 
-def pair(width, gap, step=DEFAULT_STEP):
-    """Each of two neighbouring strips' capacitance to the silicon, Cg, and theirs
-    to each other, Cm, in fF per um. Twice the energy is 2 Cg at 1 V on both and
-    2 Cg + 4 Cm at +1 V and -1 V, so Cm is a quarter of the difference."""
-    if gap <= 0:
-        raise LaplaceError(f"two strips need a gap, got {gap}")
-    both = capacitance(2, width, gap, step)
-    against = solve(2, width, gap, step, potentials=[1.0, -1.0])[-1][1]
-    value = (against - both) / 4
+def alternating(strips, width, gap, step=DEFAULT_STEP, below="oxide"):
+    """Capacitance in fF per um of strips at +1/2 V and -1/2 V in turn, so 1 V
+    apart: a quarter of twice the energy at +1 V and -1 V."""
+    if strips < 2 or gap <= 0:
+        raise LaplaceError(f"strips driven against each other need two or more and a gap, got {strips} and {gap}")
+    potentials = [(-1.0) ** index for index in range(strips)]
+    value = solve(strips, width, gap, step, potentials=potentials, below=below)[-1][1] / 4
     if value <= 0:
-        raise LaplaceError(f"side capacitance came out {value} fF/um at a {step} um grid")
-    return both / 2, value
+        raise LaplaceError(f"{strips} strips driven against each other came out {value} fF/um at a {step} um grid")
+    return value
 
 
-def side_capacitance(width, gap, step=DEFAULT_STEP):
-    """Capacitance between two neighbouring strips in fF per um (see pair)."""
-    return pair(width, gap, step)[1]
+def pair(width, gap, step=DEFAULT_STEP, below="oxide"):
+    """Capacitance of two neighbouring strips driven against each other, in fF
+    per um: all that the field between them stores, the grounded floor's share
+    too (see alternating)."""
+    return alternating(2, width, gap, step, below)
+
+
+def inner(width, gap, step=DEFAULT_STEP, below="oxide"):
+    """What each further gap adds inside a row of strips driven in turn, in fF
+    per um: half of what six strips hold over four. Rows of an even count have
+    no net charge, so the far floor draws the same little on both."""
+    value = (alternating(6, width, gap, step, below) - alternating(4, width, gap, step, below)) / 2
+    if value <= 0:
+        raise LaplaceError(f"the inner gap came out {value} fF/um at a {step} um grid")
+    return value
 
 
 class _Parser(argparse.ArgumentParser):
@@ -287,24 +311,23 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = _Parser(description="Capacitance per um of parallel TopMetal2 strips to the silicon, or between two")
+    parser = _Parser(description="Capacitance per um of parallel TopMetal2 strips to the floor, or driven against each other")
     parser.add_argument("--strips", type=int, required=True)
     parser.add_argument("--width", type=float, required=True)
     parser.add_argument("--gap", type=float, required=True)
     parser.add_argument("--grid", type=float, default=DEFAULT_STEP)
-    parser.add_argument("--side", action="store_true", help="the side capacitance of two strips instead")
+    parser.add_argument("--alternating", action="store_true", help="the strips at +1/2 V and -1/2 V in turn instead")
+    parser.add_argument("--below", choices=BELOW, default="silicon", help="grounded silicon, or oxide in its place")
     try:
         options = parser.parse_args(argv)
-        if options.side:
-            if options.strips != 2:
-                raise LaplaceError(f"the side capacitance needs --strips 2, got {options.strips}")
-            value = side_capacitance(options.width, options.gap, options.grid)
+        if options.alternating:
+            value = alternating(options.strips, options.width, options.gap, options.grid, options.below)
         else:
-            value = capacitance(options.strips, options.width, options.gap, options.grid)
+            value = capacitance(options.strips, options.width, options.gap, options.grid, options.below)
     except LaplaceError as problem:
         print(f"laplace: {problem}", file=sys.stderr)
         return 1
-    print(f"{'side' if options.side else 'c'}_per_um_ff = {value:#.5g}")
+    print(f"{'alternating' if options.alternating else 'c'}_per_um_ff = {value:#.5g}")
     return 0
 
 

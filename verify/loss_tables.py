@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 # impedance sets one BLAS thread for each worker before numpy loads
@@ -43,11 +44,21 @@ def sizes(luncoil, description):
         raise CoilError(f"luncoil sizes {description} printed no {missing}") from None
 
 
+def cell_name(description):
+    """The coil's cell: the description's [coil] name, else its file's stem."""
+    try:
+        with open(description, "rb") as handle:
+            name = tomllib.load(handle).get("coil", {}).get("name")
+    except tomllib.TOMLDecodeError as problem:
+        raise CoilError(f"{description} does not read: {problem}") from None
+    return name if isinstance(name, str) and name else Path(description).stem
+
+
 def coil_jobs(luncoil, folder, descriptions):
     """(name, GDS path, sizes) of each description, its GDS drawn in the folder."""
     jobs = []
     for description in descriptions:
-        name = Path(description).stem
+        name = cell_name(description)
         gds = Path(folder) / f"{name}.gds"
         if not gds.is_file():
             raise CoilError(f"{gds} is missing")

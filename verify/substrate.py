@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Field solve of the silicon under a drawn coil: its differential substrate conductance and capacitance."""
+"""Field solve of the silicon under a drawn coil: its differential substrate conductance and capacitance,
+and the coil's differential capacitance in the same box with oxide in place of the silicon."""
 
 import os
 
@@ -43,6 +44,12 @@ MARGIN = 30.0
 
 # grid step in um
 STEP = 1.0
+
+# Panel planes through each metal's thickness. One plane at the metal's bottom
+# leaves out the walls. More planes stand for a thick conductor; the field that
+# slips between them into the metal only lowers the figure, so it is a lower
+# bound that rises towards the thick conductor's as the planes close up.
+PLANES = 1
 
 FREQUENCY_GHZ = 3.6
 
@@ -509,10 +516,21 @@ class Setup:
     linear: bool = False
     aliases: int = ALIASES
     tolerance: float = TOLERANCE
+    planes: int = PLANES
+
+
+def metal_heights(layer, planes):
+    """Heights of the panel planes of one metal: its bottom, or evenly from its bottom to its top."""
+    if planes < 1:
+        raise CoilError(f"each metal needs at least one panel plane, got {planes}")
+    bottom, top = neumann.HEIGHTS[layer]
+    if planes == 1:
+        return [bottom]
+    return [bottom + (top - bottom) * index / (planes - 1) for index in range(planes)]
 
 
 def panels(drawn, setup):
-    """The grid, and the tie plane and the two metal planes with their potentials."""
+    """The grid, and the tie plane and the metal planes with their potentials."""
     grid = coil_grid(drawn.ind, setup.tie_distance + setup.tie_width + setup.margin, setup.step)
     potential = node_potentials(drawn.coil, setup.linear)
     tie = dither(coverage(grid, tie_ring(drawn.ind, setup.tie_distance, setup.tie_width)))
@@ -523,7 +541,8 @@ def panels(drawn, setup):
         cells = dither(coverage(grid, drawn.metals[layer]))
         if not cells.any():
             raise CoilError(f"no {layer} inside IND takes a cell at a {setup.step:g} um step")
-        planes.append(Plane(neumann.HEIGHTS[layer][0], cells, cell_potentials(grid, cells, drawn.coil, layer, potential)))
+        values = cell_potentials(grid, cells, drawn.coil, layer, potential)
+        planes += [Plane(height, cells, values) for height in metal_heights(layer, setup.planes)]
     return grid, planes
 
 
@@ -535,6 +554,24 @@ def admittances(grid, stack, planes, omega, drives, setup):
         charge, _ = solve(operator, drive, setup.tolerance)
         results.append(1j * omega * EPSILON0 * 1e-6 * complex(drive @ charge))
     return results, operator.applied
+
+
+def lossless(grid, stack, planes, drives, setup):
+    """Admittance at 1 rad/s, in S, of the metal planes for each drive in the box with oxide in
+    place of the silicon and no tie ring, and the matrix products taken."""
+    bare = [replace(planes[0], cells=np.zeros(grid.shape, bool), potential=np.zeros(0)), *planes[1:]]
+    return admittances(grid, stack.lossless(), bare, 1.0, drives, setup)
+
+
+def oxide_capacitance(drawn, setup=None):
+    """Differential capacitance in fF of the coil in the box with oxide in place of the silicon."""
+    setup = setup or Setup()
+    grid, planes = panels(drawn, setup)
+    drive = np.concatenate([plane.potential for plane in planes[1:]])
+    value = lossless(grid, Stack(backside=setup.backside), planes, [drive], setup)[0][0].imag * 1e15
+    if not (math.isfinite(value) and value > 0):
+        raise CoilError(f"the solve with oxide in place of the silicon gave C {value:g} fF")
+    return value
 
 
 def figures(drawn, frequencies, setup=None, common=False):
@@ -550,8 +587,7 @@ def figures(drawn, frequencies, setup=None, common=False):
         drives["common"] = np.concatenate([np.zeros(ties)] + [np.ones(len(plane.potential)) for plane in planes[1:]])
 
     # The reference box is lossless, so one solve serves every frequency.
-    bare = [replace(planes[0], cells=np.zeros(grid.shape, bool), potential=np.zeros(0)), *planes[1:]]
-    reference, products = admittances(grid, stack.lossless(), bare, 1.0, [drive[ties:] for drive in drives.values()], setup)
+    reference, products = lossless(grid, stack, planes, [drive[ties:] for drive in drives.values()], setup)
     values = {"c_oxide_diff_ff": reference[0].imag * 1e15}
 
     for frequency in frequencies:
@@ -595,6 +631,7 @@ def main(argv=None):
     parser.add_argument("--tie-width", type=float, default=TIE_WIDTH, help="um")
     parser.add_argument("--margin", type=float, default=MARGIN, help="um of silicon beyond the tie ring")
     parser.add_argument("--step", type=float, default=STEP, help="grid step in um")
+    parser.add_argument("--planes", type=int, default=PLANES, help="panel planes through each metal's thickness")
     parser.add_argument("--backside", choices=("grounded", "floating"), default="grounded")
     parser.add_argument("--potential", choices=("inductive", "linear"), default="inductive")
     parser.add_argument("--common", action="store_true", help="the common mode as well, all metal at 1 V")
@@ -608,6 +645,7 @@ def main(argv=None):
             step=_number("--step", options.step),
             backside=options.backside,
             linear=options.potential == "linear",
+            planes=options.planes,
         )
         values = figures(read_drawn(options.gds, options.cell), frequencies, setup, options.common)
     except (CoilError, OSError) as problem:

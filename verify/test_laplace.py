@@ -55,6 +55,16 @@ class GridTest(unittest.TestCase):
         self.assertEqual(grid.y[0], 0.0)
         self.assertTrue(0 < grid.y[1] <= 1.5 * 0.5)
 
+    def test_oxide_in_place_of_the_silicon_moves_the_floor_down(self):
+        grid = laplace.build_grid(laplace.strip_edges(1, 10.0, 0.0), 0.5, 2.0, below="oxide")
+        self.assertEqual(grid.y[0], -laplace.BOX_DEPTH)
+        self.assertTrue(-laplace.BOX_DEPTH < grid.y[1] <= -laplace.BOX_DEPTH + 1.5 * 0.5)
+        rows = np.flatnonzero(grid.metal.any(axis=1))
+        self.assertAlmostEqual(grid.y[rows[0]], 11.23)
+        # in series the faces add up to the integral of 1/eps from the floor
+        series = (laplace.OXIDE_TOP + laplace.BOX_DEPTH) / 4.1 + 0.4 / 6.6 + (grid.y[-1] - laplace.NITRIDE_TOP)
+        self.assertAlmostEqual(np.sum(grid.step / grid.upward), series, places=9)
+
     def test_box_keeps_its_margin(self):
         wide = laplace.build_grid(laplace.strip_edges(1, 300.0, 0.0), 1.0, 2.0)
         self.assertGreaterEqual(-150.0 - wide.x[0], laplace.BOX_MARGIN)
@@ -139,36 +149,59 @@ def elliptic(k):
     return math.pi / (2 * a)
 
 
-_sides = {}
+_alternating = {}
 
 
-def side(width, gap, step):
-    key = (width, gap, step)
-    if key not in _sides:
-        _sides[key] = laplace.side_capacitance(width, gap, step)
-    return _sides[key]
+def alternating(strips, width, gap, step):
+    key = (strips, width, gap, step)
+    if key not in _alternating:
+        _alternating[key] = laplace.alternating(strips, width, gap, step)
+    return _alternating[key]
+
+
+def thin(modulus):
+    """K(k') / K(k) of coplanar strips, and K(k) / K(k') of a row, by the arithmetic-geometric mean."""
+    return elliptic(math.sqrt(1 - modulus * modulus)) / elliptic(modulus)
 
 
 class SideTest(unittest.TestCase):
-    def test_ten_micron_tracks_two_apart_against_a_hand_calculation(self):
-        # the walls as a parallel plate in oxide, plus two thin coplanar strips
-        # with oxide below and air above, eps0 (4.1 + 1) / 2 K(k') / K(k) with
-        # k = s / (s + 2 w); the silicon's pull on the far field is left out
-        width, gap = 10.0, 2.0
-        k = gap / (gap + 2 * width)
-        walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / gap
-        strips = laplace.EPS0_FF_PER_UM * (4.1 + 1) / 2 * elliptic(math.sqrt(1 - k * k)) / elliptic(k)
-        value = side(width, gap, 0.5)
-        self.assertTrue(within(value, walls + strips, 15), f"{value:.5f} against {walls + strips:.5f} fF/um")
+    # The hand calculations take the walls as a parallel plate in oxide and thin
+    # strips by their conformal maps. Over the strips lie 1.5 um of oxide and then
+    # air, so their field sees between (4.1 + 1) / 2 and 4.1, which brackets the solve.
+    walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / 2.0
+
+    def bracket(self, value, strips):
+        low = self.walls + laplace.EPS0_FF_PER_UM * (4.1 + 1) / 2 * strips
+        high = self.walls + laplace.EPS0_FF_PER_UM * 4.1 * strips
+        self.assertTrue(low < value < high, f"{value:.5f} outside {low:.5f} to {high:.5f} fF/um")
+
+    def test_two_tracks_against_a_hand_calculation(self):
+        # ten micron tracks two apart, k = s / (s + 2 w)
+        self.bracket(laplace.pair(10.0, 2.0, 0.5), thin(2.0 / 22.0))
+
+    def test_an_inner_gap_against_a_hand_calculation(self):
+        # a row of ten micron tracks two apart, k = sin(pi w / (2 (w + s)))
+        self.bracket(laplace.inner(10.0, 2.0, 0.5), 1 / thin(math.sin(math.pi * 10.0 / 24.0)))
 
     def test_falls_with_the_gap_and_rises_with_the_width(self):
-        self.assertGreater(side(4.0, 2.0, 1.0), side(4.0, 4.0, 1.0))
-        self.assertGreater(side(4.0, 4.0, 1.0), side(4.0, 8.0, 1.0))
-        self.assertLess(side(4.0, 4.0, 1.0), side(8.0, 4.0, 1.0))
+        self.assertGreater(alternating(2, 4.0, 2.0, 1.0), alternating(2, 4.0, 4.0, 1.0))
+        self.assertGreater(alternating(2, 4.0, 4.0, 1.0), alternating(2, 4.0, 8.0, 1.0))
+        self.assertLess(alternating(2, 4.0, 4.0, 1.0), alternating(2, 8.0, 4.0, 1.0))
 
     def test_more_than_the_walls_alone(self):
-        walls = laplace.EPS0_FF_PER_UM * 4.1 * laplace.METAL_THICKNESS / 2.0
-        self.assertGreater(side(4.0, 2.0, 1.0), walls)
+        self.assertGreater(alternating(2, 4.0, 2.0, 1.0), self.walls)
+
+    def test_an_inner_gap_holds_less_than_two_tracks_alone(self):
+        # each outer track of a pair reaches round to the other; inside a row its neighbours take that field
+        self.assertLess(laplace.inner(4.0, 4.0, 1.0), alternating(2, 4.0, 4.0, 1.0))
+
+    def test_oxide_in_place_of_the_silicon_leaves_more_between_the_tracks(self):
+        # Grounded silicon takes the field that leaves the tracks downwards. Over
+        # it the tracks' own capacitance to each other is a quarter of what the
+        # drive against each other stores beyond the drive at one potential.
+        against = laplace.solve(2, 4.0, 8.0, 1.0, potentials=[1.0, -1.0], below="silicon")[-1][1]
+        common = laplace.solve(2, 4.0, 8.0, 1.0, below="silicon")[-1][1]
+        self.assertGreater(alternating(2, 4.0, 8.0, 1.0), (against - common) / 4)
 
     def test_tracks_driven_against_each_other_store_more_energy_than_at_one_potential(self):
         common = laplace.solve(2, 4.0, 2.0, 1.0)[-1][1]
@@ -180,36 +213,44 @@ class SideTest(unittest.TestCase):
             with self.subTest(potentials=potentials), self.assertRaises(laplace.LaplaceError):
                 laplace.solve(2, 4.0, 2.0, 1.0, potentials=potentials)
 
-    def test_touching_tracks_are_refused(self):
+    def test_touching_tracks_and_a_lone_track_are_refused(self):
+        for strips, gap in ((2, 0.0), (1, 2.0)):
+            with self.subTest(strips=strips, gap=gap), self.assertRaises(laplace.LaplaceError):
+                laplace.alternating(strips, 10.0, gap, 0.5)
+
+    def test_only_silicon_or_oxide_lies_below(self):
         with self.assertRaises(laplace.LaplaceError):
-            laplace.side_capacitance(10.0, 0.0, 0.5)
+            laplace.solve(1, 4.0, 0.0, 1.0, below="nokit")
 
     def test_a_row_of_the_committed_table_is_the_solve(self):
-        # one row of tests/cases/side_capacitance.csv solved again: two solves at 0.25 um
+        # one row of tests/cases/side_capacitance.csv solved again: three solves at 0.5 um
         table = (HERE.parent / "tests/cases/side_capacitance.csv").read_text().splitlines()
         self.assertTrue(table[0].startswith("# written by verify/side_table.py"), table[0])
         header = table[1].split(",")
         rows = [dict(zip(header, map(float, line.split(",")))) for line in table[2:]]
         row = next(row for row in rows if row["w_um"] == 12.5 and row["s_um"] == 4.0)
-        self.assertEqual(row["grid_um"], 0.25)
-        ground, value = laplace.pair(12.5, 4.0, 0.25)
-        self.assertTrue(math.isclose(ground, row["ground_ff_per_um"], rel_tol=1e-4), ground)
-        self.assertTrue(math.isclose(value, row["side_ff_per_um"], rel_tol=1e-4), value)
+        self.assertEqual(row["grid_um"], 0.5)
+        pair, inner = laplace.pair(12.5, 4.0, 0.5), laplace.inner(12.5, 4.0, 0.5)
+        self.assertTrue(math.isclose(pair, row["pair_ff_per_um"], rel_tol=1e-4), pair)
+        self.assertTrue(math.isclose(inner, row["inner_ff_per_um"], rel_tol=1e-4), inner)
 
 
 class CliTest(unittest.TestCase):
-    def test_side_prints_one_line(self):
-        run = run_cli("--strips", 2, "--width", 4, "--gap", 2, "--grid", 1, "--side")
+    def test_alternating_prints_one_line(self):
+        run = run_cli("--strips", 2, "--width", 4, "--gap", 2, "--grid", 1, "--alternating", "--below", "oxide")
         self.assertEqual(run.returncode, 0, run.stderr)
-        self.assertEqual(run.stdout, f"side_per_um_ff = {side(4.0, 2.0, 1.0):#.5g}\n")
+        self.assertEqual(run.stdout, f"alternating_per_um_ff = {alternating(2, 4.0, 2.0, 1.0):#.5g}\n")
 
-    def test_side_needs_two_strips(self):
-        for strips in (1, 3):
-            with self.subTest(strips=strips):
-                run = run_cli("--strips", strips, "--width", 4, "--gap", 2, "--grid", 1, "--side")
-                self.assertEqual(run.returncode, 1, run.stderr)
-                self.assertEqual(run.stdout, "")
-                self.assertIn("--strips 2", run.stderr)
+    def test_alternating_needs_two_strips(self):
+        run = run_cli("--strips", 1, "--width", 4, "--gap", 2, "--grid", 1, "--alternating")
+        self.assertEqual(run.returncode, 1, run.stderr)
+        self.assertEqual(run.stdout, "")
+        self.assertIn("two or more", run.stderr)
+
+    def test_below_is_silicon_or_oxide(self):
+        run = run_cli("--strips", 1, "--width", 4, "--gap", 0, "--grid", 1, "--below", "nokit")
+        self.assertEqual(run.returncode, 1, run.stderr)
+        self.assertEqual(run.stdout, "")
 
     def test_prints_one_line(self):
         run = run_cli("--strips", 2, "--width", 10, "--gap", 2, "--grid", 1)

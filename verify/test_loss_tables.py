@@ -59,6 +59,28 @@ class Sizes(unittest.TestCase):
             loss_tables.sizes(Path(self.folder.name) / "absent" / "luncoil", DESCRIPTION)
 
 
+class CellName(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+    def test_the_coil_table_names_the_cell(self):
+        path = self.write("vco.sized.toml", '[tech]\nkit = "ihp-sg13g2"\n\n[coil]\nname = "coil_vco"\nturns = 4\n')
+        self.assertEqual(loss_tables.cell_name(path), "coil_vco")
+
+    def test_a_description_without_a_coil_name_takes_its_stem(self):
+        self.assertEqual(loss_tables.cell_name(self.write("strip.toml", "")), "strip")
+
+    def test_garbled_description_fails(self):
+        with self.assertRaises(CoilError):
+            loss_tables.cell_name(self.write("noise.toml", "[coil\nname = "))
+
+
 class Main(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

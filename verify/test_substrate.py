@@ -15,9 +15,11 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 SCRIPT = HERE / "substrate.py"
 TABLE = ROOT / "tests/cases/substrate.csv"
+WHOLE = ROOT / "tests/cases/coil_capacitance.csv"
 sys.path.insert(0, str(HERE))
 
 import drawing  # noqa: E402
+import laplace  # noqa: E402
 import substrate  # noqa: E402
 import substrate_table  # noqa: E402
 from neumann import CoilError  # noqa: E402
@@ -153,6 +155,47 @@ class Solve(unittest.TestCase):
         self.assertTrue(within(cells.sum(), strip[0].area(), 2.0), (cells.sum(), strip[0].area()))
 
 
+def straight_pair(width, gap, length, planes, step=1.0, margin=40.0):
+    """Capacitance in fF of two straight TopMetal2 tracks at +1/2 V and -1/2 V, oxide in place of the silicon."""
+    shape = tuple(substrate._fft_size(math.ceil(span / step)) for span in (length + 2 * margin, 2 * width + gap + 2 * margin))
+    grid = substrate.Grid((-shape[0] * step / 2, -shape[1] * step / 2), shape, step)
+    x, y = np.meshgrid(grid.centres(0), grid.centres(1), indexing="ij")
+    along = np.abs(x) < length / 2
+    first = along & (y > gap / 2) & (y < gap / 2 + width)
+    second = along & (y < -gap / 2) & (y > -gap / 2 - width)
+    cells = first | second
+    potential = np.where(first, 0.5, -0.5)[cells]
+    planes = [substrate.Plane(height, cells, potential) for height in substrate.metal_heights("TopMetal2", planes)]
+    drive = np.concatenate([plane.potential for plane in planes])
+    charge, _ = substrate.solve(substrate.Operator(grid, substrate.Stack().lossless(), planes, 1.0), drive)
+    return (drive @ charge).real * substrate.EPSILON0 * 1e-6 * 1e15
+
+
+class Thickness(unittest.TestCase):
+    def test_planes_run_from_the_bottom_to_the_top_of_each_metal(self):
+        self.assertEqual(substrate.metal_heights("TopMetal2", 1), [11.23])
+        self.assertEqual(substrate.metal_heights("TopMetal1", 3), [6.43, 7.43, 8.43])
+        heights = substrate.metal_heights("TopMetal2", 7)
+        self.assertEqual(len(heights), 7)
+        self.assertAlmostEqual(heights[-1], 14.23)
+        self.assertTrue(all(math.isclose(b - a, 0.5) for a, b in zip(heights, heights[1:])))
+
+    def test_no_plane_is_refused(self):
+        with self.assertRaises(CoilError):
+            substrate.metal_heights("TopMetal2", 0)
+
+    def test_thick_tracks_against_the_cross_section_solve(self):
+        # Two 8 um tracks 8 um apart, the ends taken out by two lengths, against
+        # verify/laplace.py's finite-difference solve of the same section. The
+        # panels give a lower bound and the finite differences read high, so the
+        # thick panels lie a little under it and the thin ones well under.
+        section = laplace.pair(8.0, 8.0, 0.5)
+        thick = (straight_pair(8.0, 8.0, 300.0, 7) - straight_pair(8.0, 8.0, 200.0, 7)) / 100.0
+        thin = (straight_pair(8.0, 8.0, 300.0, 1) - straight_pair(8.0, 8.0, 200.0, 1)) / 100.0
+        self.assertTrue(0.9 * section < thick < section, (thick, section))
+        self.assertLess(thin, 0.85 * section)
+
+
 class Cli(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -201,9 +244,18 @@ class Cli(unittest.TestCase):
     def test_gds_without_metal_fails(self):
         self.refused(strip_gds(self.path("bare.gds"), metal=False))
 
+    def test_thick_panels_hold_more_than_thin_ones(self):
+        strip = strip_gds(self.path("strip.gds"))
+        values = []
+        for planes in (1, 3):
+            result = run_cli(strip, "--planes", planes)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values.append(float(dict(line.split(" = ") for line in result.stdout.splitlines())["c_oxide_diff_ff"]))
+        self.assertGreater(values[1], values[0])
+
     def test_bad_options_fail(self):
         strip = strip_gds(self.path("strip.gds"))
-        for option in (["--step", "0"], ["--frequency", "-3.6"], ["--tie-width", "nan"], ["--backside", "nokit"], ["--margin", "-1"]):
+        for option in (["--planes", "0"], ["--planes", "two"], ["--step", "0"], ["--frequency", "-3.6"], ["--tie-width", "nan"], ["--backside", "nokit"], ["--margin", "-1"]):
             with self.subTest(option=option):
                 self.refused(strip, *option)
 
@@ -234,6 +286,21 @@ class Table(unittest.TestCase):
         self.assertEqual([line.split(",")[5] for line in lines[2:]], ["3.15", "3.6", "4.05"])
         self.assertTrue(all(line.startswith("strip,10,2,106,2,") for line in lines[2:]))
 
+    def test_whole_rows_of_a_strip(self):
+        strip_gds(self.here / "strip.gds")
+        out = self.here / "whole.csv"
+        code, _, err = run_table("--luncoil", self.luncoil, "--gds", self.here, "--out", out, "--jobs", "1", "--whole", self.description)
+        self.assertEqual(code, 0, err)
+        lines = out.read_text().splitlines()
+        self.assertIn("panel planes through each metal's thickness", lines[0])
+        self.assertEqual(lines[1], substrate_table.WHOLE_HEADER)
+        self.assertEqual(len(lines), 3)
+        fields = dict(zip(lines[1].split(","), lines[2].split(",")))
+        self.assertEqual((fields["coil"], fields["planes"], fields["f_ghz"]), ("strip", "7", "3.6"))
+        oxide, silicon, total = (float(fields[name]) for name in ("c_oxide_ff", "c_silicon_ff", "c_total_ff"))
+        self.assertGreater(oxide, 0.0)
+        self.assertTrue(math.isclose(total, oxide + silicon, rel_tol=1e-3), fields)
+
     def test_missing_gds_fails(self):
         code, out, err = run_table("--luncoil", self.luncoil, "--gds", self.here, "--out", self.here / "out.csv", "--jobs", "1", self.description)
         self.assertEqual((code, out), (1, ""))
@@ -260,6 +327,15 @@ class Shipped(unittest.TestCase):
         values = substrate.figures(self.drawn, [3.6 * GHZ])
         self.assertTrue(within(values["g_diff_us"], float(row["g_diff_us"]), 0.1), (values, row))
         self.assertTrue(within(values["c_diff_ff"], float(row["c_diff_ff"]), 0.1), (values, row))
+
+    def test_matches_the_whole_table(self):
+        with open(WHOLE) as handle:
+            rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+        row = next(row for row in rows if row["coil"] == "coil")
+        oxide = substrate.oxide_capacitance(self.drawn, substrate.Setup(planes=int(row["planes"])))
+        silicon = substrate.figures(self.drawn, [float(row["f_ghz"]) * GHZ])["c_diff_ff"]
+        self.assertTrue(within(oxide, float(row["c_oxide_ff"]), 0.1), (oxide, row))
+        self.assertTrue(within(silicon, float(row["c_silicon_ff"]), 0.1), (silicon, row))
 
     def test_differential_far_below_common(self):
         values = substrate.figures(self.drawn, [3.6 * GHZ], common=True)

@@ -42,12 +42,19 @@ pub const AREA_FACTOR: f64 = 1.15;
 pub const FRINGE_FACTOR: f64 = 2.80;
 pub const FRINGE_POWER: f64 = 0.222;
 
-// Side capacitance of two neighbouring windings at width w and spacing s, per
-// length, eps0 (a t / s + b ln(1 + c w / s)) / (1 + d (s / h)^2) as [a, b, c, d]:
-// a least-squares fit to the field solve of two TopMetal2 tracks driven against
-// each other over the drawable widths and spacings, within 3.1% of every section:
+// Capacitance of neighbouring windings driven against each other, per um of run,
+// in the box with oxide in place of the silicon, which is the reference of the
+// substrate branches below. With w' = w + e t, two tracks alone hold
+// eps0 (a t / s + (b + c ln(s / t)) K(k') / K(k)), k = s / (s + 2 w'), and each
+// further gap inside a row of tracks driven in turn holds
+// eps0 (a t / s + (b + c ln(s / t)) K(k) / K(k')), k = sin(pi w' / (2 (w' + s))),
+// as [a, b, c, e]: the walls, the coplanar field over and under the tracks, its
+// fall as the spacing carries it out of the oxide over TopMetal2 into the air,
+// and the share of the thickness that widens the tracks. Least-squares fits to the
+// field solve of TopMetal2 tracks over the drawable widths and spacings:
 // python3 verify/fit_side.py tests/cases/side_capacitance.csv
-pub const SIDE: [f64; 4] = [6.0484, 0.326524, 1324.69, 0.478488];
+pub const SIDE_PAIR: [f64; 4] = [4.76208, 3.01363, -0.0877596, 1.25122];
+pub const SIDE_INNER: [f64; 4] = [4.52103, 3.19626, -0.151602, 0.69059];
 
 // Grover's geometric mean distance of a rectangle is 0.2235 (a + b)
 pub const GMD_RECTANGLE: f64 = 0.2235;
@@ -541,11 +548,45 @@ impl Shunt {
 // tests/cases/substrate.csv
 pub const SUBSTRATE: [f64; 3] = [0.5436, 1.5, 88.84e-12];
 
-/// Side capacitance between two neighbouring windings, in F per um of their run.
-pub fn side(width: f64, spacing: f64, tech: &Tech) -> f64 {
-    let [a, b, c, d] = SIDE;
-    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
-    EPSILON0 * 1e-6 * (a * t / spacing + b * (1.0 + c * width / spacing).ln()) / (1.0 + d * (spacing / h).powi(2))
+/// K(k) / K(k') of the complete elliptic integrals of the first kind, k' = sqrt(1 - k^2),
+/// by Hilberg's closed forms on either side of k = 1 / sqrt(2).
+pub fn elliptic_ratio(k: f64) -> f64 {
+    if k <= SQRT_2 / 2.0 {
+        let root = (1.0 - k * k).sqrt().sqrt();
+        PI / (2.0 * (1.0 + root) / (1.0 - root)).ln()
+    } else {
+        let root = k.sqrt();
+        (2.0 * (1.0 + root) / (1.0 - root)).ln() / PI
+    }
+}
+
+fn coplanar(fit: [f64; 4], spacing: f64, ratio: f64, tech: &Tech) -> f64 {
+    let [a, b, c, _] = fit;
+    let t = tech.tm2_thickness_um;
+    EPSILON0 * 1e-6 * (a * t / spacing + (b + c * (spacing / t).ln()) * ratio)
+}
+
+/// Capacitance of two windings alone, driven against each other, in F per um of run.
+pub fn side_pair(width: f64, spacing: f64, tech: &Tech) -> f64 {
+    let wide = width + SIDE_PAIR[3] * tech.tm2_thickness_um;
+    let k = spacing / (spacing + 2.0 * wide);
+    coplanar(SIDE_PAIR, spacing, 1.0 / elliptic_ratio(k), tech)
+}
+
+/// What each further gap adds inside a row of windings driven in turn, in F per um of run.
+pub fn side_inner(width: f64, spacing: f64, tech: &Tech) -> f64 {
+    let wide = width + SIDE_INNER[3] * tech.tm2_thickness_um;
+    let k = (PI * wide / (2.0 * (wide + spacing))).sin();
+    coplanar(SIDE_INNER, spacing, elliptic_ratio(k), tech)
+}
+
+/// Side capacitance of each gap between neighbouring windings, in F per um of run.
+/// A side of the coil is a row of n windings, neighbours in opposite halves: n - 2
+/// gaps lie inside it and the two outer windings add what a pair alone holds beyond
+/// one inner gap, shared here over the n - 1 gaps.
+pub fn side(width: f64, spacing: f64, turns: u32, tech: &Tech) -> f64 {
+    let inner = side_inner(width, spacing, tech);
+    inner + (side_pair(width, spacing, tech) - inner) / (turns.max(2) - 1) as f64
 }
 
 /// Parallel-plate capacitance of the metal area alone, in F.
@@ -607,7 +648,7 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
 
     // Neighbouring windings belong to opposite halves, so they differ by a third to
     // two thirds of the swing along their whole run.
-    let side = side(w, s, tech);
+    let side = side(w, s, sizes.turns, tech);
     let sides: f64 = (0..sizes.turns as usize - 1)
         .map(|k| {
             let before: f64 = centres[..=k].iter().sum();
@@ -616,7 +657,14 @@ pub fn shunt(sizes: Sizes, tech: &Tech) -> Shunt {
             PERIMETER * (centres[k] - pitch / 2.0) * swing
         })
         .sum();
-    let cp = overlap * (crossings + 2.0 * (n - 1.0) * 0.25) + side * sides;
+
+    // Each lead runs from the innermost ring to the IND edge at the full half swing,
+    // among windings whose potentials average the tap's: to first order a strip in
+    // oxide whose return lies a pitch away, 2 pi eps / ln(4 (w + s) / (w + t)) per um
+    let lead = sizes.radius() + tech.ind_margin_um - centres[sizes.turns as usize - 1];
+    let around = 2.0 * PI * oxide * 1e-6 / (4.0 * (w + s) / (w + tech.tm2_thickness_um)).ln();
+    let leads = 2.0 * lead * 0.25 * around;
+    let cp = overlap * (crossings + 2.0 * (n - 1.0) * 0.25) + side * sides + leads;
 
     // Rsub and Csub: a disc of the metal's area on a half-space of the bulk
     let radius = ((topmetal2 + topmetal1) / PI).sqrt() * 1e-6;

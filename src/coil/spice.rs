@@ -2,8 +2,8 @@
 
 use super::geometry::Drawing;
 use super::model::{
-    self, Sizes, AREA_FACTOR, BAND, COUPLING, CROWDING, EPSILON0, MU0, ONSET, PERIMETER, SIDE, SILICON_PERMITTIVITY,
-    SKIN, SUBSTRATE,
+    self, Sizes, AREA_FACTOR, BAND, COUPLING, CROWDING, EPSILON0, MU0, ONSET, PERIMETER, SIDE_INNER, SIDE_PAIR,
+    SILICON_PERMITTIVITY, SKIN, SUBSTRATE,
 };
 use super::views::{self, GENERATOR};
 use crate::tech::Tech;
@@ -69,11 +69,11 @@ pub fn inductor3(tech: &Tech) -> String {
         )
     };
     let sides: Vec<String> = (0..4).map(side).collect();
-    let (t, h) = (tech.tm2_thickness_um, tech.tm2_height_um);
+    let t = tech.tm2_thickness_um;
     let typical2 = format!("{}e-3", tech.tm2_sheet_mohm);
     let typical1 = format!("{}e-3", tech.tm1_sheet_mohm);
-    let [sa, sb, sc, sd] = SIDE;
-    let side_per_um = format!("({sa}*{t}/su + {sb}*ln(1 + {sc}*wu/su))/(1 + {sd}*pwr(su/{h}, 2))");
+    let [pa, pb, pc, pe] = SIDE_PAIR;
+    let [ia, ib, ic, ie] = SIDE_INNER;
 
     format!(
         "\
@@ -144,7 +144,22 @@ pub fn inductor3(tech: &Tech) -> String {
 .param cox = {{{oxide:e}*1e-6*({area_factor}*(area2/{h2} + area1/{h1}) + {fringe2}*(edges + facing*su/(su + {h2})) + {fringe1}*2*area1/wu)}}
 {crossings}
 {sides}
-.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + {eps0:e}*1e-6*{side_per_um}*(side0 + side1 + side2 + side3)}}
+
+* side capacitance per um of run over oxide in place of the silicon: two windings
+* alone (K(k')/K(k)) and an inner gap of a row (K(k)/K(k')), by Hilberg's forms
+.param kpair = {{su/(su + 2*(wu + {pe}*{t}))}}
+.param qpair = {{pwr(1 - kpair*kpair, 0.25)}}
+.param rpair = {{kpair <= sqrt(0.5) ? ln(2*(1 + qpair)/(1 - qpair))/{pi} : {pi}/ln(2*(1 + sqrt(kpair))/(1 - sqrt(kpair)))}}
+.param kinner = {{sin({pi}*(wu + {ie}*{t})/(2*(wu + {ie}*{t} + su)))}}
+.param qinner = {{pwr(1 - kinner*kinner, 0.25)}}
+.param rinner = {{kinner <= sqrt(0.5) ? {pi}/ln(2*(1 + qinner)/(1 - qinner)) : ln(2*(1 + sqrt(kinner))/(1 - sqrt(kinner)))/{pi}}}
+.param cpair = {{{pa}*{t}/su + ({pb} + {pc}*ln(su/{t}))*rpair}}
+.param cinner = {{{ia}*{t}/su + ({ib} + {ic}*ln(su/{t}))*rinner}}
+.param cside = {{{eps0:e}*1e-6*(cinner + (cpair - cinner)/max(n - 1, 1))}}
+
+* each lead at the full half swing among windings that average the tap's, a pitch away
+.param leads = {{2*(r + {margin} - ainner)*0.25*2*{pi}*{oxide:e}*1e-6/ln(4*pitch/(wu + {t}))}}
+.param cp = {{{overlap:e}*wu*wu*1e-6*(cross0 + cross1 + cross2 + cross3 + 0.5*(n - 1)) + cside*(side0 + side1 + side2 + side3) + leads}}
 .param radius = {{sqrt((area2 + area1)/{pi})*1e-6}}
 .param rsub = {{{resistivity}/(4*radius)}}
 .param csub = {{{silicon:e}*4*radius}}

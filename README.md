@@ -2,14 +2,14 @@
 
 luncoil sizes an LC-VCO on IHP SG13G2 together with the octagonal spiral inductor that it draws itself, following the layout-aware flow of the Cyclone paper. One typed description in TOML goes in, and the coil comes out as a GDS layout, a LEF abstract, a SPICE schematic and its own extracted netlist, all drawn from the same geometry. The spiral is symmetric with a centre tap, wound on TopMetal2 with its crossings on TopMetal1, and carries the kit's inductor marking so that the kit's LVS deck extracts it as an `inductor3`. `luncoil size` sizes the coil and the VCO core together on a first-order model of the kit's devices (`doc/sizing.rst`). The core's schematic, layout and benches come in release 2.
 
-The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. luncoil sums the inductance over the centre line of the coil's path and writes it on every `inductor3` instance as `l0`, because a SPICE model can't sum a path. A filament (Neumann) sum over the GDS in `verify/` is its independent reference for the inductance, an impedance solve over the same filaments for the loss and for the fall of L in the band, a field solve of the silicon under the windings for the substrate network, and a field solve of two windings driven against each other for the side capacitance of Cp, to which the model's correction, skin, crowding, band, substrate and side terms are fitted. The shipped coil's card (`models/coil_card.spice`) carries that sum's inductance and the solve's series resistance and inductance in the band into every simulation of the shipped coil.
+The kit has no inductor model, so luncoil writes its own (`models/inductor3.spice`, see `doc/coil_model.rst`): two coupled half-coils with their loss and the substrate network of the Cyclone paper's Figure 4. luncoil sums the inductance over the centre line of the coil's path and writes it on every `inductor3` instance as `l0`, because a SPICE model can't sum a path. A filament (Neumann) sum over the GDS in `verify/` is its independent reference for the inductance, an impedance solve over the same filaments for the loss and for the fall of L in the band, a field solve of the silicon under the windings for the substrate network, and a field solve of windings driven against each other, over oxide in place of the silicon, for the side capacitance of Cp, to which the model's correction, skin, crowding, band, substrate and side terms are fitted. The same solve of the silicon, with the metals' thickness, holds Cp and the substrate network together to each coil's whole differential capacitance. The shipped coil's card (`models/coil_card.spice`) carries that sum's inductance and the solve's series resistance and inductance in the band into every simulation of the shipped coil.
 
 ## Commands
 
     make            # draw the default coil (designs/coil.toml) and write the inductor3 model
     make test       # run the tests
 
-Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk, and sympy where the system has none, added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums, impedance solves and substrate solves of every coil, `make views` rewrites the committed LEF, schematics, models, filament sums and solves, `make side-table` rewrites the side-capacitance solves (about 48 minutes), `make bench-coil` times the model against the filament sum and the solve, `make devices` writes the device tables from ngspice into `build/models/devices`, `make size` sizes the VCO into `build/designs`, `make bench-sizing` times the sizing, and `bash .ci/run` is what CI runs.
+Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk, and sympy where the system has none, added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums, impedance solves and substrate solves of every coil, `make views` rewrites the committed LEF, schematics, models, filament sums and solves, `make side-table` rewrites the side-capacitance solves (about 5 minutes), `make capacitance-table` rewrites the whole coils' differential capacitance solves (about 25 minutes), `make bench-coil` times the model against the filament sum and the solve, `make devices` writes the device tables from ngspice into `build/models/devices`, `make size` sizes the VCO into `build/designs`, `make bench-sizing` times the sizing, and `bash .ci/run` is what CI runs.
 
 `luncoil draw FILE` refuses a description with an unknown or missing key, a value outside its bounds, a kit that luncoil does not know, or a radius too small for its turns, and then writes nothing. The message names the key.
 
