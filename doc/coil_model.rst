@@ -37,8 +37,8 @@ The network
      - the centre tap inside IND
    * - C1 (Cp)
      - LA to LB
-     - crossings, leads under the windings and the side capacitance of
-       neighbouring windings
+     - crossings, the leads and the side capacitance of neighbouring
+       windings, with oxide in place of the silicon
    * - C2, C6
      - LA, LB to an inner node
      - the ends' share of Cox, which the opposite halves' fields leave them
@@ -239,20 +239,35 @@ TopMetal2 covers at h = 6.43 um. The fringe term counts in full on the coil's
 outer and inner edges and on the exposed TopMetal1, and on the edges that face a
 neighbouring winding it is reduced by s / (s + h).
 
-Cp is the capacitance seen across LA and LB. The TopMetal1 bridge of each
-crossing passes under the TopMetal2 bridge (w by w over TILTM2), weighted by the
-square of the potential difference of their places on the path. Each lead passes
-under n - 1 windings at about half the swing. The largest part is the side
-capacitance of neighbouring windings, because neighbouring windings belong to
-opposite halves and differ by a third to two thirds of the swing along their
-whole run. Per length it is::
+Cp is the capacitance seen across LA and LB in the box with oxide in place of
+the silicon. That box is the reference of the ends' branches below, so Cp and
+the branches add up to the coil's whole differential capacitance (see The whole
+differential capacitance, below). The TopMetal1 bridge of each crossing passes
+under the TopMetal2 bridge (w by w over TILTM2), weighted by the square of the
+potential difference of their places on the path. Each lead passes under n - 1
+windings at about half the swing, and runs from the innermost ring to the IND
+edge at the full half swing among windings whose potentials average the tap's.
+To first order that is a strip in oxide whose return lies a pitch away,
+2 pi eps_ox / ln(4 (w + s) / (w + t)) per length at (1/2)^2, for each lead.
 
-    C_side = eps0 (6.0484 t / s + 0.326524 ln(1 + 1324.69 w / s)) / (1 + 0.478488 (s / h)^2)
+The largest part is the side capacitance of neighbouring windings, because
+neighbouring windings belong to opposite halves and differ by a third to two
+thirds of the swing along their whole run. A side of the coil is a row of n
+windings driven in turn. Each of its n - 2 inner gaps holds C_inner per length,
+and the two outer windings add what two tracks alone hold beyond one inner gap,
+C_pair - C_inner, which the model shares over the n - 1 gaps::
 
-a wall-to-wall term and a fringe term over the top and bottom faces, both cut
-down as the spacing nears the height over the silicon, which then takes the
-field. ``verify/fit_side.py`` fits it to the field solve of two TopMetal2
-tracks driven against each other (see The side capacitance, below).
+    C_side  = C_inner + (C_pair - C_inner) / (n - 1)
+    C_pair  = eps0 (4.76208 t / s + (3.01363 - 0.0877596 ln(s / t)) K(k') / K(k)),  k = s / (s + 2 w'),             w' = w + 1.25122 t
+    C_inner = eps0 (4.52103 t / s + (3.19626 - 0.151602 ln(s / t)) K(k) / K(k')),   k = sin(pi w' / (2 (w' + s))),  w' = w + 0.69059 t
+
+The first terms are the walls. The second are the conformal maps of thin
+coplanar strips, two alone and a row driven in turn, with a permittivity that
+falls as the spacing carries the field out of the oxide over TopMetal2 into the
+air, and w' widens the tracks by a share of their thickness. K(k) / K(k') takes
+Hilberg's closed forms on either side of k = 1 / sqrt(2), which ``tests/cp.rs``
+holds within 1e-5 of the elliptic integrals. ``verify/fit_side.py`` fits the
+constants to the field solve of such tracks (see The side capacitance, below).
 
 Rsub and Csub are those of a disc with the metal's area on a half-space of the
 bulk, rho / (4 a) and 4 eps_si a, whose product is the bulk's dielectric
@@ -420,78 +435,162 @@ The side capacitance
 ~~~~~~~~~~~~~~~~~~~~
 
 ``verify/laplace.py``, the finite-difference solve that checks Cox, also
-solves two TopMetal2 tracks with one at +1 V and the other at -1 V. With each
-track's capacitance to the silicon Cg and theirs to each other Cm, twice the
-field energy is 2 Cg with both tracks at 1 V and 2 Cg + 4 Cm driven against
-each other, so Cm is a quarter of the difference. On 10 um tracks 2 um apart
-it gives 0.10596, 0.10412 and 0.10339 fF/um at grids of 0.5, 0.25 and
-0.125 um (``python3 verify/laplace.py --strips 2 --width 10 --gap 2 --side
---grid G`` with the sources of b28f958), so the 0.25 um grid of the table
-reads about 1% high. A hand
-calculation for that section, the walls as a parallel plate in oxide
-(0.05445 fF/um) plus two thin coplanar strips with oxide below and air above
-(0.05436 fF/um), gives 0.1088 fF/um, and the solve at 0.5 um is 0.974 times
-that (``verify/test_laplace.py`` allows 15%; the hand figure leaves out the
-silicon's pull on the far field).
+solves TopMetal2 tracks at +1/2 V and -1/2 V in turn, with oxide in place of the
+silicon down to a grounded floor 200 um below the surface, as the ends'
+branches take it. The capacitance of such a row is a quarter of twice the field
+energy at +1 V and -1 V. Two tracks alone give C_pair, and half of what six
+tracks hold beyond four gives C_inner, what each further gap adds inside a row.
+Rows of an even count have no net charge, so the far floor draws the same
+little on four tracks as on six.
 
-``verify/side_table.py`` solves 36 sections, widths of 2 um to 29.75 um and
-spacings of 2 um to 20 um at a 0.25 um grid, into
-``tests/cases/side_capacitance.csv`` (48 minutes on 7 workers, ``python3
-verify/side_table.py --jobs 7`` with the sources of b28f958), and
-``verify/fit_side.py`` fits the side term above to them. The test
-``side_capacitance_holds_within_5_percent_of_the_field_solve_on_every_section``
+On 10 um tracks 2 um apart the solve gives C_pair 0.13392 and
+0.13205 fF/um and C_inner 0.11422 and 0.11238 fF/um at grids of
+0.5 um and 0.25 um (``laplace.pair`` and ``laplace.inner`` of ``verify/laplace.py`` with the sources of af3733f), so the 0.5 um grid of the table reads
+1.4% and 1.6% high. The hand calculations take the walls as a parallel plate in
+oxide (0.05445 fF/um) and thin strips by their conformal maps, in a
+permittivity between (4.1 + 1) / 2, air over the strips, and 4.1, oxide over
+them. They bracket C_pair between 0.1088 and 0.1419 fF/um and C_inner between
+0.0936 and 0.1174 fF/um, and ``verify/test_laplace.py`` holds the solve at
+0.5 um inside both brackets. Over grounded silicon two tracks hold less between
+them than over oxide, which that test holds too.
+
+``verify/side_table.py`` solves 36 sections, widths of 2 um to 29.5 um and
+spacings of 2 um to 20 um at a 0.5 um grid, into
+``tests/cases/side_capacitance.csv`` (``python3 verify/side_table.py --jobs 6`` with the sources of af3733f, 5 minutes), and ``verify/fit_side.py``
+fits C_pair and C_inner above to them, within 1.3% and 2.3% of every section.
+The test ``side_capacitance_holds_within_3_percent_of_the_field_solve_on_every_section``
 in ``tests/cp.rs`` holds the model to every section, and
 ``spice_model_computes_what_the_rust_model_does`` holds the ``inductor3`` that
-luncoil writes to the Rust model's Cp within 0.1% on every coil. Cp on the
-shipped coil is 13.17 fF (the table of the shunt part below).
+luncoil writes to the Rust model's Cp within 0.1% on every coil.
 
-No solve of a whole coil holds Cp yet. The side term is held per length on
-sections of two tracks, and the weights of the windings' potentials along the
-path are the model's own. The model runs the side term along the mid-gap
-perimeter of each pair of neighbouring windings, the innermost ring's gap
-between the leads and the crossing zones included, where no parallel windings
-face each other, and it leaves out windings two apart. How far these move Cp
-is not measured.
+The rows are sections, held per length, and the weights of the windings'
+potentials along the path are the model's own. The whole coil's solve below
+holds the sum.
 
-.. csv-table:: Side capacitance per length, the model against the solve (``cargo test --release --test cp -- --nocapture`` on b28f958)
-   :header: "w, um", "s, um", "Solve, fF/um", "Model, fF/um", "Model over solve"
+.. csv-table:: Side capacitance per length, the model against the solve (``cargo test --release --test cp -- --nocapture`` on af3733f)
+   :header: "w, um", "s, um", "C_pair solve, fF/um", "C_pair model, fF/um", "Ratio", "C_inner solve, fF/um", "C_inner model, fF/um", "Ratio"
 
-   2.00, 2.00, 0.09665, 0.09960, 1.031
-   2.00, 3.00, 0.06999, 0.07075, 1.011
-   2.00, 4.00, 0.05526, 0.05558, 1.006
-   2.00, 6.00, 0.03877, 0.03906, 1.008
-   2.00, 10.00, 0.02317, 0.02335, 1.008
-   2.00, 20.00, 0.00894, 0.00881, 0.985
-   4.00, 2.00, 0.10051, 0.10158, 1.011
-   4.00, 3.00, 0.07325, 0.07269, 0.992
-   4.00, 4.00, 0.05808, 0.05746, 0.989
-   4.00, 6.00, 0.04096, 0.04082, 0.996
-   4.00, 10.00, 0.02464, 0.02480, 1.006
-   4.00, 20.00, 0.00962, 0.00960, 0.998
-   8.00, 2.00, 0.10342, 0.10355, 1.001
-   8.00, 3.00, 0.07584, 0.07463, 0.984
-   8.00, 4.00, 0.06041, 0.05935, 0.982
-   8.00, 6.00, 0.04289, 0.04258, 0.993
-   8.00, 10.00, 0.02605, 0.02625, 1.008
-   8.00, 20.00, 0.01037, 0.01040, 1.003
-   12.50, 2.00, 0.10473, 0.10482, 1.001
-   12.50, 3.00, 0.07706, 0.07587, 0.985
-   12.50, 4.00, 0.06155, 0.06057, 0.984
-   12.50, 6.00, 0.04390, 0.04371, 0.996
-   12.50, 10.00, 0.02686, 0.02718, 1.012
-   12.50, 20.00, 0.01089, 0.01091, 1.002
-   20.00, 2.00, 0.10581, 0.10616, 1.003
-   20.00, 3.00, 0.07810, 0.07719, 0.988
-   20.00, 4.00, 0.06255, 0.06185, 0.989
-   20.00, 6.00, 0.04483, 0.04491, 1.002
-   20.00, 10.00, 0.02768, 0.02817, 1.018
-   20.00, 20.00, 0.01149, 0.01145, 0.996
-   29.75, 2.00, 0.10664, 0.10729, 1.006
-   29.75, 3.00, 0.07891, 0.07830, 0.992
-   29.75, 4.00, 0.06334, 0.06293, 0.993
-   29.75, 6.00, 0.04559, 0.04592, 1.007
-   29.75, 10.00, 0.02838, 0.02900, 1.022
-   29.75, 20.00, 0.01205, 0.01190, 0.988
+   2.00, 2.00, 0.11835, 0.11981, 1.012, 0.09501, 0.09717, 1.023
+   2.00, 3.00, 0.09142, 0.09230, 1.010, 0.07025, 0.07160, 1.019
+   2.00, 4.00, 0.07686, 0.07751, 1.008, 0.05720, 0.05812, 1.016
+   2.00, 6.00, 0.06099, 0.06147, 1.008, 0.04336, 0.04384, 1.011
+   2.00, 10.00, 0.04664, 0.04695, 1.007, 0.03131, 0.03144, 1.004
+   2.00, 20.00, 0.03397, 0.03390, 0.998, 0.02127, 0.02096, 0.985
+   4.00, 2.00, 0.12456, 0.12431, 0.998, 0.10305, 0.10259, 0.996
+   4.00, 3.00, 0.09700, 0.09651, 0.995, 0.07683, 0.07638, 0.994
+   4.00, 4.00, 0.08195, 0.08149, 0.994, 0.06281, 0.06243, 0.994
+   4.00, 6.00, 0.06539, 0.06507, 0.995, 0.04775, 0.04750, 0.995
+   4.00, 10.00, 0.05021, 0.05005, 0.997, 0.03449, 0.03434, 0.996
+   4.00, 20.00, 0.03657, 0.03631, 0.993, 0.02332, 0.02300, 0.986
+   8.00, 2.00, 0.13151, 0.13080, 0.995, 0.11145, 0.11012, 0.988
+   8.00, 3.00, 0.10352, 0.10267, 0.992, 0.08421, 0.08319, 0.988
+   8.00, 4.00, 0.08813, 0.08736, 0.991, 0.06944, 0.06868, 0.989
+   8.00, 6.00, 0.07100, 0.07049, 0.993, 0.05335, 0.05294, 0.992
+   8.00, 10.00, 0.05505, 0.05481, 0.996, 0.03889, 0.03876, 0.997
+   8.00, 20.00, 0.04033, 0.04011, 0.995, 0.02638, 0.02619, 0.993
+   12.50, 2.00, 0.13649, 0.13601, 0.996, 0.11708, 0.11598, 0.991
+   12.50, 3.00, 0.10829, 0.10766, 0.994, 0.08940, 0.08861, 0.991
+   12.50, 4.00, 0.09272, 0.09217, 0.994, 0.07429, 0.07374, 0.993
+   12.50, 6.00, 0.07531, 0.07500, 0.996, 0.05767, 0.05746, 0.996
+   12.50, 10.00, 0.05891, 0.05886, 0.999, 0.04249, 0.04254, 1.001
+   12.50, 20.00, 0.04350, 0.04344, 0.999, 0.02905, 0.02900, 0.998
+   20.00, 2.00, 0.14202, 0.14222, 1.001, 0.12321, 0.12287, 0.997
+   20.00, 3.00, 0.11372, 0.11366, 1.000, 0.09524, 0.09507, 0.998
+   20.00, 4.00, 0.09803, 0.09800, 1.000, 0.07988, 0.07986, 1.000
+   20.00, 6.00, 0.08040, 0.08052, 1.002, 0.06281, 0.06302, 1.003
+   20.00, 10.00, 0.06363, 0.06392, 1.005, 0.04698, 0.04733, 1.007
+   20.00, 20.00, 0.04756, 0.04773, 1.003, 0.03254, 0.03269, 1.004
+   29.50, 2.00, 0.14706, 0.14781, 1.005, 0.12862, 0.12899, 1.003
+   29.50, 3.00, 0.11865, 0.11909, 1.004, 0.10049, 0.10088, 1.004
+   29.50, 4.00, 0.10287, 0.10330, 1.004, 0.08494, 0.08542, 1.006
+   29.50, 6.00, 0.08509, 0.08560, 1.006, 0.06756, 0.06817, 1.009
+   29.50, 10.00, 0.06806, 0.06866, 1.009, 0.05118, 0.05189, 1.014
+   29.50, 20.00, 0.05152, 0.05186, 1.006, 0.03577, 0.03632, 1.015
+
+The whole differential capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``verify/substrate.py --planes N`` puts N panel planes through each metal's
+thickness, evenly from its bottom to its top, so the walls that face each
+other hold their charge. Panels give a lower bound on a thick conductor's
+capacitance, because the field that slips between the planes only lowers it.
+``verify/substrate_table.py --whole`` takes, for every coil and the sized VCO's,
+the differential capacitance in the box with oxide in place of the silicon
+with 7 planes (0.5 um apart), and adds what the silicon adds at 3.6 GHz from
+the thin panels of the substrate table, into ``tests/cases/coil_capacitance.csv``
+(``verify/substrate_table.py --whole`` as ``make capacitance-table`` runs it, with the sources of af3733f, 9 minutes on 7 workers).
+
+Two straight tracks 8 um wide and 8 um apart, 300 um and 200 um long, give per
+length with 7 planes 0.94 times, and with one plane 0.79 times, the
+cross-section's finite-difference solve (``straight_pair`` of ``verify/test_substrate.py`` and ``laplace.pair`` at 0.5 um, with the sources of af3733f: 0.05784 and 0.04823 against 0.06137 fF/um), and
+``verify/test_substrate.py`` holds the thick figure within 0.90 to 1.00 of it
+and the thin one under 0.85. Refining the whole coil's solve raises it:
+
+.. list-table:: Oxide box, differential capacitance in fF, 7 planes against 4 and a 0.5 um grid against 1 um (``substrate.oxide_capacitance`` of ``verify/substrate.py`` with each step and plane count, with the sources of af3733f)
+   :header-rows: 1
+
+   * - Coil
+     - 1 um, 4 planes
+     - 1 um, 7 planes
+     - 0.5 um, 4 planes
+     - 0.5 um, 7 planes
+   * - coil (shipped)
+     - 16.58
+     - 17.03
+     - 16.61
+     - 17.10
+   * - coil_t5w4r80
+     - 51.84
+     - 53.73
+     - 53.79
+     - 56.33
+
+So the committed figures read a few per cent low, more on tight pitch.
+``tests/cdiff.rs`` holds Cp plus what the ends' branches add across LA and LB
+at 3.6 GHz to the solve's total, no more than 6% under it and 20% over it, on
+every coil and the sized VCO's (``whole_differential_capacitance_holds_to_the_solve_on_every_coil``):
+
+.. csv-table:: Whole differential capacitance at 3.6 GHz, the model against the solve (``cargo test --release --test cdiff -- --nocapture`` on af3733f)
+   :header: "Coil", "Model, fF", "Solve, fF", "Ratio"
+
+   coil (shipped), 19.07, 17.90, 1.066
+   coil_t2w20r150, 43.75, 41.82, 1.046
+   coil_t2w20s2r198, 56.35, 53.22, 1.059
+   coil_t2w29p99s2r198, 65.58, 64.05, 1.024
+   coil_t2w2s20r198, 13.33, 14.18, 0.940
+   coil_t2w2s2r20p01, 4.55, 3.90, 1.167
+   coil_t2w4s8r100, 10.85, 11.13, 0.975
+   coil_t2w6r50, 11.85, 10.89, 1.088
+   coil_t3w10r120, 56.55, 50.30, 1.124
+   coil_t3w19p46s2r198, 105.81, 99.56, 1.063
+   coil_t3w2s2r31p47, 12.78, 11.44, 1.117
+   coil_t3w5s8r198, 38.81, 38.64, 1.004
+   coil_t3w6s6p02r100, 23.85, 23.60, 1.011
+   coil_t3w6s6r100, 23.89, 23.62, 1.012
+   coil_t4w15s3r198, 116.44, 108.90, 1.069
+   coil_t4w17p42s2r198, 148.75, 137.40, 1.083
+   coil_t4w2s20r129p2, 19.80, 19.66, 1.007
+   coil_t4w2s2r35p48, 20.56, 18.49, 1.112
+   coil_t4w3s6r160, 48.25, 46.05, 1.048
+   coil_t4w6r100, 64.19, 55.01, 1.167
+   coil_t5w15p74s2r198, 187.54, 172.60, 1.087
+   coil_t5w2s20r190, 35.93, 36.04, 0.997
+   coil_t5w2s2r39p48, 29.28, 26.13, 1.120
+   coil_t5w4r80, 63.93, 54.12, 1.181
+   r03_t3, 17.33, 16.85, 1.028
+   r04_t3, 40.76, 40.95, 0.995
+   r06_t5, 50.48, 48.43, 1.042
+   coil_vco36, 61.61, 61.93, 0.995
+
+The model lies from 0.940 (coil_t2w2s20r198, on the band's lower edge) to
+1.181 (coil_t5w4r80) times the solve. The tight-pitch coils sit over it, where
+the solve reads lowest. The model lies under it on the narrow tracks far apart,
+where on coil_t2w2s20r198 Cp is 0.962 of the oxide box's figure and the ends'
+branches take 0.77 of what the silicon adds. With the model of 16c2a56, Cp on
+grounded silicon and no leads' term, the same test fails 24 of the 28, from
+0.292 (coil_t2w2s20r198) to 0.940, and coil_vco36 at 0.591. The leads' term is
+first order and not fitted, and the crossings' zones take the side term as if
+the windings ran on.
 
 Sources of the numbers
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -840,7 +939,7 @@ fresh clone's ``.ci/run`` on 1861991, before the band factor and the path sum,
 it had printed ``l_error_pct = 1.622``, ``rs_error_pct = 1.159`` and
 ``q_error_pct = 4.965``.
 
-.. list-table:: Inductance on b28f958 (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
+.. list-table:: Inductance on af3733f (``python3 -m verify.model_table coil coil_t2w6r50 coil_t2w20r150 coil_t3w10r120 coil_t4w6r100 coil_t5w4r80``)
    :header-rows: 1
 
    * - Coil
@@ -920,61 +1019,61 @@ the 2.97 nH and k = 0.59 of the field solve in the core feasibility studies.
      - 27.3
      - 70.1
      - 36.4
-     - 13.17
+     - 18.22
      - 2433
      - 21.7
-     - 48.2
+     - 41.5
    * - coil_t2w6r50
      - 1.620
      - 11.1
      - 39.1
      - 17.6
-     - 8.40
+     - 11.54
      - 3817
      - 13.8
-     - 74.5
+     - 63.6
    * - coil_t2w20r150
      - 1.053
      - 109.0
      - 202.2
      - 127.3
-     - 28.83
+     - 40.11
      - 1214
      - 43.4
-     - 22.0
+     - 18.9
    * - coil_t3w10r120
      - 2.641
      - 65.4
      - 145.6
      - 75.9
-     - 44.45
+     - 54.85
      - 1569
      - 33.6
-     - 13.7
+     - 12.4
    * - coil_t4w6r100
      - 5.333
      - 43.8
      - 115.9
      - 51.3
-     - 54.91
+     - 63.30
      - 1918
      - 27.5
-     - 10.3
+     - 9.6
    * - coil_t5w4r80
      - 9.123
      - 28.6
      - 90.1
      - 34.7
-     - 57.30
+     - 63.48
      - 2377
      - 22.2
-     - 9.5
+     - 9.0
 
 The self-resonance is the model's only. The filament sum has no capacitance, so
 there is no reference for it beyond a hand calculation. On the shipped coil the
-model at its default f0 resonates at 48.21 GHz, and by hand, from the card's L at
-3.6 GHz, Cp, and each end's Cox in series with its C, 48.27 GHz
-(``verify/test_model_table.py``, which allows 3%, on b28f958).
+model at its default f0 resonates at 41.46 GHz, and by hand, from the card's L at
+3.6 GHz, Cp, and each end's Cox in series with its C, 41.34 GHz
+(``verify/test_model_table.py``, which allows 3%, on af3733f).
 
 Checks against hand calculations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -57,9 +57,9 @@ second review follow the table.
      - The sizing's first-order model, which judges the tail's headroom at
        every corner and band with the bases biased from VDD through rppd
        (the sizing page's table from ``luncoil predict
-       designs/vco36.sized.toml`` on b28f958: tail VDS 0.212 V and 93.9% of
+       designs/vco36.sized.toml`` on af3733f: tail VDS 0.211 V and 94.6% of
        the saturated current at slow_cold in the lowest band, coupling ratio
-       at most 0.430), and the start-up bench at slow_cold.
+       at most 0.376), and the start-up bench at slow_cold.
      - open: predicted met, the start-up bench of release 2 is not built
    * - R4
      - The varactor (sg13_lv_pmos with source, drain and bulk tied) reads
@@ -154,9 +154,9 @@ second review follow the table.
      - The sizing page's first-order table of swing, current, VCE and
        headroom at each corner and in both bands, with the clamp current fed
        straight to the band-scaled mirror and with the loop (``luncoil
-       predict designs/vco36.sized.toml`` on b28f958: the swing spreads 1.94
-       times fixed and 1.41 times regulated, 0.650 V at slow_hot to 1.226 V
-       of VCE at fast_cold and 1.32 V, at most 1.600 mA), the start-up bench
+       predict designs/vco36.sized.toml`` on af3733f: the swing spreads 1.83
+       times fixed and 1.36 times regulated, 0.693 V at slow_hot to 1.261 V
+       of VCE at fast_cold and 1.32 V, at most 1.420 mA), the start-up bench
        at all corners, and a datasheet table of swing and current against
        corner.
      - open: predicted met, the start-up bench of release 2 is not built
@@ -195,9 +195,9 @@ second review follow the table.
        it holds within -0.73% to +0.17% of the filament
        sum on all 27 test coils (each coil's error is tabled on the sizing
        page, from ``cargo test --release --locked --test model
-       -- --nocapture`` on 27bc306), and the sized coil's 6.4589 nH lies 0.19%
-       below the 6.4713 nH that ``verify/neumann.py`` sums on its GDS (on
-       b28f958). The
+       -- --nocapture`` on 27bc306), and the sized coil's 7.2541 nH lies 0.26%
+       below the 7.2733 nH that ``verify/neumann.py`` sums on its GDS (on
+       af3733f). The
        tune bench on the sized core is still to come.
      - open: the correction and the sizing are in, the band plan and the
        tune bench are not built yet
@@ -490,7 +490,8 @@ Third review
 ------------
 
 A review of the coil model, before the sizing loop reads it, found cases 1 to
-6, and a field solve of the windings driven against each other found case 7.
+6, a field solve of the windings driven against each other found case 7, and
+a field solve of the whole coil found case 8.
 Each is covered as its row says, and the runs are on the coil model page.
 
 .. list-table::
@@ -561,7 +562,14 @@ Each is covered as its row says, and the runs are on the coil model page.
        windings driven against each other, so the sized tank ran high.
      - misreads a binding row
      - Refitted to the solve.
-     - ``tests/cp.rs``, within 5% of 36 sections. Closed.
+     - ``tests/cp.rs``, within 3% of 36 sections (on the reference of case
+       8). Closed.
+   * - 8
+     - Cp rested on grounded silicon, the branches on oxide, so the coil's
+       capacitance read down to a third of its solve.
+     - misreads a binding row
+     - Cp over oxide, with thickness, rows and leads.
+     - ``tests/cdiff.rs``, 0.940 to 1.181. Closed.
 
 Found while mending these:
 

@@ -176,13 +176,14 @@ The assumptions
 The sized VCO
 -------------
 
-``luncoil size designs/vco36.toml`` on b28f958 ran 20000 evaluations (39
-accepted, one re-annealing) in 19.5 s on 8 workers, 1026 evaluations a second,
-and chose a 4-turn coil of 159.27 um radius, 8.09 um track and 7.65 um
-spacing (6.459 nH by the corrected path sum, 0.19% below the 6.471 nH that
-``verify/neumann.py`` sums on its GDS, Q 18.5 at 3.6 GHz and Cp 30.4 fF in
-luncoil's model, from ``luncoil values`` and ``verify/neumann.py`` on b28f958), one pair of five emitters and 115.8 uA of clamp.
-``luncoil predict designs/vco36.sized.toml`` on b28f958 gives every row met:
+``luncoil size designs/vco36.toml`` on af3733f ran 20000 evaluations (51
+accepted, two re-annealings) in 14.9 s on 8 workers, 1344 evaluations a second,
+and chose a 4-turn coil of 195.65 um radius, 11.70 um track and 10.31 um
+spacing (7.254 nH by the corrected path sum, 0.26% below the 7.273 nH that
+``verify/neumann.py`` sums on its GDS, Q 21.4 at 3.6 GHz and Cp 55.5 fF in
+luncoil's model, from ``luncoil values`` and ``verify/neumann.py`` on af3733f),
+one pair of four emitters and 87.7 uA of clamp.
+``luncoil predict designs/vco36.sized.toml`` on af3733f gives every row met:
 
 .. list-table::
    :header-rows: 1
@@ -197,71 +198,71 @@ luncoil's model, from ``luncoil values`` and ``verify/neumann.py`` on b28f958), 
      - Worst
    * - tune_low (GHz)
      - 3.15
-     - 2.996
      - 2.941
-     - 2.884
-     - 3.058
-     - 3.117
+     - 2.887
+     - 2.836
+     - 3.002
+     - 3.054
      - fast_cold
    * - tune_high (GHz)
      - 4.05
-     - 4.186
-     - 4.134
-     - 4.087
-     - 4.154
-     - 4.273
+     - 4.179
+     - 4.155
+     - 4.105
+     - 4.113
+     - 4.229
      - slow_hot
    * - tune_overlap (MHz)
      - 0
-     - 208.4
-     - 166.3
-     - 208.6
-     - 209.4
-     - 204.9
+     - 168.3
+     - 132.0
+     - 169.3
+     - 165.7
+     - 162.0
      - slow_cold
    * - core_current (mA)
      - 4
-     - 1.440
-     - 1.388
-     - 1.600
-     - 1.496
-     - 1.360
+     - 1.288
+     - 1.238
+     - 1.420
+     - 1.350
+     - 1.224
      - slow_hot
    * - swing (V)
      - 0.6
-     - 0.779
-     - 0.720
-     - 0.650
-     - 0.824
-     - 0.851
+     - 0.810
+     - 0.734
+     - 0.693
+     - 0.880
+     - 0.905
      - slow_hot
    * - pushing (MHz/V)
      - 30
-     - 19.8
-     - 23.5
-     - 22.9
-     - 11.1
-     - 16.0
+     - 20.6
+     - 23.3
+     - 21.7
+     - 11.2
+     - 17.1
      - slow_cold
    * - startup (ns)
      - 20
-     - 12.40
-     - 12.70
-     - 14.22
-     - 12.36
-     - 11.77
+     - 12.84
+     - 13.17
+     - 14.66
+     - 12.79
+     - 12.14
      - slow_hot
    * - vce_peak (V)
      - 1.5
-     - 1.153
-     - 1.211
-     - 1.065
-     - 1.061
-     - 1.226
+     - 1.185
+     - 1.241
+     - 1.092
+     - 1.098
+     - 1.261
      - fast_cold
    * - mismatch_swing (V)
      - 0.6
-     - 0.746
+     - 0.775
      -
      -
      -
@@ -269,18 +270,18 @@ luncoil's model, from ``luncoil values`` and ``verify/neumann.py`` on b28f958), 
      - tt
    * - mismatch_startup (ns)
      - 20
-     - 12.70
+     - 13.17
      -
      -
      -
      -
      - tt
 
-Phase noise by equation 5 is -97.2 dBc/Hz at 600 kHz at the worst corner and
+Phase noise by equation 5 is -97.7 dBc/Hz at 600 kHz at the worst corner and
 band, far from the cost's target of -115 dBc/Hz (a stretch row). The rows of
-our own were met too: coupling ratio at most 0.430, tail headroom at least 0.939
-(slow_cold), start margin at least 3.16 (slow_hot), VCE at the trough at least
-0.106 V (fast_hot) and the gate feed's settling at most 4.10 ns.
+our own were met too: coupling ratio at most 0.376, tail headroom at least 0.946
+(slow_cold), start margin at least 3.02 (slow_hot), VCE at the trough at least
+0.101 V (fast_hot) and the gate feed's settling at most 5.04 ns.
 
 Each corner and band, with the loop (swing, current) and with the clamp
 current fed straight to the band-scaled mirror (fixed), from the same run:
@@ -301,117 +302,117 @@ current fed straight to the band-scaled mirror (fixed), from the same run:
      - Headroom
    * - tt
      - lowest
-     - 2.996
-     - 1208
-     - 0.788
-     - 0.949
-     - 1.440
-     - 1.650
-     - 1.153
-     - 0.397
-     - 0.986
+     - 2.941
+     - 1414
+     - 0.810
+     - 1.004
+     - 1.288
+     - 1.503
+     - 1.185
+     - 0.396
+     - 0.987
    * - tt
      - highest
-     - 4.186
-     - 1731
-     - 0.779
-     - 0.927
-     - 1.122
-     - 1.257
-     - 1.135
-     - 0.410
+     - 4.179
+     - 2061
+     - 0.824
+     - 1.037
+     - 1.016
+     - 1.178
+     - 1.174
+     - 0.407
      - 0.988
    * - slow_cold
      - lowest
-     - 2.941
-     - 1164
-     - 0.720
-     - 0.787
-     - 1.388
-     - 1.478
-     - 1.211
-     - 0.212
-     - 0.939
+     - 2.887
+     - 1357
+     - 0.734
+     - 0.822
+     - 1.238
+     - 1.339
+     - 1.241
+     - 0.211
+     - 0.946
    * - slow_cold
      - highest
-     - 4.134
-     - 1781
-     - 0.735
-     - 0.823
-     - 1.065
-     - 1.142
-     - 1.199
-     - 0.223
-     - 0.944
+     - 4.155
+     - 2130
+     - 0.773
+     - 0.915
+     - 0.958
+     - 1.063
+     - 1.236
+     - 0.221
+     - 0.949
    * - slow_hot
      - lowest
-     - 2.884
-     - 862
-     - 0.650
-     - 0.650
-     - 1.600
-     - 1.600
-     - 1.065
-     - 0.350
-     - 0.972
+     - 2.836
+     - 1054
+     - 0.693
+     - 0.722
+     - 1.420
+     - 1.464
+     - 1.092
+     - 0.354
+     - 0.976
    * - slow_hot
      - highest
-     - 4.087
-     - 1443
-     - 0.703
-     - 0.746
-     - 1.181
-     - 1.228
-     - 1.047
+     - 4.105
+     - 1778
+     - 0.753
+     - 0.866
+     - 1.053
+     - 1.153
+     - 1.085
      - 0.372
-     - 0.976
+     - 0.979
    * - fast_hot
      - lowest
-     - 3.058
-     - 1243
-     - 0.855
-     - 1.109
-     - 1.496
-     - 1.817
-     - 1.061
-     - 0.620
+     - 3.002
+     - 1444
+     - 0.885
+     - 1.183
+     - 1.350
+     - 1.675
+     - 1.098
+     - 0.617
      - 1.000
    * - fast_hot
      - highest
-     - 4.154
-     - 1704
-     - 0.824
-     - 1.035
-     - 1.175
-     - 1.370
-     - 1.036
-     - 0.637
+     - 4.113
+     - 2022
+     - 0.880
+     - 1.172
+     - 1.072
+     - 1.298
+     - 1.082
+     - 0.632
      - 1.000
    * - fast_cold
      - lowest
-     - 3.117
-     - 1525
-     - 0.917
-     - 1.259
-     - 1.360
-     - 1.712
-     - 1.226
-     - 0.464
+     - 3.054
+     - 1770
+     - 0.942
+     - 1.320
+     - 1.224
+     - 1.559
+     - 1.261
+     - 0.462
      - 0.996
    * - fast_cold
      - highest
-     - 4.273
-     - 1961
-     - 0.851
-     - 1.100
-     - 1.097
-     - 1.297
-     - 1.199
-     - 0.474
+     - 4.229
+     - 2334
+     - 0.905
+     - 1.231
+     - 0.997
+     - 1.216
+     - 1.241
+     - 0.471
      - 0.997
 
-The loop narrows the swing's spread over corners and bands from 1.94
-(0.650 V to 1.259 V) to 1.41 (0.650 V to 0.917 V). The VCE column is the
+The loop narrows the swing's spread over corners and bands from 1.83
+(0.722 V to 1.320 V) to 1.36 (0.693 V to 0.942 V). The VCE column is the
 regulated core's, and the model does not give a VCE for the fixed tail.
 
 ``cargo bench --locked --bench sizing`` on 200a1dc (``make bench-sizing``)
@@ -423,8 +424,8 @@ byte.
 
 Other seeds give other designs. Seeds 1 to 4 with this schedule (``luncoil
 size`` on copies of ``designs/vco36.toml`` that differ only in ``seed``, with
-the sources of b28f958) ended at costs of 19.90, 20.74, 17.76 and 19.74, and
-seed 2's design sits on the limit of VCE at the trough at fast_hot (0.100 V).
+the sources of af3733f) ended at costs of 18.38, 17.60, 17.54 and 20.33, and
+seed 4's design sits on the limit of VCE at the trough at fast_hot (0.100 V).
 This spread is a score of the schedule and gates nothing.
 
 The coil's inductance

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from verify import fit_side
+from verify.test_laplace import elliptic
 
 HERE = Path(__file__).resolve().parent
 PLANTED = {"pair": (4.5, 3.2, -0.1, 1.1), "inner": (4.2, 3.4, -0.15, 0.6)}
@@ -24,14 +25,6 @@ def planted():
         }
         for w, s in SECTIONS
     ]
-
-
-def elliptic(k):
-    """Complete elliptic integral of the first kind, by the arithmetic-geometric mean."""
-    a, b = 1.0, math.sqrt(1 - k * k)
-    while abs(a - b) > 1e-15 * a:
-        a, b = (a + b) / 2, math.sqrt(a * b)
-    return math.pi / (2 * a)
 
 
 class Fit(unittest.TestCase):

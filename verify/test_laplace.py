@@ -16,11 +16,16 @@ import laplace  # noqa: E402
 _solved = {}
 
 
-def solved(strips, width, gap, step):
-    key = (strips, width, gap, step)
+def once(solve, *arguments):
+    """A solve's figure, solved once for all the tests that ask for it."""
+    key = (solve.__name__, *arguments)
     if key not in _solved:
-        _solved[key] = laplace.capacitance(strips, width, gap, step)
+        _solved[key] = solve(*arguments)
     return _solved[key]
+
+
+def solved(strips, width, gap, step):
+    return once(laplace.capacitance, strips, width, gap, step)
 
 
 def within(value, reference, percent):
@@ -149,14 +154,8 @@ def elliptic(k):
     return math.pi / (2 * a)
 
 
-_alternating = {}
-
-
 def alternating(strips, width, gap, step):
-    key = (strips, width, gap, step)
-    if key not in _alternating:
-        _alternating[key] = laplace.alternating(strips, width, gap, step)
-    return _alternating[key]
+    return once(laplace.alternating, strips, width, gap, step)
 
 
 def thin(modulus):

@@ -51,7 +51,8 @@ pub const FRINGE_POWER: f64 = 0.222;
 // as [a, b, c, e]: the walls, the coplanar field over and under the tracks, its
 // fall as the spacing carries it out of the oxide over TopMetal2 into the air,
 // and the share of the thickness that widens the tracks. Least-squares fits to the
-// field solve of TopMetal2 tracks over the drawable widths and spacings:
+// field solve of TopMetal2 tracks over the drawable widths and spacings, within
+// 1.3% and 2.3% of every section:
 // python3 verify/fit_side.py tests/cases/side_capacitance.csv
 pub const SIDE_PAIR: [f64; 4] = [4.76208, 3.01363, -0.0877596, 1.25122];
 pub const SIDE_INNER: [f64; 4] = [4.52103, 3.19626, -0.151602, 0.69059];
