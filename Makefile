@@ -88,7 +88,7 @@ side-table: python-packages
 	$(PYTHON) verify/side_table.py --out tests/cases/side_capacitance.csv
 
 # the whole differential capacitance of every coil and of the sized VCO's, which Cp
-# and the ends' branches are held to: about 25 minutes on 7 workers, so neither CI
+# and the ends' branches are held to: about 10 minutes on 7 workers, so neither CI
 # nor `make views` runs it, and verify/test_substrate.py solves the shipped coil's row again
 capacitance-table: layout python-packages
 	$(PYTHON) verify/substrate_table.py --whole --luncoil $(LUNCOIL) --gds build/gds \

@@ -383,8 +383,9 @@ coils halving the step moves G by up to 3.5%.
 
 In differential drive the tie and the backside barely matter, because the
 current flows between the halves. The common mode moves much more (its C about
-16% on the shipped coil with the tie's distance). Metal thickness, the metal's
-tops, vias and metal outside IND are left out of the solve.
+16% on the shipped coil with the tie's distance). With one plane at each
+metal's bottom, as in this table, the metal's thickness and tops are left out,
+and vias and metal outside IND are left out always.
 
 .. csv-table:: Differential substrate conductance and capacitance at 3.6 GHz, the quarter split before the mend and the mended network, against the solve (``cargo test --release --test substrate -- --nocapture`` on bc760bb, the solve from ``make reference``; before, the quarter split of the same Cox, Rsub and Csub)
    :header: "Coil", "G solve, uS", "G before, uS", "Ratio", "G mended, uS", "Ratio", "C solve, fF", "C before, fF", "Ratio", "C mended, fF", "Ratio"
@@ -450,7 +451,7 @@ On 10 um tracks 2 um apart the solve gives C_pair 0.13392 and
 oxide (0.05445 fF/um) and thin strips by their conformal maps, in a
 permittivity between (4.1 + 1) / 2, air over the strips, and 4.1, oxide over
 them. They bracket C_pair between 0.1088 and 0.1419 fF/um and C_inner between
-0.0936 and 0.1174 fF/um, and ``verify/test_laplace.py`` holds the solve at
+0.0936 and 0.1173 fF/um, and ``verify/test_laplace.py`` holds the solve at
 0.5 um inside both brackets. Over grounded silicon two tracks hold less between
 them than over oxide, which that test holds too.
 

@@ -9,7 +9,7 @@ The kit has no inductor model, so luncoil writes its own (`models/inductor3.spic
     make            # draw the default coil (designs/coil.toml) and write the inductor3 model
     make test       # run the tests
 
-Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk, and sympy where the system has none, added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums, impedance solves and substrate solves of every coil, `make views` rewrites the committed LEF, schematics, models, filament sums and solves, `make side-table` rewrites the side-capacitance solves (about 5 minutes), `make capacitance-table` rewrites the whole coils' differential capacitance solves (about 25 minutes), `make bench-coil` times the model against the filament sum and the solve, `make devices` writes the device tables from ngspice into `build/models/devices`, `make size` sizes the VCO into `build/designs`, `make bench-sizing` times the sizing, and `bash .ci/run` is what CI runs.
+Both build luncoil with cargo first. `make test` sets up `build/venv`, a Python virtual environment on the system's packages with gdstk, and sympy where the system has none, added from PyPI, in which the scripts of `verify/` run. `make layout` draws every coil from source into `build/`, `make reference` adds the shipped coil's filament card and the filament sums, impedance solves and substrate solves of every coil, `make views` rewrites the committed LEF, schematics, models, filament sums and solves, `make side-table` rewrites the side-capacitance solves (about 5 minutes), `make capacitance-table` rewrites the whole coils' differential capacitance solves (about 10 minutes), `make bench-coil` times the model against the filament sum and the solve, `make devices` writes the device tables from ngspice into `build/models/devices`, `make size` sizes the VCO into `build/designs`, `make bench-sizing` times the sizing, and `bash .ci/run` is what CI runs.
 
 `luncoil draw FILE` refuses a description with an unknown or missing key, a value outside its bounds, a kit that luncoil does not know, or a radius too small for its turns, and then writes nothing. The message names the key.
 
