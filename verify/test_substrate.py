@@ -308,38 +308,42 @@ class Table(unittest.TestCase):
         self.assertFalse((self.here / "out.csv").exists())
 
 
+def committed(path):
+    """The rows of a committed table, after its comment lines."""
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
 class Shipped(unittest.TestCase):
-    """The shipped coil drawn afresh against its row of the committed table."""
+    """The shipped coil drawn afresh against its rows of the committed tables."""
 
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.drawn = substrate.read_drawn(drawing.draw("designs/coil.toml", cls.folder.name))
+        # one solve at 3.6 GHz, with the common mode, serves every test below
+        cls.band = substrate.figures(cls.drawn, [3.6 * GHZ], common=True)
 
     @classmethod
     def tearDownClass(cls):
         cls.folder.cleanup()
 
     def test_matches_the_table(self):
-        with open(TABLE) as handle:
-            rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-        row = next(row for row in rows if row["coil"] == "coil" and row["f_ghz"] == "3.6")
-        values = substrate.figures(self.drawn, [3.6 * GHZ])
+        row = next(row for row in committed(TABLE) if row["coil"] == "coil" and row["f_ghz"] == "3.6")
+        values = self.band
         self.assertTrue(within(values["g_diff_us"], float(row["g_diff_us"]), 0.1), (values, row))
         self.assertTrue(within(values["c_diff_ff"], float(row["c_diff_ff"]), 0.1), (values, row))
 
     def test_matches_the_whole_table(self):
-        with open(WHOLE) as handle:
-            rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-        row = next(row for row in rows if row["coil"] == "coil")
+        row = next(row for row in committed(WHOLE) if row["coil"] == "coil")
+        self.assertEqual(row["f_ghz"], "3.6")
         oxide = substrate.oxide_capacitance(self.drawn, substrate.Setup(planes=int(row["planes"])))
-        silicon = substrate.figures(self.drawn, [float(row["f_ghz"]) * GHZ])["c_diff_ff"]
+        silicon = self.band["c_diff_ff"]
         self.assertTrue(within(oxide, float(row["c_oxide_ff"]), 0.1), (oxide, row))
         self.assertTrue(within(silicon, float(row["c_silicon_ff"]), 0.1), (silicon, row))
 
     def test_differential_far_below_common(self):
-        values = substrate.figures(self.drawn, [3.6 * GHZ], common=True)
-        self.assertLess(values["g_diff_us"], values["g_common_us"] / 12)
+        self.assertLess(self.band["g_diff_us"], self.band["g_common_us"] / 12)
 
 
 if __name__ == "__main__":
